@@ -1,0 +1,32 @@
+PYTHON ?= python3
+IVERILOG ?= iverilog
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl sim test pytest signoff clean
+
+all: rtl
+
+rtl: build/sequencer.vvp
+
+build/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $<
+
+sim: rtl
+	signoff sim signoff/pendant_ramp.toml endpoint --corner tt
+
+pytest:
+	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		signoff run $$config || exit 1; \
+		echo "$$config: wall time $$(( $$(date +%s) - start )) s"; \
+	done
+
+test: rtl pytest signoff
+
+clean:
+	rm -rf build

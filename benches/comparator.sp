@@ -1,0 +1,108 @@
+comparator trip point, delay and supply current
+
+.param vref_level=1.25
+.param strobe_period=2u
+.param strobe_delay=1u
+.param strobe_count=40
+.param sweep_start=-10m
+.param sweep_span=20m
+.param sweep_time={strobe_delay + strobe_count*strobe_period}
+.csparam period={strobe_period}
+.csparam delay={strobe_delay}
+
+vdvdd dvdd 0 {dvdd}
+vvdda vdda 0 {vdd}
+vvssa vssa 0 0
+iib ib 0 1u
+
+* slow ramp through the reference
+vinn inn 0 {vref_level}
+vinp inp 0 pwl(0 {vref_level + sweep_start} {sweep_time} {vref_level + sweep_start + sweep_span})
+
+* strobe pair as from a level shifter
+vstrobe strobe_drive 0 pulse(0 {vdd} {strobe_delay} 2n 2n 186n {strobe_period})
+vstrobeb strobeb_drive 0 pulse({vdd} 0 {strobe_delay} 2n 2n 186n {strobe_period})
+rstrobe strobe_drive strobe 2k
+rstrobeb strobeb_drive strobeb 2k
+
+xdut inp inn strobe strobeb decision ib dvdd vdda vssa comparator
+
+* sequencer input
+xlogic logic_in decision dvdd vssa sg13g2_buf_1
+cwire decision vssa 5f
+
+* the set-reset latch has no reset pin, so its start is forced here
+* decision starts low and the first strobe sets it
+.ic v(xdut.hold)=0 v(xdut.holdb)={vdd}
+
+.save v(inp) v(inn) v(strobe) v(decision) v(dvdd) v(vdda) i(vvdda)
+
+.control
+* coarse sweep, 0.5 mV a strobe
+alterparam sweep_start=-10m
+alterparam sweep_span=20m
+alterparam strobe_count=40
+reset
+tran 5n 81u
+let decision_half = v(dvdd)[0]/2
+let strobe_half = v(vdda)[0]/2
+let t_flip = -1
+meas tran t_flip when v(decision)=$&decision_half fall=1
+if t_flip < 0
+  echo coarse sweep found no trip point
+  quit
+end
+let flip_index = floor((t_flip - delay)/period)
+let t_edge = delay + flip_index*period
+let t_before = t_edge - period
+let diff = v(inp) - v(inn)
+meas tran diff_edge find diff at=$&t_edge
+meas tran diff_before find diff at=$&t_before
+let coarse_trip = (diff_edge + diff_before)/2
+
+* fine sweep, 0.025 mV a strobe, around the coarse trip
+let fine_start = coarse_trip - 0.75m
+alterparam sweep_start=$&fine_start
+alterparam sweep_span=1.5m
+alterparam strobe_count=60
+reset
+tran 5n 121u
+let decision_half = v(dvdd)[0]/2
+let strobe_half = v(vdda)[0]/2
+let t_flip = -1
+meas tran t_flip when v(decision)=$&decision_half fall=1
+if t_flip < 0
+  echo fine sweep found no trip point
+  quit
+end
+let flip_index = floor((t_flip - delay)/period)
+let t_edge = delay + flip_index*period
+let t_before = t_edge - period
+let diff = v(inp) - v(inn)
+meas tran diff_edge find diff at=$&t_edge
+meas tran diff_before find diff at=$&t_before
+let offset_mv = (diff_edge + diff_before)/2*1e3
+let step_mv = (diff_edge - diff_before)*1e3
+
+* delay at the flip, the smallest overdrive
+let strobe_number = flip_index + 1
+meas tran t_strobe when v(strobe)=$&strobe_half rise=$&strobe_number
+let delay_fall_ns = (t_flip - t_strobe)*1e9
+meas tran t_set when v(decision)=$&decision_half rise=1
+meas tran t_first when v(strobe)=$&strobe_half rise=1
+let delay_rise_ns = (t_set - t_first)*1e9
+let delay_ns = max(delay_fall_ns, delay_rise_ns)
+
+* between strobes
+let t_quiet_start = delay + 10*period + 1u
+let t_quiet_stop = delay + 11*period - 100n
+meas tran idd_quiet avg i(vvdda) from=$&t_quiet_start to=$&t_quiet_stop
+let supply_ua = -idd_quiet*1e6
+let t_high = t_edge - 100n
+meas tran decision_high_v find v(decision) at=$&t_high
+meas tran decision_low_v find v(decision) at=120u
+
+print offset_mv step_mv delay_ns delay_rise_ns delay_fall_ns supply_ua decision_high_v decision_low_v
+.endc
+
+.end

@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each entry records a failure met while the circuit was built, with its cause and its fix.
+
+Converter and core
+------------------
+
+Resistor value
+   A string of 3,460 squares gave 0.88 Mohm at tt, so the converter delivered 0.84 uA at 0.74 V. The
+   segments were lengthened to 88.6 um (3,544 squares), which gives 0.90 Mohm and 0.820 uA.
+
+Init switch
+   At w = 3 um the Init switch left 9 to 25 uV on the ramp at the end of init. It was widened to 8 um by
+   0.5 um, which leaves 0.2 to 2 uV at every corner.
+
+Dump node
+   A 0.5 um dump diode held the replica node at 0.92 V (tt) and 1.01 V (slow), above the ramp's mid range,
+   so the cascode saw a larger step when Step rose. A 1.2 um by 20 um diode holds 0.67 to 0.87 V.
+
+Time step during init
+   A 100 ns step limit gave a false 200 uV undershoot in the init discharge. The core_ramp bench uses a
+   10 ns limit in the periods it measures.
+
+Probe names
+   The ramp is a port of the core, so ``v(xcore.ramp)`` does not exist. Benches probe the net at the
+   level where it is named.
+
+Buffer
+------
+
+Net named null
+   A compensation net named ``null`` is special to ngspice and cut the loop gain to 38 dB. It was renamed.
+
+Gain at the bottom of the range
+   With a 10 um driver the second stage left saturation near 0.25 V and the gain fell to 78 dB. The
+   driver was widened to 40 um and the mirror load to 8 um, which gives 83.4 dB at the worst corner.
+
+Sampling switch order
+   The sampling switch in the buffer_loop bench was first written in d, s, g order, so both load states
+   gave the same figures. It now follows the kit's d, g, s, b order.
+
+Bridge
+------
+
+Operating point of switched nodes
+   With every switch off, the fine, coarse and series nodes are defined only by leakage, the operating
+   point fails and the fallback transient operating point drops every ``.ic``. The block benches start
+   with ``uic`` and an ``.ic`` on every such node. The whole-circuit benches add a 10 Tohm shunt on each
+   node (``rshunt``), which leaks under 1 uV a period from Ch and lets the operating point converge.
+
+Injection window
+   The first injection measurement included the gear edge and read 0.35 mV. vctrl is now sampled 130 ns
+   after each share, and the gear edge is moved away from it.
+
+Whole circuit
+-------------
+
+Sequencer restart
+   A second transient in one ngspice run (``alterparam`` and ``reset``) hangs once the sequencer runs in
+   ``d_cosim``, because the Icarus process is not restarted. The trims therefore run every probe as its
+   own ngspice process with the same netlist and seed, so every process draws the same mismatch.
+
+Clock edges in the logic domain
+   The co-simulation cannot step back. When the analog solver rejected a step across a clock edge that
+   the sequencer had already run, the Icarus shim reported a time reversal, and one run in three
+   stopped later with "timestep too small" at a level shifter. A 20 ns output delay still left about
+   one run in six failing. With the logic's outputs delayed by half a clock (95 ns) no reversal was
+   seen in six runs of six periods. The benches check that the strobes stay exactly one period apart,
+   which would catch a clock edge counted twice. A clock fed as an analog pulse avoids the problem but
+   costs about 40 s a period in breakpoints.

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases
+through it by hand and reported the faults below, each with the case that fails. A second reading of
+the plan and the specification added findings 8 to 11. Each row gives the fix that was built, or the
+reason why none was, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - At fast with the current 35% high, a gear change at a fixed period leaves a coarse residue of
+       about 100 mV, which the fine gear removes at 1 mV a period, well after period 128.
+     - Breaks calibration from reset
+     - Coarse gear lasts until the first low decision at or after period 64, and period 72 at the
+       latest. vreset holds Ch on vinit for the first period, so the coarse walk starts below every
+       settled value. Both are in rtl/sequencer.sv.
+     - The model rows at every corner and a sequencer bench case with the decision still high at
+       period 64. Neither is built yet, and both are listed in signoff/pending.
+   * - 2
+     - At slow (ss, 3.0 V, -20 C) with vctrl at 1.75 V the follower gate needs about 2.9 V, above
+       the op-amp's ceiling, so the converter loop rails.
+     - Breaks converter phase margin
+     - R = 0.90 Mohm, settled vctrl 0.74 V, and a converter range of 0.25 to 1.45 V. The op-amp's
+       output distance to vdda is printed beside the phase margin.
+     - converter_loop at 0.25, 0.74 and 1.45 V at every corner, with the converter_headroom row.
+   * - 3
+     - The StrongARM's kickback of about 60 fC lands on the buffer output (1 pF) and hardly on vref,
+       so the loop holds the end point tens of mV high.
+     - Breaks every end-point row
+     - A static PMOS-input preamplifier of gain about 6 carries the offset-setting pair ahead of a
+       small StrongARM.
+     - comparator_trip, with the comparator_kickback row (trip point within 0.5 mV of the static
+       offset). The run with the switched ADC load at four strobe phases is not built yet.
+   * - 4
+     - A preset two up steps high with a fine ratio of 1e-3 leaves 0.2 mV of margin at typical.
+     - Costs the margin of endpoint_typical
+     - Ch 20 pF and Cf 12 fF (ratio 0.6e-3). The bench presets on the up side, which is the worse
+       side.
+     - endpoint_typical, endpoint_corners and endpoint_mismatch.
+   * - 5
+     - After a warm start held 58 ms at fast the end point is 79 mV off, and a ready after 64 fine
+       periods comes too early.
+     - Breaks the warm mode
+     - After a warm start, ready waits for two decision reversals in fine gear and at least 8
+       periods. This is in rtl/sequencer.sv.
+     - An Icarus bench started 100 mV high and 100 mV low. Not built yet, listed in signoff/pending.
+   * - 6
+     - A bisection trim of 12 one-period probes makes each endpoint run 18 periods and misses the
+       CI time aim.
+     - Misses the 30-minute aim
+     - The trim is a secant over two one-period probes.
+     - Each endpoint run prints its probe count, and CI prints each configuration's wall time.
+   * - 7
+     - The INL line for the mirror's output resistance assumed 30 uV, while 25 Gohm gives 39 uV.
+     - Costs margin
+     - The mirror's output resistance must be at least 50 Gohm (20 uV).
+     - core_ramp prints the output resistance, and inl runs at every corner on the schematic.
+   * - 8
+     - The six-period run starts two up steps high, so every decision is high and pre_up never
+       fires. A stuck decision or a dead share path passes every row.
+     - Hides a dead loop
+     - The model agreement run must start two up steps below the trip point, and fail unless both
+       decisions occur within the six periods and vctrl moves the right way after each.
+     - model_agreement, not built yet and listed in signoff/pending.
+   * - 9
+     - A trim to vref hides the comparator's offset, so a sample whose comparator trips 30 mV low
+       still passes the mismatch row.
+     - Hides offset under mismatch
+     - Each sample must be trimmed to its own comparator's strobed trip point and its error still
+       measured against vref.
+     - endpoint_mismatch. The trip-point trim is not built yet, so the row is listed in
+       signoff/pending.
+   * - 10
+     - No transistor run starts from reset, so a dead vreset path or a dead coarse path passes.
+     - Hides a dead start-up path
+     - A short cold-start run at each corner with Ch preset to vdda must check vctrl after vreset,
+       after one coarse up share and after one coarse down share.
+     - Not built yet, listed in signoff/pending.
+   * - 11
+     - The inl bench uses the schematic core, so layout coupling in the core is never seen at the
+       buffer output.
+     - Hides layout INL
+     - The inl bench must take the core's extracted netlist at the same corner once the core is
+       drawn, and fail if it is missing or older than the layout.
+     - inl, listed in signoff/pending until the core is drawn.

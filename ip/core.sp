@@ -1,0 +1,76 @@
+.subckt core vctrl fine coarse ramp vinit init initb step stepb ib_conv ib_mirror vdda vssa
+
+xconv vctrl src src iin ib_conv vdda vssa vi_conv
+xmirror iin ramp step stepb ib_mirror vdda vssa mirror
+
+* init switch
+* nmos alone, because vinit is 0.25 V, so initb is not used
+* wide for 10 uV settling in four clocks through the 5 kohm source
+xinit ramp init vinit vssa sg13_hv_nmos w=8u l=0.5u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
+
+* ramp capacitor, 16 units of 625 fF
+xcr1 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr2 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr3 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr4 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr5 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr6 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr7 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr8 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr9 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr10 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr11 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr12 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr13 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr14 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr15 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr16 ramp vssa cap_cmim w=20.35u l=20.35u
+
+* hold capacitor, 32 units of 625 fF
+xch1 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch2 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch3 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch4 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch5 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch6 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch7 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch8 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch9 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch10 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch11 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch12 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch13 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch14 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch15 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch16 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch17 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch18 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch19 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch20 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch21 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch22 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch23 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch24 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch25 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch26 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch27 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch28 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch29 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch30 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch31 vctrl vssa cap_cmim w=20.35u l=20.35u
+xch32 vctrl vssa cap_cmim w=20.35u l=20.35u
+
+* bridge capacitors
+* 10 fF and 350 fF drawn, the switches add the rest
+xcf fine vssa cap_cmim w=2.53u l=2.53u
+xcc coarse vssa cap_cmim w=15.22u l=15.22u
+
+* wire estimates
+xw1 src vssa cparasitic c=5f
+xw2 iin vssa cparasitic c=5f
+xw3 ramp vssa cparasitic c=10f
+xw4 vctrl vssa cparasitic c=10f
+xw5 fine vssa cparasitic c=0.5f
+xw6 coarse vssa cparasitic c=2f
+
+.ends core

@@ -1,0 +1,184 @@
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from pendant_ramp import measure
+from pendant_ramp.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK_NS = 190.0
+PERIOD_CLOCKS = 526
+PERIOD_S = PERIOD_CLOCKS * CLOCK_NS * 1e-9
+RESET_S = 0.5e-6
+VREF = 1.25
+VINIT = 0.25
+SOURCE_OHMS = 5e3
+FINE_RATIO = 12e-15 / (12e-15 + 20e-12)
+SETTLED_GUESS = {"tt": 0.74, "slow": 0.90, "fast": 0.60}
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    dvdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str = ""
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(
+                name=os.environ["SIGNOFF_CORNER"],
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                dvdd=float(os.environ["SIGNOFF_DVDD"]),
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                folder=Path(os.environ["SIGNOFF_DIR"]),
+                seed=os.environ.get("SIGNOFF_SEED", ""),
+            )
+        except (KeyError, ValueError) as error:
+            raise MeasurementError(f"the sign-off environment is incomplete: {error}") from error
+
+
+@dataclass
+class Run:
+    """One transient of the whole circuit with the sequencer in the logic domain."""
+    name: str
+    vctrl: float
+    periods: int
+    warm: bool = True
+    sampling: bool = False
+    extra: tuple = ()
+
+    def stop_time(self):
+        return RESET_S + (self.periods + 0.02) * PERIOD_S
+
+    def deck(self, corner):
+        vvp = ROOT / "build" / "sequencer.vvp"
+        if not vvp.exists():
+            raise MeasurementError(f"{vvp} is missing: run make first")
+        high = corner.dvdd
+        lines = [
+            f"pendant-ramp {self.name}",
+            f".include {corner.header}",
+            f".include {corner.netlist}",
+            f".include {ROOT / 'ip' / 'pendant_ramp.sp'}",
+            "",
+            "* supplies and references",
+            f"vsupply vdda 0 {corner.vdd}",
+            f"vlogic dvdd 0 {high}",
+            "iref vdda ibias 1u",
+            f"vref_source vref_quiet 0 {VREF}",
+            f"rref vref_quiet vref {SOURCE_OHMS}",
+            f"vinit_source vinit_quiet 0 {VINIT}",
+            f"rinit vinit_quiet vinit {SOURCE_OHMS}",
+            "",
+            "* sequencer in the logic domain",
+            f".model clock_source d_osc cntl_array=[-1 1] freq_array=[{1e9 / CLOCK_NS} {1e9 / CLOCK_NS}]",
+            "aclock 0 clk clock_source",
+            f"vreset_n rst_a 0 pwl(0 0 {RESET_S * 0.8} 0 {RESET_S * 0.8 + 2e-9} {high})",
+            f"vwarm warm_a 0 {high if self.warm else 0}",
+            f".model to_logic adc_bridge in_low={0.35 * high} in_high={0.65 * high}",
+            "ato_logic [rst_a warm_a decision] [rst_n warm decision_d] to_logic",
+            "* outputs leave the logic half a clock after the edge that sets them, so an analog step",
+            "* rejected near an output edge never takes the solver back past a clock edge the logic has run",
+            f".model sequencer_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=95n",
+            "asequencer [clk rst_n warm decision_d] [init step strobe pre_up pre_dn share gear vreset ready]"
+            " sequencer_model",
+            f".model to_analog dac_bridge out_low=0 out_high={high} out_undef=0 t_rise=5n t_fall=5n",
+            "ato_analog [init step strobe pre_up pre_dn share gear vreset ready]"
+            " [seq_init seq_step seq_strobe seq_pre_up seq_pre_dn seq_share seq_gear seq_vreset ready_a] to_analog",
+            "",
+            "xdut out vref vinit ibias seq_init seq_step seq_strobe seq_pre_up seq_pre_dn seq_share seq_gear"
+            " seq_vreset decision dvdd vdda 0 pendant_ramp",
+            "",
+        ]
+        lines += self.load(corner.vdd)
+        lines += [
+            "* a 10 Tohm shunt on every node defines the switched nodes at the operating point,",
+            "* which otherwise fails and drops the .ic; it leaks under 1 uV a period from Ch",
+            ".option rshunt=1e13",
+            f".ic v(xdut.vctrl)={self.vctrl:.9f}",
+            f".tran 5n {self.stop_time():.9g} 0 100n",
+            ".save " + " ".join(WAVES + list(self.extra)),
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            "run",
+            f"wrdata {self.name}.txt " + " ".join(WAVES + list(self.extra)),
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def load(self, vdd):
+        if not self.sampling:
+            return ["* static adc load", "cload out 0 1p", ""]
+        half = 0.5e-6
+        return [
+            "* adc sampling capacitor through a kit switch, track and hold at 1 MHz",
+            f"vtrack track 0 pulse(0 {vdd} 0 2n 2n {half - 2e-9} {2 * half})",
+            "xsample out track sampled 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u",
+            "xsample_p out track_n sampled vdda sg13_hv_pmos w=8u l=0.45u ng=1 as=3.84p ad=3.84p ps=17.96u pd=17.96u",
+            f"vtrack_n track_n 0 pulse({vdd} 0 0 2n 2n {half - 2e-9} {2 * half})",
+            "csample sampled 0 1p",
+            "",
+        ]
+
+
+def run(corner, job, timeout_s=3000):
+    deck_path = corner.folder / f"{job.name}.sp"
+    deck_path.write_text(job.deck(corner))
+    log_path = corner.folder / f"{job.name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout_s)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice stopped with code {result.returncode}, see {log_path}")
+    for line in text.splitlines():
+        # the Icarus shim reports an analog step rejected across a clock edge and keeps its own time
+        if "time reversal" in line and "Icarus Shim" in line:
+            continue
+        for marker in ("Error", "ERROR", "doAnalyses", "aborted", "Timestep too small", "failed"):
+            if marker in line:
+                raise MeasurementError(f"ngspice reported '{line.strip()}', see {log_path}")
+    return corner.folder / f"{job.name}.txt"
+
+
+BEFORE_STROBE_S = 10e-9
+WAVES = ["v(out)", "v(vref)", "v(seq_strobe)", "i(vsupply)"]
+
+
+def strobe_end_points(corner, path, count, extra=()):
+    """Buffer output and vref just before each of the first count strobes."""
+    columns = measure.read_wrdata(path, WAVES + list(extra))
+    strobes = measure.rising_edges(columns["time"], columns["v(seq_strobe)"], 0.5 * corner.dvdd)
+    if len(strobes) < count:
+        raise MeasurementError(f"{path}: {len(strobes)} strobes, expected {count}")
+    strobes = strobes[:count]
+    spacing = np.diff(strobes)
+    if spacing.size and np.max(np.abs(spacing - PERIOD_S)) > 2e-9:
+        raise MeasurementError(f"{path}: strobes are not one period apart: {spacing}")
+    instants = strobes - BEFORE_STROBE_S
+    ends = measure.value_at(columns["time"], columns["v(out)"], instants)
+    refs = measure.value_at(columns["time"], columns["v(vref)"], instants)
+    return columns, strobes, ends, refs
+
+
+def trim(corner, target, sampling=False):
+    """Control voltage whose end point is target, by a secant over two one-period probes."""
+    first = SETTLED_GUESS.get(corner.name, 0.74)
+    path = run(corner, Run("probe1", first, periods=1, sampling=sampling))
+    first_end = strobe_end_points(corner, path, 1)[2][0]
+    second = first * (target - VINIT) / (first_end - VINIT)
+    path = run(corner, Run("probe2", second, periods=1, sampling=sampling))
+    second_end = strobe_end_points(corner, path, 1)[2][0]
+    return measure.secant(first, first_end, second, second_end, target), 2

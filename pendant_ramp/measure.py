@@ -1,0 +1,122 @@
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(lines) < 2:
+        raise MeasurementError(f"{path} holds no data")
+    header = [name.lower() for name in lines[0]]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    columns = {"time": data[:, 0]}
+    for name in names:
+        if name.lower() not in header:
+            raise MeasurementError(f"{path} has no column {name}")
+        columns[name] = data[:, header.index(name.lower())]
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return columns
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal crosses threshold upwards, interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasurementError("time and signal must be equal arrays of two points or more")
+    above = signal >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, signal, instants):
+    """Signal interpolated at each instant, which must lie inside the record."""
+    time = np.asarray(time, dtype=float)
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.size == 0:
+        raise MeasurementError("no instants to sample")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasurementError("an instant lies outside the record")
+    return np.interp(instants, time, signal)
+
+
+def endpoint_error_mv(end_points, reference):
+    """Worst distance of the end points from the reference, in mV."""
+    end_points = np.atleast_1d(np.asarray(end_points, dtype=float))
+    reference = np.broadcast_to(np.asarray(reference, dtype=float), end_points.shape)
+    if end_points.size == 0:
+        raise MeasurementError("no end points")
+    if not np.all(np.isfinite(end_points)) or not np.all(np.isfinite(reference)):
+        raise MeasurementError("an end point or reference is not finite")
+    return float(np.max(np.abs(end_points - reference)) * 1e3)
+
+
+def supply_current_ua(time, branch_current, start, stop):
+    """Average current drawn from a supply source over [start, stop], in uA.
+
+    ngspice gives a source's branch current flowing into its positive node,
+    so a supply that delivers current reads negative.
+    """
+    time = np.asarray(time, dtype=float)
+    branch_current = np.asarray(branch_current, dtype=float)
+    if not stop > start:
+        raise MeasurementError("the window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("the window lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, branch_current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return float(-charge / (stop - start) * 1e6)
+
+
+def inl_uv(instants, values, fraction=0.9):
+    """INL against the end-point line over the middle fraction of the span, in uV.
+
+    The samples are taken in time order on a rising ramp.
+    """
+    instants = np.asarray(instants, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if instants.shape != values.shape or instants.ndim != 1:
+        raise MeasurementError("instants and values must be equal one-dimensional arrays")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(instants)):
+        raise MeasurementError("a sample is not finite")
+    if np.any(np.diff(instants) <= 0):
+        raise MeasurementError("instants must rise")
+    low, high = values.min(), values.max()
+    margin = 0.5 * (1.0 - fraction) * (high - low)
+    keep = (values >= low + margin) & (values <= high - margin)
+    if np.count_nonzero(keep) < 3:
+        raise MeasurementError("fewer than three samples in the fitted span")
+    t, v = instants[keep], values[keep]
+    line = v[0] + (v[-1] - v[0]) * (t - t[0]) / (t[-1] - t[0])
+    return float(np.max(np.abs(v - line)) * 1e6)
+
+
+def secant(x0, y0, x1, y1, target):
+    """Next probe of a secant search for y(x) = target."""
+    if x1 == x0 or y1 == y0 or not all(map(math.isfinite, (x0, y0, x1, y1, target))):
+        raise MeasurementError("the secant has no slope")
+    return x1 + (target - y1) * (x1 - x0) / (y1 - y0)

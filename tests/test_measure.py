@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+from pendant_ramp import measure
+from pendant_ramp.measure import MeasurementError
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_wrdata_columns(tmp_path):
+    path = write(tmp_path / "a.txt", " time v(out) i(vdd)\n 0 1.0 -2e-6\n 1e-6 1.5 -3e-6\n")
+    columns = measure.read_wrdata(path, ["v(out)", "i(vdd)"])
+    assert columns["time"].tolist() == [0, 1e-6]
+    assert columns["v(out)"].tolist() == [1.0, 1.5]
+    assert columns["i(vdd)"].tolist() == [-2e-6, -3e-6]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(out)\n",
+    " time v(out)\n 0 1.0\n 1e-6\n",
+    " time v(out)\n 0 1.0\n 1e-6 abc\n",
+    " time v(out)\n 0 nan\n 1e-6 1.0\n",
+    " time v(out)\n 1e-6 1.0\n 0 1.0\n",
+    " time v(ramp)\n 0 1.0\n 1e-6 1.0\n",
+])
+def test_wrdata_garbled_fails(tmp_path, text):
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(write(tmp_path / "b.txt", text), ["v(out)"])
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(tmp_path / "none.txt", ["v(out)"])
+
+
+def test_rising_edges_not_falling():
+    time = np.arange(10.0)
+    signal = np.array([0, 0, 1, 1, 0, 0, 0, 1, 1, 0], dtype=float)
+    assert measure.rising_edges(time, signal, 0.5) == pytest.approx([1.5, 6.5])
+
+
+def test_endpoint_error_known_answer():
+    assert measure.endpoint_error_mv([1.254, 1.251], 1.25) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("points", [[1.2541, 1.2470], [1.2470, 1.2541]])
+def test_endpoint_error_worst_in_either_order(points):
+    assert measure.endpoint_error_mv(points, 1.25) == pytest.approx(4.1)
+
+
+def test_endpoint_error_below_reference_counts():
+    assert measure.endpoint_error_mv([1.243], 1.25) == pytest.approx(7.0)
+
+
+def test_endpoint_error_per_point_reference():
+    assert measure.endpoint_error_mv([1.26, 1.24], [1.255, 1.245]) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("points", [[], [np.nan]])
+def test_endpoint_error_bad_input_fails(points):
+    with pytest.raises(MeasurementError):
+        measure.endpoint_error_mv(points, 1.25)
+
+
+def test_value_at_outside_record_fails():
+    with pytest.raises(MeasurementError):
+        measure.value_at([0, 1], [0, 1], [1.5])
+
+
+def test_supply_current_sign_and_size():
+    time = np.linspace(0, 100e-6, 101)
+    current = np.where(time < 50e-6, -10e-6, -30e-6)
+    assert measure.supply_current_ua(time, current, 0, 100e-6) == pytest.approx(20.0, rel=0.02)
+    assert measure.supply_current_ua(time, current, 60e-6, 100e-6) == pytest.approx(30.0)
+
+
+def test_supply_current_window_outside_fails():
+    with pytest.raises(MeasurementError):
+        measure.supply_current_ua([0, 1], [0, 0], 0.5, 2)
+
+
+def test_inl_parabola_known_answer():
+    instants = np.linspace(0, 1, 201)
+    bow = 400e-6
+    values = 0.25 + instants + 4 * bow * instants * (1 - instants)
+    # the middle 90% by value is close to the middle 90% in time, where the bow is 4 bow t (1 - t)
+    span = values.max() - values.min()
+    kept = instants[(values >= values.min() + 0.05 * span) & (values <= values.max() - 0.05 * span)]
+    expected = bow * (kept[-1] - kept[0]) ** 2 * 1e6
+    assert measure.inl_uv(instants, values) == pytest.approx(expected, rel=0.01)
+
+
+def test_inl_sign_of_bow_does_not_matter():
+    instants = np.linspace(0, 1, 101)
+    up = 0.25 + instants + 1e-3 * np.sin(np.pi * instants)
+    down = 0.25 + instants - 1e-3 * np.sin(np.pi * instants)
+    assert measure.inl_uv(instants, up) == pytest.approx(measure.inl_uv(instants, down))
+
+
+def test_inl_ignores_ends_outside_middle_span():
+    instants = np.linspace(0, 1, 101)
+    values = 0.25 + instants.copy()
+    values[0] += 0.02
+    values[-1] -= 0.02
+    assert measure.inl_uv(instants, values) < 1e-6
+
+
+def test_inl_straight_line_is_zero():
+    instants = np.linspace(0, 97e-6, 98)
+    assert measure.inl_uv(instants, 0.25 + instants * 1e4) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("instants, values", [
+    ([0, 1], [0, 1]),
+    ([0, 2, 1, 3], [0, 1, 2, 3]),
+    ([0, 1, 2, 3], [0, 1, np.nan, 3]),
+    ([0, 1, 2], [0, 1]),
+])
+def test_inl_bad_input_fails(instants, values):
+    with pytest.raises(MeasurementError):
+        measure.inl_uv(instants, values)
+
+
+def test_secant_known_answer():
+    assert measure.secant(0.7, 1.20, 0.8, 1.30, 1.25) == pytest.approx(0.75)
+    assert measure.secant(0.8, 1.30, 0.7, 1.20, 1.25) == pytest.approx(0.75)
+
+
+def test_secant_flat_fails():
+    with pytest.raises(MeasurementError):
+        measure.secant(0.7, 1.2, 0.8, 1.2, 1.25)
