@@ -1,14 +1,13 @@
-import sys
-
 from pendant_ramp import bench, measure
-from pendant_ramp.bench import Corner, Run
+from pendant_ramp.bench import Run
 
 PERIODS = 6
 
 
-def main():
-    corner = Corner.from_environment()
-    settled, probes = bench.trim(corner, bench.VREF)
+def endpoint(corner):
+    # settle on this circuit's own trip point, so the comparator's offset stays in the error
+    trip, bias = bench.find_trip(corner)
+    settled, probes = bench.trim(corner, trip, bias=bias)
 
     # two fine up steps above the settled value, the worse side
     preset = settled
@@ -21,6 +20,7 @@ def main():
 
     for number, (end, ref) in enumerate(zip(ends, refs), start=1):
         print(f"end{number}_mv = {(end - ref) * 1e3:.4f}")
+    print(f"trip_offset_mv = {(trip - bench.VREF) * 1e3:.4f}")
     print(f"settled_vctrl_v = {settled:.6f}")
     print(f"preset_vctrl_v = {preset:.6f}")
     print(f"probes = {probes}")
@@ -29,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, OSError) as error:
-        print(f"endpoint bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(endpoint, "endpoint")

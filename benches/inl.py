@@ -1,13 +1,10 @@
-import sys
-
 from pendant_ramp import bench, measure
-from pendant_ramp.bench import Corner, Run
+from pendant_ramp.bench import Run
 
 BEFORE_HOLD_S = 2e-9
 
 
-def main():
-    corner = Corner.from_environment()
+def inl(corner):
     settled, probes = bench.trim(corner, bench.VREF, sampling=True)
 
     path = bench.run(corner, Run("period", settled, periods=1, sampling=True, extra=("v(track)", "v(seq_step)")))
@@ -31,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, OSError) as error:
-        print(f"inl bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(inl, "inl")

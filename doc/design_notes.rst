@@ -69,3 +69,8 @@ Clock edges in the logic domain
    seen in six runs of six periods. The benches check that the strobes stay exactly one period apart,
    which would catch a clock edge counted twice. A clock fed as an analog pulse avoids the problem but
    costs about 40 s a period in breakpoints.
+
+Level shifter internal nodes
+   With 2 fF on the cross-coupled nodes, a whole-circuit run with the switched ADC load stopped with
+   "timestep too small" at a level shifter's first edge. The wire estimate on those nodes was raised to
+   5 fF, closer to a drawn pair with its output inverter, and the run completes.

@@ -20,7 +20,7 @@ xnoutb outb nodeb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=
 
 * wire loads
 xcw_inb inb vssa cparasitic c=2f
-xcw_a nodea vssa cparasitic c=2f
-xcw_b nodeb vssa cparasitic c=2f
+xcw_a nodea vssa cparasitic c=5f
+xcw_b nodeb vssa cparasitic c=5f
 
 .ends

@@ -1,4 +1,5 @@
 import os
+import sys
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -60,10 +61,6 @@ class Run:
         return RESET_S + (self.periods + 0.02) * PERIOD_S
 
     def deck(self, corner):
-        vvp = ROOT / "build" / "sequencer.vvp"
-        if not vvp.exists():
-            raise MeasurementError(f"{vvp} is missing: run make first")
-        high = corner.dvdd
         lines = [
             f"pendant-ramp {self.name}",
             f".include {corner.header}",
@@ -72,13 +69,49 @@ class Run:
             "",
             "* supplies and references",
             f"vsupply vdda 0 {corner.vdd}",
-            f"vlogic dvdd 0 {high}",
+            f"vlogic dvdd 0 {corner.dvdd}",
             "iref vdda ibias 1u",
             f"vref_source vref_quiet 0 {VREF}",
             f"rref vref_quiet vref {SOURCE_OHMS}",
-            f"vinit_source vinit_quiet 0 {VINIT}",
+            f"vinit_source vinit_quiet 0 {self.vinit_wave()}",
             f"rinit vinit_quiet vinit {SOURCE_OHMS}",
             "",
+            *self.logic(corner),
+            "xdut out vref vinit ibias seq_init seq_step seq_strobe seq_pre_up seq_pre_dn seq_share seq_gear"
+            " seq_vreset decision dvdd vdda 0 pendant_ramp",
+            "",
+        ]
+        lines += self.load(corner.vdd)
+        lines += [
+            "* a 10 Tohm shunt on every node defines the switched nodes at the operating point,",
+            "* which otherwise fails and drops the .ic; it leaks under 1 uV a period from Ch",
+            ".option rshunt=1e13",
+            *self.initial(),
+            f".tran 5n {self.stop_time():.9g} 0 100n",
+            ".save " + " ".join(WAVES + list(self.extra)),
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            "run",
+            f"wrdata {self.name}.txt " + " ".join(WAVES + list(self.extra)),
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def vinit_wave(self):
+        return f"{VINIT}"
+
+    def initial(self):
+        return [f".ic v(xdut.vctrl)={self.vctrl:.9f}"]
+
+    def logic(self, corner):
+        vvp = ROOT / "build" / "sequencer.vvp"
+        if not vvp.exists():
+            raise MeasurementError(f"{vvp} is missing: run make first")
+        high = corner.dvdd
+        return [
             "* sequencer in the logic domain",
             f".model clock_source d_osc cntl_array=[-1 1] freq_array=[{1e9 / CLOCK_NS} {1e9 / CLOCK_NS}]",
             "aclock 0 clk clock_source",
@@ -94,29 +127,7 @@ class Run:
             f".model to_analog dac_bridge out_low=0 out_high={high} out_undef=0 t_rise=5n t_fall=5n",
             "ato_analog [init step strobe pre_up pre_dn share gear vreset ready]"
             " [seq_init seq_step seq_strobe seq_pre_up seq_pre_dn seq_share seq_gear seq_vreset ready_a] to_analog",
-            "",
-            "xdut out vref vinit ibias seq_init seq_step seq_strobe seq_pre_up seq_pre_dn seq_share seq_gear"
-            " seq_vreset decision dvdd vdda 0 pendant_ramp",
-            "",
         ]
-        lines += self.load(corner.vdd)
-        lines += [
-            "* a 10 Tohm shunt on every node defines the switched nodes at the operating point,",
-            "* which otherwise fails and drops the .ic; it leaks under 1 uV a period from Ch",
-            ".option rshunt=1e13",
-            f".ic v(xdut.vctrl)={self.vctrl:.9f}",
-            f".tran 5n {self.stop_time():.9g} 0 100n",
-            ".save " + " ".join(WAVES + list(self.extra)),
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
-            "run",
-            f"wrdata {self.name}.txt " + " ".join(WAVES + list(self.extra)),
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
 
     def load(self, vdd):
         if not self.sampling:
@@ -133,21 +144,92 @@ class Run:
         ]
 
 
+STROBE_SPACING_S = 4e-6
+TRIP_START_S = 2e-6
+DECISION_AFTER_S = 150e-9
+
+
+@dataclass
+class TripRun(Run):
+    """The whole circuit held in init while vinit sweeps past the comparator's trip point.
+
+    The sequencer is replaced by sources on its pins, and the analog netlist is unchanged, so the
+    mismatch draw is that of the loop runs.
+    """
+    low: float = VREF - 0.02
+    high: float = VREF + 0.02
+    strobes: int = 40
+
+    def stop_time(self):
+        return TRIP_START_S + self.strobes * STROBE_SPACING_S
+
+    def vinit_wave(self):
+        end = self.stop_time()
+        return f"pwl(0 {self.low:.7f} {TRIP_START_S} {self.low:.7f} {end:.9g} {self.high:.7f})"
+
+    def logic(self, corner):
+        high = corner.dvdd
+        first = TRIP_START_S + 0.5 * STROBE_SPACING_S
+        quiet = ["seq_step", "seq_pre_up", "seq_pre_dn", "seq_share", "seq_gear", "seq_vreset"]
+        return [
+            "* sequencer pins from sources: init holds the ramp on vinit, strobes come every few us",
+            f"vseq_init seq_init 0 {high}",
+            f"vseq_strobe seq_strobe 0 pulse(0 {high} {first:.9g} 1n 1n {CLOCK_NS - 1}n {STROBE_SPACING_S})",
+            *[f"v{name} {name} 0 0" for name in quiet],
+        ]
+
+
+def trip_point(corner, job):
+    """Buffer output level at which this circuit's own comparator changes its decision."""
+    path = run(corner, job)
+    columns = measure.read_wrdata(path, WAVES + ["v(decision)", "v(xdut.ib_conv)"])
+    time = columns["time"]
+    strobes = measure.rising_edges(time, columns["v(seq_strobe)"], 0.5 * corner.dvdd)
+    if len(strobes) != job.strobes:
+        raise MeasurementError(f"{path}: {len(strobes)} strobes, expected {job.strobes}")
+    levels = measure.value_at(time, columns["v(out)"], strobes - BEFORE_STROBE_S)
+    decisions = measure.value_at(time, columns["v(decision)"], strobes + DECISION_AFTER_S) > 0.5 * corner.dvdd
+    return measure.trip_point(levels, decisions), columns["v(xdut.ib_conv)"][0]
+
+
+def find_trip(corner):
+    """Trip point by a coarse and a fine sweep; the bias node checks that the draw is the loop's."""
+    vctrl = SETTLED_GUESS.get(corner.name, 0.74)
+    saved = ("v(decision)", "v(xdut.ib_conv)")
+    coarse, bias = trip_point(corner, TripRun("trip_coarse", vctrl, 0, extra=saved))
+    fine, fine_bias = trip_point(corner, TripRun("trip_fine", vctrl, 0, low=coarse - 1.5e-3, high=coarse + 1.5e-3,
+                                                 strobes=30, extra=saved))
+    if abs(fine_bias - bias) > 1e-6:
+        raise MeasurementError("the two trip sweeps drew different mismatch")
+    return fine, bias
+
+
+# solver settings tried in turn when a run stalls on its step size or across a clock edge
+RETRIES = [[], [".option method=trap"]]
+
+
 def run(corner, job, timeout_s=3000):
-    deck_path = corner.folder / f"{job.name}.sp"
-    deck_path.write_text(job.deck(corner))
-    log_path = corner.folder / f"{job.name}.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout_s)
-    text = log_path.read_text(errors="replace")
+    """Run one deck; a stalled run is repeated once with trapezoidal integration."""
+    for attempt, options in enumerate(RETRIES, start=1):
+        deck_path = corner.folder / f"{job.name}.sp"
+        text = job.deck(corner).replace(".option rshunt=1e13", "\n".join([".option rshunt=1e13"] + options))
+        deck_path.write_text(text)
+        log_path = corner.folder / f"{job.name}.log"
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=timeout_s)
+        log_text = log_path.read_text(errors="replace")
+        stalled = "Timestep too small" in log_text or "time reversal" in log_text
+        if stalled and attempt < len(RETRIES):
+            print(f"note: {job.name} stalled, repeated with {RETRIES[attempt]}", file=sys.stderr)
+            (corner.folder / f"{job.name}.attempt{attempt}.log").write_text(log_text)
+            continue
+        break
     if result.returncode != 0:
         raise MeasurementError(f"ngspice stopped with code {result.returncode}, see {log_path}")
-    for line in text.splitlines():
-        # the Icarus shim reports an analog step rejected across a clock edge and keeps its own time
-        if "time reversal" in line and "Icarus Shim" in line:
-            continue
-        for marker in ("Error", "ERROR", "doAnalyses", "aborted", "Timestep too small", "failed"):
+    for line in log_text.splitlines():
+        for marker in ("Error", "ERROR", "doAnalyses", "aborted", "Timestep too small", "failed",
+                       "time is behind"):
             if marker in line:
                 raise MeasurementError(f"ngspice reported '{line.strip()}', see {log_path}")
     return corner.folder / f"{job.name}.txt"
@@ -173,12 +255,25 @@ def strobe_end_points(corner, path, count, extra=()):
     return columns, strobes, ends, refs
 
 
-def trim(corner, target, sampling=False):
+def trim(corner, target, sampling=False, bias=None):
     """Control voltage whose end point is target, by a secant over two one-period probes."""
     first = SETTLED_GUESS.get(corner.name, 0.74)
-    path = run(corner, Run("probe1", first, periods=1, sampling=sampling))
+    path = run(corner, Run("probe1", first, periods=1, sampling=sampling, extra=("v(xdut.ib_conv)",)))
+    if bias is not None:
+        probe_bias = measure.read_wrdata(path, ["v(xdut.ib_conv)"])["v(xdut.ib_conv)"][0]
+        if abs(probe_bias - bias) > 1e-6:
+            raise MeasurementError("the trip sweep and the loop drew different mismatch")
     first_end = strobe_end_points(corner, path, 1)[2][0]
     second = first * (target - VINIT) / (first_end - VINIT)
     path = run(corner, Run("probe2", second, periods=1, sampling=sampling))
     second_end = strobe_end_points(corner, path, 1)[2][0]
     return measure.secant(first, first_end, second, second_end, target), 2
+
+
+def main(body, name):
+    """Run a bench body, turning any measurement failure into a non-zero exit."""
+    try:
+        body(Corner.from_environment())
+    except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

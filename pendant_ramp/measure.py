@@ -120,3 +120,21 @@ def secant(x0, y0, x1, y1, target):
     if x1 == x0 or y1 == y0 or not all(map(math.isfinite, (x0, y0, x1, y1, target))):
         raise MeasurementError("the secant has no slope")
     return x1 + (target - y1) * (x1 - x0) / (y1 - y0)
+
+
+def trip_point(levels, decisions):
+    """Level at which a rising sweep turns the decision from low (1) to high (0).
+
+    The decision must be 1 for every level below the trip and 0 for every level above it.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if levels.shape != decisions.shape or levels.size < 2:
+        raise MeasurementError("levels and decisions must be equal arrays of two or more")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("the sweep must rise")
+    flips = np.nonzero(decisions[:-1] != decisions[1:])[0]
+    if len(flips) != 1 or not decisions[0] or decisions[-1]:
+        raise MeasurementError(f"the decisions do not change once from low to high: {decisions.astype(int)}")
+    index = flips[0]
+    return float(0.5 * (levels[index] + levels[index + 1]))

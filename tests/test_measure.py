@@ -133,3 +133,20 @@ def test_secant_known_answer():
 def test_secant_flat_fails():
     with pytest.raises(MeasurementError):
         measure.secant(0.7, 1.2, 0.8, 1.2, 1.25)
+
+
+def test_trip_point_known_answer():
+    levels = [1.240, 1.245, 1.250, 1.255]
+    assert measure.trip_point(levels, [1, 1, 0, 0]) == pytest.approx(1.2475)
+
+
+@pytest.mark.parametrize("decisions", [[0, 0, 1, 1], [1, 0, 1, 0], [1, 1, 1, 1], [0, 0, 0, 0]])
+def test_trip_point_wrong_sense_or_no_flip_fails(decisions):
+    with pytest.raises(MeasurementError):
+        measure.trip_point([1.240, 1.245, 1.250, 1.255], decisions)
+
+
+@pytest.mark.parametrize("levels, decisions", [([1.25], [1]), ([1.25, 1.24], [1, 0]), ([1.2, 1.3], [1])])
+def test_trip_point_bad_input_fails(levels, decisions):
+    with pytest.raises(MeasurementError):
+        measure.trip_point(levels, decisions)
