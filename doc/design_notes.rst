@@ -74,3 +74,8 @@ Level shifter internal nodes
    With 2 fF on the cross-coupled nodes, a whole-circuit run with the switched ADC load stopped with
    "timestep too small" at a level shifter's first edge. The wire estimate on those nodes was raised to
    5 fF, closer to a drawn pair with its output inverter, and the run completes.
+
+Trip-point sweep under mismatch
+   The fine sweep of vinit was centred on the coarse trip point, which is a level at the buffer output,
+   so a sample with a 3 mV buffer offset swept past its trip point and never saw the decision change.
+   The fine sweep is now centred on the coarse trip point less the buffer's measured offset from vinit.

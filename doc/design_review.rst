@@ -74,10 +74,10 @@ reason why none was, and the test or run that covers it.
      - A trim to vref hides the comparator's offset, so a sample whose comparator trips 30 mV low
        still passes the mismatch row.
      - Hides offset under mismatch
-     - Each sample must be trimmed to its own comparator's strobed trip point and its error still
+     - Each run is trimmed to its own comparator's strobed trip point, and its error is still
        measured against vref.
-     - endpoint_mismatch. The trip-point trim is not built yet, so the row is listed in
-       signoff/pending.
+     - endpoint_mismatch and every endpoint run. Each run first sweeps vinit past its own
+       comparator's trip point with the Init switch closed, then trims to that point.
    * - 10
      - No transistor run starts from reset, so a dead vreset path or a dead coarse path passes.
      - Hides a dead start-up path

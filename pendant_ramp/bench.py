@@ -85,7 +85,7 @@ class Run:
         lines += [
             "* a 10 Tohm shunt on every node defines the switched nodes at the operating point,",
             "* which otherwise fails and drops the .ic; it leaks under 1 uV a period from Ch",
-            ".option rshunt=1e13",
+            ".option rshunt=1e13 itl1=400",
             *self.initial(),
             f".tran 5n {self.stop_time():.9g} 0 100n",
             ".save " + " ".join(WAVES + list(self.extra)),
@@ -147,6 +147,7 @@ class Run:
 STROBE_SPACING_S = 4e-6
 TRIP_START_S = 2e-6
 DECISION_AFTER_S = 150e-9
+TRIP_WAVES = ("v(decision)", "v(vinit)", "v(xdut.ib_conv)")
 
 
 @dataclass
@@ -180,39 +181,45 @@ class TripRun(Run):
 
 
 def trip_point(corner, job):
-    """Buffer output level at which this circuit's own comparator changes its decision."""
+    """Buffer output level at which this circuit's own comparator changes its decision.
+
+    Also returns the buffer's offset from vinit, which places the next sweep, and the bias node,
+    which shows which mismatch draw the run had.
+    """
     path = run(corner, job)
-    columns = measure.read_wrdata(path, WAVES + ["v(decision)", "v(xdut.ib_conv)"])
+    columns = measure.read_wrdata(path, WAVES + list(TRIP_WAVES))
     time = columns["time"]
     strobes = measure.rising_edges(time, columns["v(seq_strobe)"], 0.5 * corner.dvdd)
     if len(strobes) != job.strobes:
         raise MeasurementError(f"{path}: {len(strobes)} strobes, expected {job.strobes}")
     levels = measure.value_at(time, columns["v(out)"], strobes - BEFORE_STROBE_S)
+    inputs = measure.value_at(time, columns["v(vinit)"], strobes - BEFORE_STROBE_S)
     decisions = measure.value_at(time, columns["v(decision)"], strobes + DECISION_AFTER_S) > 0.5 * corner.dvdd
-    return measure.trip_point(levels, decisions), columns["v(xdut.ib_conv)"][0]
+    offset = float(np.median(levels - inputs))
+    return measure.trip_point(levels, decisions), offset, columns["v(xdut.ib_conv)"][0]
 
 
 def find_trip(corner):
     """Trip point by a coarse and a fine sweep; the bias node checks that the draw is the loop's."""
     vctrl = SETTLED_GUESS.get(corner.name, 0.74)
-    saved = ("v(decision)", "v(xdut.ib_conv)")
-    coarse, bias = trip_point(corner, TripRun("trip_coarse", vctrl, 0, extra=saved))
-    fine, fine_bias = trip_point(corner, TripRun("trip_fine", vctrl, 0, low=coarse - 1.5e-3, high=coarse + 1.5e-3,
-                                                 strobes=30, extra=saved))
+    coarse, offset, bias = trip_point(corner, TripRun("trip_coarse", vctrl, 0, extra=TRIP_WAVES))
+    centre = coarse - offset
+    fine, _, fine_bias = trip_point(corner, TripRun("trip_fine", vctrl, 0, low=centre - 1.5e-3,
+                                                    high=centre + 1.5e-3, strobes=30, extra=TRIP_WAVES))
     if abs(fine_bias - bias) > 1e-6:
         raise MeasurementError("the two trip sweeps drew different mismatch")
     return fine, bias
 
-
 # solver settings tried in turn when a run stalls on its step size or across a clock edge
-RETRIES = [[], [".option method=trap"]]
+RETRIES = [([], "100n"), ([".option method=trap"], "100n"), ([], "20n")]
 
 
 def run(corner, job, timeout_s=3000):
-    """Run one deck; a stalled run is repeated once with trapezoidal integration."""
-    for attempt, options in enumerate(RETRIES, start=1):
+    """Run one deck; a stalled run is repeated with trapezoidal integration, then with a 20 ns step."""
+    for attempt, (options, max_step) in enumerate(RETRIES, start=1):
         deck_path = corner.folder / f"{job.name}.sp"
-        text = job.deck(corner).replace(".option rshunt=1e13", "\n".join([".option rshunt=1e13"] + options))
+        text = job.deck(corner).replace(" 0 100n\n", f" 0 {max_step}\n")
+        text = text.replace(".option rshunt=1e13 itl1=400", "\n".join([".option rshunt=1e13 itl1=400"] + options))
         deck_path.write_text(text)
         log_path = corner.folder / f"{job.name}.log"
         with open(log_path, "w") as log:
