@@ -79,3 +79,14 @@ Trip-point sweep under mismatch
    The fine sweep of vinit was centred on the coarse trip point, which is a level at the buffer output,
    so a sample with a 3 mV buffer offset swept past its trip point and never saw the decision change.
    The fine sweep is now centred on the coarse trip point less the buffer's measured offset from vinit.
+
+Operating point at fast under mismatch
+   Seven of the eight fast mismatch samples lost their operating point with the default 100 Newton
+   iterations, fell back to a transient operating point and so dropped the preset of vctrl. The
+   whole-circuit decks allow 400 iterations (``itl1``), and the sample converges by gmin stepping.
+
+Runs that stall
+   Two of 27 endpoint runs stopped with "timestep too small" at a level shifter or at the decision
+   node, once with trapezoidal integration too. A stalled run is repeated with trapezoidal integration
+   and then with a 20 ns step limit, and the bench's log names every repeat. The level shifter's
+   regenerative nodes are the usual place, so its sizing is the first suspect when a run stalls.

@@ -210,23 +210,30 @@ def find_trip(corner):
         raise MeasurementError("the two trip sweeps drew different mismatch")
     return fine, bias
 
-# solver settings tried in turn when a run stalls on its step size or across a clock edge
-RETRIES = [([], "100n"), ([".option method=trap"], "100n"), ([], "20n")]
+# settings tried in turn when the operating point fails or a run stalls on its step size;
+# the 1 Tohm shunt leaks about 4 uV a period from Ch, against under 1 uV for the first
+RETRIES = [
+    ("1e13", [], "100n"),
+    ("1e12", [], "100n"),
+    ("1e12", [".option method=trap"], "100n"),
+    ("1e12", [], "20n"),
+]
 
 
 def run(corner, job, timeout_s=3000):
-    """Run one deck; a stalled run is repeated with trapezoidal integration, then with a 20 ns step."""
-    for attempt, (options, max_step) in enumerate(RETRIES, start=1):
+    """Run one deck, repeating it with the next settings while it stalls."""
+    for attempt, (shunt, options, max_step) in enumerate(RETRIES, start=1):
         deck_path = corner.folder / f"{job.name}.sp"
         text = job.deck(corner).replace(" 0 100n\n", f" 0 {max_step}\n")
-        text = text.replace(".option rshunt=1e13 itl1=400", "\n".join([".option rshunt=1e13 itl1=400"] + options))
+        text = text.replace(".option rshunt=1e13 itl1=400",
+                            "\n".join([f".option rshunt={shunt} itl1=400"] + options))
         deck_path.write_text(text)
         log_path = corner.folder / f"{job.name}.log"
         with open(log_path, "w") as log:
             result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder, stdout=log,
                                     stderr=subprocess.STDOUT, timeout=timeout_s)
         log_text = log_path.read_text(errors="replace")
-        stalled = "Timestep too small" in log_text or "time reversal" in log_text
+        stalled = any(mark in log_text for mark in ("Timestep too small", "time reversal", "Transient op started"))
         if stalled and attempt < len(RETRIES):
             print(f"note: {job.name} stalled, repeated with {RETRIES[attempt]}", file=sys.stderr)
             (corner.folder / f"{job.name}.attempt{attempt}.log").write_text(log_text)
@@ -235,7 +242,8 @@ def run(corner, job, timeout_s=3000):
     if result.returncode != 0:
         raise MeasurementError(f"ngspice stopped with code {result.returncode}, see {log_path}")
     for line in log_text.splitlines():
-        for marker in ("Error", "ERROR", "doAnalyses", "aborted", "Timestep too small", "failed",
+        # a transient operating point means every DC method failed, and it drops the .ic
+        for marker in ("Error", "ERROR", "doAnalyses", "aborted", "Timestep too small", "Transient op",
                        "time is behind"):
             if marker in line:
                 raise MeasurementError(f"ngspice reported '{line.strip()}', see {log_path}")
