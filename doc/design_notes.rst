@@ -90,3 +90,9 @@ Runs that stall
    node, once with trapezoidal integration too. A stalled run is repeated with trapezoidal integration
    and then with a 20 ns step limit, and the bench's log names every repeat. The level shifter's
    regenerative nodes are the usual place, so its sizing is the first suspect when a run stalls.
+
+Bridge nodes at the operating point
+   Three fast mismatch samples still fell back to a transient operating point with the 1 Tohm shunt.
+   Removing the bridge, the core or the level shifters let them converge. The whole-circuit decks now
+   also start the fine, coarse and series nodes of the bridge at 0 V, which is harmless because each is
+   precharged before its first share.

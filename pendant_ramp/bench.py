@@ -104,7 +104,8 @@ class Run:
         return f"{VINIT}"
 
     def initial(self):
-        return [f".ic v(xdut.vctrl)={self.vctrl:.9f}"]
+        # the bridge's switched nodes are precharged before every share, so any start will do
+        return [f".ic v(xdut.vctrl)={self.vctrl:.9f} v(xdut.fine)=0 v(xdut.coarse)=0 v(xdut.xbridge.middle)=0"]
 
     def logic(self, corner):
         vvp = ROOT / "build" / "sequencer.vvp"
