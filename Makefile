@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
@@ -20,11 +21,16 @@ pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
 signoff: rtl
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		start=$$(date +%s); \
-		signoff run $$config || exit 1; \
+		signoff run $$config | tee build/$$name.signoff.log; \
+		status=$${PIPESTATUS[0]}; \
 		echo "$$config: wall time $$(( $$(date +%s) - start )) s"; \
-	done
+		[ $$status -eq 0 ] || exit $$status; \
+	done; \
+	for config in $(CONFIGS); do tail -n 1 build/$$(basename $$config .toml).signoff.log; done
 
 test: rtl pytest signoff
 

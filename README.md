@@ -5,9 +5,10 @@ baseband ADC in an IHP SG13G2 radio transceiver. It lets a digital tester run th
 linear-histogram DNL and INL test with an on-chip ramp. The ramp runs from 0.25 V to 1.25 V with a
 period of 99.94 us, and once per period a comparator checks its end point against Vref. The decision
 precharges a small capacitor to one rail, which then shares its charge with the large capacitor that
-holds the control voltage of the charging current. After calibration the end point stays within
-15 mV of Vref over process, supply (3.0 to 3.6 V), temperature (-20 to 85 C) and mismatch, while the
-circuit draws about 19 uA from the 3.3 V rail.
+holds the control voltage of the charging current. The specification asks for the calibrated end
+point to stay within 15 mV of Vref over process, supply (3.0 to 3.6 V), temperature (-20 to 85 C) and
+mismatch, and within 8 mV at typical, for at most 40 uA from the 3.3 V rail. The results below say
+which of these the schematic meets today.
 
 The technique follows the charge-sharing calibration described in "On-chip adaptive saw-tooth
 generator for linear-histogram ADC BIST" (section 4), and the cascode-mirror ramp of "Ramp Generator
@@ -50,7 +51,33 @@ for ADC Built-In-Self Test" (section 3).
 
 ## Results
 
-RESULTS
+<!-- results: written by python3 -m pendant_ramp.readme, do not edit by hand -->
+The table is signoff's specification table from `signoff run signoff/pendant_ramp.toml` of 2026-12-23 22:43 UTC,
+copied unchanged. Every figure comes from the schematic, because no block is drawn yet.
+Rows marked open stand in signoff/pending with their reasons.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| calibrated INL at the buffer output, end-point fit over the middle 90% of the span, extracted core | at most 250 | 27.317 | uV | tt | 6.12 | 27.317 | met on the schematic |
+| calibrated INL, stretch limit | at most 120 | 27.317 | uV | tt | 6.12 | 27.317 | met on the schematic (stretch) |
+| end-point error under mismatch, comparator and buffer offsets untrimmed | at most 15 | 7.4667 | mV | fast sample 6 | 1.7899 | 7.4667 | met on the schematic |
+| end-point error at every corner, the main function on transistors | at most 15 | 6.3208 | mV | fast | 3.2915 | 6.3208 | met on the schematic |
+| end-point error at typical, the main function on transistors | at most 8 | 4.5762 | mV | tt | 4.5762 | 4.5762 | met on the schematic |
+| average current from the 3.3 V rail over one calibrated period | at most 40 | 18.927 | uA | tt | 18.927 | 18.927 | met on the schematic |
+| buffer loop phase margin, sampling switch open (0) and closed (1), schematic | at least 55 | 64.957 | deg | fast sampling=1 | 64.957 | 81.532 | met on the schematic |
+| voltage-to-current converter loop phase margin | at least 55 | 69.107 | deg | fast | 69.107 | 69.274 | met on the schematic |
+| model, charging current 35% high and 35% low: last period outside the 15 mV window, the worse of the two | at most 128 |  | periods |  |  |  | not measured |
+| model, charging current 35% high and 35% low: last period outside the 8 mV window, the worse of the two | at most 128 |  | periods |  |  |  | not measured |
+| model against transistors, end point averaged over the last four of six periods | at most 3 |  | mV |  |  |  | not measured |
+| model into an ideal 10-bit ADC over 0.30 to 1.20 V, 64261 samples at 1 MHz over 643 coherent periods | at most 0.15 |  | LSB |  |  |  | not measured (stretch) |
+| self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| routing violations of the sequencer after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| comparator's strobed trip point with the buffer and vref's source impedance as neighbours, against its static offset | at most 0.5 | 0.013163 | mV | slow | 0.007898 | 0.013163 | met on the schematic |
+| op-amp output's distance to vdda at vctrl 0.25, 0.74 and 1.45 V, the smallest | at least 0.15 | 0.53114 | V | slow | 0.53114 | 1.3149 | met on the schematic |
+<!-- end of results -->
 
 ## Use
 
@@ -60,7 +87,9 @@ project's measurements and runs `signoff run` on every configuration in signoff/
 
 The project needs the sign-off command `signoff`, installed on the machine, with ngspice (with
 XSPICE and the Icarus co-simulation library), Icarus Verilog, Python 3 with NumPy and pytest, and the
-IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
+IHP SG13G2 PDK under `$PDK_ROOT`. A whole-circuit run that stalls on its step size or loses its
+operating point is repeated with other solver settings (doc/design_notes.rst), and the bench's log
+names each repeat. The last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 signoff/pending, with its reason.
 
