@@ -53,6 +53,29 @@ Injection window
    The first injection measurement included the gear edge and read 0.35 mV. vctrl is now sampled 130 ns
    after each share, and the gear edge is moved away from it.
 
+Comparator and level shifter
+----------------------------
+
+Trip point of the first cut
+   The first comparator tripped 8.3 mV off. Its preamplifier had a gain of only about 2.2 (1 um by
+   10 um loads on a 10 um by 5 um pair), and a NAND latch loaded the two StrongARM outputs unequally
+   depending on its state. The two causes were not separated. The fix was 1 um by 30 um loads with a
+   20 um by 2.5 um pair (gain about 5.9), inverters between the StrongARM and the latch, and a NOR
+   latch. The static offset is now -0.006 mV.
+
+StrongARM pair
+   By hand estimate from the kit's matching constants, a 1 um by 0.45 um StrongARM pair would add about
+   2.5 mV sigma at the input, over the 1.5 mV budget. The pair is 4 um by 1 um and the latch 1 um by 1 um.
+   The kick on the inputs rose from 0.3 mV to 1.8 mV peak, and the trip point moves at most 0.013 mV.
+
+Bias node at the strobe edge
+   The comparator_trip bench stopped at slow with "timestep too small" on the comparator's bias node at
+   a strobe edge. A 5 fF wire load on ``ib`` inside the comparator fixed it.
+
+Size reasons on the device line
+   A size reason written after a device's parameters was read as extra nodes. Reasons go on the line
+   above the device.
+
 Whole circuit
 -------------
 
