@@ -119,3 +119,41 @@ Bridge nodes at the operating point
    Removing the bridge, the core or the level shifters let them converge. The whole-circuit decks now
    also start the fine, coarse and series nodes of the bridge at 0 V, which is harmless because each is
    precharged before its first share.
+
+Trip sweep without a preset
+   The first trip-point sweep had no ``.ic`` on vctrl, so its operating point failed like the loop
+   runs' had. It now starts vctrl at the corner's expected settled value.
+
+Bit order of a co-simulated vector
+   A Verilator build of the sequencer behind one input and one output vector was tried against the
+   step failures. d_cosim connects the first listed node to the highest bit, so the first build drove
+   the strobe from the decision input. With the order reversed it ran, but stalled in the same way as
+   Icarus, so the benches keep Icarus.
+
+Benches
+-------
+
+Figures from intermediate measures
+   ``meas`` prints its own ``name = value`` lines, which the sign-off tool takes as figures. Values that
+   are not figures are computed in the control block instead, or carry names that no row uses.
+
+Vectors after a second analysis
+   Measured values and threshold vectors belonged to the previous plot once a later analysis, or an
+   ``alterparam`` and ``reset``, opened a new one, and the measures failed. They are kept in control
+   variables and rebuilt after each analysis.
+
+Unsaved supplies in measures
+   Thresholds taken from ``v(dvdd)`` and ``v(vdda)`` failed where those vectors were not saved, and
+   ``{vdd}`` is not visible inside ``.control``. The benches save the supplies and read ``v(vdda)``.
+
+Frequency vector
+   The AC frequency vector is complex, which broke the unity-gain comparison in buffer_loop. ``real()``
+   is applied first.
+
+Deck with a nested subcircuit only
+   A deck that instantiated only ``buffer_amp`` got an empty cells file from the sign-off tool, because
+   the listed cell is ``buffer``. The bench instantiates ``buffer`` as well.
+
+Unit of a small figure
+   The sign-off tool refused comparator_trip's shift of 0.011 mV as probably lacking a unit prefix. The
+   bench lists it under ``as_printed``.
