@@ -12,7 +12,7 @@ xcc coarse 0 cap_cmim w=15.275u l=15.275u
 vinit_source vinit_drive 0 0.25
 rinit vinit_drive vinit 5k
 
-xbridge vctrl fine coarse vinit pre_up pre_upb pre_dn pre_dnb share shareb gear gearb vreset vresetb vdda 0 bridge
+xbridge vctrl fine coarse vinit pre_up pre_upb pre_dn share gear vreset vdda 0 bridge
 
 * control phases
 * Every step is compressed to 1 us (precharge, gap and share of one 190 ns clock each), starting at
@@ -21,38 +21,28 @@ xbridge vctrl fine coarse vinit pre_up pre_upb pre_dn pre_dnb share shareb gear 
 vpre_up pre_up_drive 0 pwl(0 0 1000n 0 1002n {high} 1188n {high} 1190n 0 4000n 0 4002n {high} 4188n {high} 4190n 0)
 vpre_upb pre_upb_drive 0 pwl(0 {high} 1000n {high} 1002n 0 1188n 0 1190n {high} 4000n {high} 4002n 0 4188n 0 4190n {high})
 vpre_dn pre_dn_drive 0 pwl(0 0 2000n 0 2002n {high} 2188n {high} 2190n 0 5000n 0 5002n {high} 5188n {high} 5190n 0 6000n 0 6002n {high} 6188n {high} 6190n 0)
-vpre_dnb pre_dnb_drive 0 pwl(0 {high} 2000n {high} 2002n 0 2188n 0 2190n {high} 5000n {high} 5002n 0 5188n 0 5190n {high} 6000n {high} 6002n 0 6188n 0 6190n {high})
 vshare share_drive 0 pwl(0 0 1380n 0 1382n {high} 1568n {high} 1570n 0 2380n 0 2382n {high} 2568n {high} 2570n 0 3380n 0 3382n {high} 3568n {high} 3570n 0 4380n 0 4382n {high} 4568n {high} 4570n 0 5380n 0 5382n {high} 5568n {high} 5570n 0 6380n 0 6382n {high} 6568n {high} 6570n 0)
-vshareb shareb_drive 0 pwl(0 {high} 1380n {high} 1382n 0 1568n 0 1570n {high} 2380n {high} 2382n 0 2568n 0 2570n {high} 3380n {high} 3382n 0 3568n 0 3570n {high} 4380n {high} 4382n 0 4568n 0 4570n {high} 5380n {high} 5382n 0 5568n 0 5570n {high} 6380n {high} 6382n 0 6568n 0 6570n {high})
 vgear gear_drive 0 pwl(0 0 3800n 0 3802n {high} 5900n {high} 5902n 0)
-vgearb gearb_drive 0 pwl(0 {high} 3800n {high} 3802n 0 5900n 0 5902n {high})
 vvreset vreset_drive 0 0
-vvresetb vresetb_drive 0 {high}
 rpre_up pre_up_drive pre_up 2k
 rpre_upb pre_upb_drive pre_upb 2k
 rpre_dn pre_dn_drive pre_dn 2k
-rpre_dnb pre_dnb_drive pre_dnb 2k
 rshare share_drive share 2k
-rshareb shareb_drive shareb 2k
 rgear gear_drive gear 2k
-rgearb gearb_drive gearb 2k
 rvreset vreset_drive vreset 2k
-rvresetb vresetb_drive vresetb 2k
 
 * second bridge, reset from 3.6 V for one period
 xch_reset vctrl_reset 0 cap_cmim w=115.47u l=115.47u
 xcf_reset fine_reset 0 cap_cmim w=2.582u l=2.582u
 xcc_reset coarse_reset 0 cap_cmim w=15.275u l=15.275u
 rinit_reset vinit_drive vinit_reset 5k
-xbridge_reset vctrl_reset fine_reset coarse_reset vinit_reset low highb low highb low highb low highb vreset_reset vresetb_reset vdda 0 bridge
+xbridge_reset vctrl_reset fine_reset coarse_reset vinit_reset low highb low low low vreset_reset vdda 0 bridge
 vlow low_drive 0 0
 vhighb highb_drive 0 {high}
 rlow low_drive low 2k
 rhighb highb_drive highb 2k
 vvreset_reset vreset_reset_drive 0 pulse(0 {high} 100n 2n 2n 99.74u 200u)
-vvresetb_reset vresetb_reset_drive 0 pulse({high} 0 100n 2n 2n 99.74u 200u)
 rvreset_reset vreset_reset_drive vreset_reset 2k
-rvresetb_reset vresetb_reset_drive vresetb_reset 2k
 
 * the kit capacitor has a series resistor, so its inner node needs the same start
 .ic v(vctrl)=0.74 v(xch.1)=0.74 v(fine)=0.74 v(xcf.1)=0.74 v(coarse)=0.74 v(xcc.1)=0.74 v(xbridge.middle)=0.74

@@ -19,13 +19,11 @@ iib ib 0 1u
 vinn inn 0 {vref_level}
 vinp inp 0 pwl(0 {vref_level + sweep_start} {sweep_time} {vref_level + sweep_start + sweep_span})
 
-* strobe pair as from a level shifter
+* strobe as from a level shifter
 vstrobe strobe_drive 0 pulse(0 {vdd} {strobe_delay} 2n 2n 186n {strobe_period})
-vstrobeb strobeb_drive 0 pulse({vdd} 0 {strobe_delay} 2n 2n 186n {strobe_period})
 rstrobe strobe_drive strobe 2k
-rstrobeb strobeb_drive strobeb 2k
 
-xdut inp inn strobe strobeb decision ib dvdd vdda vssa comparator
+xdut inp inn strobe decision ib dvdd vdda vssa comparator
 
 * sequencer input
 xlogic logic_in decision dvdd vssa sg13g2_buf_1

@@ -16,17 +16,15 @@ vdvdd dvdd 0 {dvdd}
 vvdda vdda 0 {vdd}
 vvssa vssa 0 0
 
-* strobe pair as from a level shifter, one resistor per comparator
+* strobe as from a level shifter, one resistor per comparator
 vstrobe strobe_drive 0 pulse(0 {vdd} {strobe_delay} 2n 2n 186n {strobe_period})
-vstrobeb strobeb_drive 0 pulse({vdd} 0 {strobe_delay} 2n 2n 186n {strobe_period})
 
 * ideal inputs
 iib_static ib_static 0 1u
 vinn_static inn_static 0 {vref_level}
 vinp_static inp_static 0 pwl(0 {vref_level + static_start} {sweep_time} {vref_level + static_start + sweep_span})
 rstrobe_static strobe_drive strobe_static 2k
-rstrobeb_static strobeb_drive strobeb_static 2k
-xstatic inp_static inn_static strobe_static strobeb_static decision_static ib_static dvdd vdda vssa comparator
+xstatic inp_static inn_static strobe_static decision_static ib_static dvdd vdda vssa comparator
 xlogic_static logic_static decision_static dvdd vssa sg13g2_buf_1
 cwire_static decision_static vssa 5f
 
@@ -41,8 +39,7 @@ rvref vref inn_loaded 5k
 cvref inn_loaded vssa 1p
 iib_loaded ib_loaded 0 1u
 rstrobe_loaded strobe_drive strobe_loaded 2k
-rstrobeb_loaded strobeb_drive strobeb_loaded 2k
-xloaded inp_loaded inn_loaded strobe_loaded strobeb_loaded decision_loaded ib_loaded dvdd vdda vssa comparator
+xloaded inp_loaded inn_loaded strobe_loaded decision_loaded ib_loaded dvdd vdda vssa comparator
 xlogic_loaded logic_loaded decision_loaded dvdd vssa sg13g2_buf_1
 cwire_loaded decision_loaded vssa 5f
 

@@ -10,15 +10,13 @@ rinit vinit_drive vinit 5k
 
 * init in clocks 0 to 3, step in clocks 4 to 515, 2 ns edges through 2 kohm
 vinit_pulse init_drive 0 pulse({vdd} 0 758n 2n 2n 99.178u {period})
-vinitb_pulse initb_drive 0 pulse(0 {vdd} 758n 2n 2n 99.178u {period})
 vstep_pulse step_drive 0 pulse(0 {vdd} 762n 2n 2n 97.274u {period})
 vstepb_pulse stepb_drive 0 pulse({vdd} 0 762n 2n 2n 97.274u {period})
 rinit_drive init_drive init 2k
-rinitb_drive initb_drive initb 2k
 rstep_drive step_drive step 2k
 rstepb_drive stepb_drive stepb 2k
 
-xcore vctrl fine coarse ramp vinit init initb step stepb ib_conv ib_mirror vdda 0 core
+xcore vctrl fine coarse ramp vinit init step stepb ib_conv ib_mirror vdda 0 core
 * buffer input
 cload ramp 0 0.2p
 * idle bridge nodes
@@ -29,7 +27,7 @@ rcoarse coarse 0 1meg
 vramp ramp_forced 0 dc 0.75 ac 1
 iib_conv2 ib_conv2 0 1u
 iib_mirror2 ib_mirror2 0 1u
-xcore2 vctrl fine2 coarse2 ramp_forced vinit 0 vdda vdda 0 ib_conv2 ib_mirror2 vdda 0 core
+xcore2 vctrl fine2 coarse2 ramp_forced vinit 0 vdda 0 ib_conv2 ib_mirror2 vdda 0 core
 rfine2 fine2 0 1meg
 rcoarse2 coarse2 0 1meg
 

@@ -1,7 +1,6 @@
-.subckt bridge vctrl fine coarse vinit pre_up pre_upb pre_dn pre_dnb share shareb gear gearb vreset vresetb vdda vssa
+.subckt bridge vctrl fine coarse vinit pre_up pre_upb pre_dn share gear vreset vdda vssa
 
-* pre_dnb, shareb, gearb and vresetb are not used. vctrl stays below 1.45 V, where
-* NMOS switches alone are fully on, and their own injection cancels over a share.
+* nmos switches alone below vctrl 1.45 V, fully on there, and their own injection cancels over a share
 
 * precharge
 * minimum size, the drains add to fine and coarse

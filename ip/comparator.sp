@@ -1,4 +1,4 @@
-.subckt comparator inp inn strobe strobeb decision ib dvdd vdda vssa
+.subckt comparator inp inn strobe decision ib dvdd vdda vssa
 
 * bias from ib, long to match the tail
 xpbias ib ib vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u

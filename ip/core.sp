@@ -1,10 +1,10 @@
-.subckt core vctrl fine coarse ramp vinit init initb step stepb ib_conv ib_mirror vdda vssa
+.subckt core vctrl fine coarse ramp vinit init step stepb ib_conv ib_mirror vdda vssa
 
 xconv vctrl src src iin ib_conv vdda vssa vi_conv
 xmirror iin ramp step stepb ib_mirror vdda vssa mirror
 
 * init switch
-* nmos alone, because vinit is 0.25 V, so initb is not used
+* nmos alone, vinit is 0.25 V
 * wide for 10 uV settling in four clocks through the 5 kohm source
 xinit ramp init vinit vssa sg13_hv_nmos w=8u l=0.5u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
 

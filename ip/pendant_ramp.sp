@@ -25,13 +25,12 @@ xls_vreset vreset_d vreset vresetb dvdd vdda vssa level_shifter
 xbias ibias ib_conv ib_mirror ib_comp ib_buf vdda vssa bias
 
 * ramp core and rate control
-xcore vctrl fine coarse ramp vinit init initb step stepb ib_conv ib_mirror vdda vssa core
-xbridge vctrl fine coarse vinit pre_up pre_upb pre_dn pre_dnb share shareb gear gearb
-+ vreset vresetb vdda vssa bridge
+xcore vctrl fine coarse ramp vinit init step stepb ib_conv ib_mirror vdda vssa core
+xbridge vctrl fine coarse vinit pre_up pre_upb pre_dn share gear vreset vdda vssa bridge
 
 * output and end-point check
 xbuffer ramp out ib_buf vdda vssa buffer
-xcomparator out vref strobe strobeb decision ib_comp dvdd vdda vssa comparator
+xcomparator out vref strobe decision ib_comp dvdd vdda vssa comparator
 
 * routing between blocks
 xwire_ramp ramp vssa cparasitic c=15f

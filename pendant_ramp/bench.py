@@ -47,6 +47,28 @@ class Corner:
             raise MeasurementError(f"the sign-off environment is incomplete: {error}") from error
 
 
+SEQUENCER = ROOT / "build" / "sequencer.vvp"
+LIBRARY_NAME = "sequencer.vvp"
+
+
+def sequencer_library(folder, source=None):
+    """Copy the compiled sequencer into the run folder and return the name that d_cosim opens.
+
+    ngspice lowercases the path in sim_args and, when Icarus cannot open it, waits forever instead of
+    failing. The copy is therefore named in lower case and given relative to the run folder, where
+    ngspice is started, and a missing or unreadable file fails here.
+    """
+    source = Path(source) if source is not None else SEQUENCER
+    try:
+        text = source.read_bytes()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the compiled sequencer {source} ({error}): run make rtl") from error
+    if not text.startswith(b"#!") or b":ivl_version" not in text[:4096]:
+        raise MeasurementError(f"{source} is not an Icarus vvp file: run make rtl")
+    (Path(folder) / LIBRARY_NAME).write_bytes(text)
+    return LIBRARY_NAME
+
+
 @dataclass
 class Run:
     """One transient of the whole circuit with the sequencer in the logic domain."""
@@ -108,9 +130,7 @@ class Run:
         return [f".ic v(xdut.vctrl)={self.vctrl:.9f} v(xdut.fine)=0 v(xdut.coarse)=0 v(xdut.xbridge.middle)=0"]
 
     def logic(self, corner):
-        vvp = ROOT / "build" / "sequencer.vvp"
-        if not vvp.exists():
-            raise MeasurementError(f"{vvp} is missing: run make first")
+        library = sequencer_library(corner.folder)
         high = corner.dvdd
         return [
             "* sequencer in the logic domain",
@@ -122,7 +142,7 @@ class Run:
             "ato_logic [rst_a warm_a decision] [rst_n warm decision_d] to_logic",
             "* outputs leave the logic half a clock after the edge that sets them, so an analog step",
             "* rejected near an output edge never takes the solver back past a clock edge the logic has run",
-            f".model sequencer_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=95n",
+            f".model sequencer_model d_cosim simulation=\"ivlng\" sim_args=[\"{library}\"] delay=95n",
             "asequencer [clk rst_n warm decision_d] [init step strobe pre_up pre_dn share gear vreset ready]"
             " sequencer_model",
             f".model to_analog dac_bridge out_low=0 out_high={high} out_undef=0 t_rise=5n t_fall=5n",
