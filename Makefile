@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test pytest signoff clean
+.PHONY: all rtl sim test pytest signoff crossings clean
 
 all: rtl
 
@@ -24,15 +24,20 @@ signoff: rtl
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		start=$$(date +%s); \
-		signoff run $$config | tee build/$$name.signoff.log; \
+		/usr/bin/time -f "%e %U %S" -o build/$$name.time signoff run $$config | tee build/$$name.signoff.log; \
 		status=$${PIPESTATUS[0]}; \
-		echo "$$config: wall time $$(( $$(date +%s) - start )) s"; \
+		read wall user system < <(tail -n 1 build/$$name.time); \
+		awk -v c=$$config -v w=$$wall -v u=$$user -v s=$$system \
+			'BEGIN { printf "%s: wall time %.0f s, CPU time %.1f min\n", c, w, (u + s) / 60 }'; \
 		[ $$status -eq 0 ] || exit $$status; \
-	done; \
+	 done; \
 	for config in $(CONFIGS); do tail -n 1 build/$$(basename $$config .toml).signoff.log; done
 
 test: rtl pytest signoff
+
+# outside CI
+crossings: rtl
+	$(PYTHON) sweeps/crossings.py 4
 
 clean:
 	rm -rf build
