@@ -1,5 +1,9 @@
 import argparse
 import sys
+from pathlib import Path
+
+# the project's root, so that the command also runs without PYTHONPATH
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pendant_ramp import layout_rules
 from pendant_ramp.layout_rules import LayoutError

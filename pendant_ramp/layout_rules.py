@@ -109,7 +109,7 @@ def tie_distance(layout, cell):
 
     The figure is the smallest radius at which the grown ties cover all N+ active, found by
     bisection to one database unit. It holds for interior points too, such as the middle of a long
-    strip tied only at its ends. Returns the distance in um and the place (x, y) in um that is
+    strip tied only at its ends. Returns the distance in um and a place (x, y) in um that is
     left uncovered just below it.
     """
     n_plus, ties = n_plus_and_ties(layout, cell)
@@ -132,7 +132,7 @@ def tie_distance(layout, cell):
         else:
             low = middle
 
-    farthest = (n_plus - grown(ties, low)).bbox().center()
+    farthest = next((n_plus - grown(ties, low)).each()).bbox().center()
     return high * layout.dbu, (farthest.x * layout.dbu, farthest.y * layout.dbu)
 
 

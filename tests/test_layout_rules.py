@@ -274,7 +274,7 @@ def test_layout_without_metal_fails(tmp_path):
 # the bench command
 
 def run_bench(*arguments):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
     return subprocess.run([sys.executable, "benches/layout_rules.py", *map(str, arguments)], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=120)
 
