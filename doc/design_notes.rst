@@ -157,3 +157,13 @@ Deck with a nested subcircuit only
 Unit of a small figure
    The sign-off tool refused comparator_trip's shift of 0.011 mV as probably lacking a unit prefix. The
    bench lists it under ``as_printed``.
+
+Layout rules
+------------
+
+Space between two wide lines
+   The first wide-line count ran KLayout's separation check between the metal and its wide part with
+   shielding on. Where the neighbour was wide too, its own edge on the metal layer shielded it, so two
+   1 um Metal2 lines 0.23 um apart counted nothing. The check now runs unshielded. The kit's KLayout
+   deck (tables metal1 and metaln) misses the same pair, and two wide Metal1 lines 0.21 um apart, while
+   it flags a wide and a narrow line at the same space.
