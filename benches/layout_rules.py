@@ -13,10 +13,11 @@ def main():
     parser = argparse.ArgumentParser(description="LU.b tie distance and wide-line spacing on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure when the file has more than one top cell")
+    parser.add_argument("--netlist", help="netlist that must define a subcircuit of the measured cell")
     arguments = parser.parse_args()
 
     try:
-        result = layout_rules.measure(arguments.gds, arguments.cell)
+        result = layout_rules.measure(arguments.gds, arguments.cell, arguments.netlist)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 
 import klayout.db as db
 
@@ -168,8 +169,22 @@ def wide_space_places(layout, cell):
     return places
 
 
-def measure(path, cell_name=None):
+def check_netlist(path, cell_name):
+    """Fails unless the SPICE netlist in path defines a subcircuit of the measured cell's name."""
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise LayoutError(f"cannot read {path}: {error}") from error
+    names = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    if cell_name.lower() not in names:
+        raise LayoutError(f"{path} defines no subcircuit {cell_name}, so the layout is not the netlist's")
+
+
+def measure(path, cell_name=None, netlist=None):
     layout, cell = read_top(path, cell_name)
+    if netlist is not None:
+        check_netlist(netlist, cell.name)
     distance, farthest = tie_distance(layout, cell)
     places = wide_space_places(layout, cell)
     return {"tie_distance_um": distance, "farthest_um": farthest, "wide_space_places": places}

@@ -287,6 +287,16 @@ def test_bench_prints_both_figures(tmp_path):
     assert "wide_space_violations = 1" in result.stdout.splitlines()
 
 
+def test_bench_checks_the_netlist(tmp_path):
+    path = write_gds(tmp_path / "a.gds", n_plus(0, 0, 1, 1) + tie(19, 0, 20, 1) + metal2_pair(0.3), top="core")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT core vdda vssa\n.ends\n")
+    assert run_bench(path, "--netlist", netlist).returncode == 0
+    netlist.write_text("* extracted\n.subckt core_other vdda vssa\n.ends\n")
+    assert run_bench(path, "--netlist", netlist).returncode != 0
+    assert run_bench(path, "--netlist", tmp_path / "none.spice").returncode != 0
+
+
 @pytest.mark.parametrize("content", [None, b"garbled", "metal only"])
 def test_bench_fails_without_figures(tmp_path, content):
     path = tmp_path / "a.gds"
