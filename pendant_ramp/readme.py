@@ -1,4 +1,4 @@
-"""Writes the results table of README.md from the last whole sign-off run."""
+"""Writes the results tables of README.md from the last whole sign-off run of each configuration."""
 import datetime
 import re
 import sys
@@ -8,33 +8,43 @@ ROOT = Path(__file__).resolve().parent.parent
 START = "<!-- results: written by python3 -m pendant_ramp.readme, do not edit by hand -->"
 END = "<!-- end of results -->"
 
+CONFIGURATIONS = [
+    ("pendant_ramp", "The whole circuit. The core is simulated as its capacitance-only extraction, and the "
+                     "other blocks as schematics with their estimated wire loads."),
+    ("core", "The drawn core alone, with DRC, LVS, its ramp's INL on the extraction and the project's own "
+             "layout-rule measurement."),
+]
 
-def section(table, stamp):
-    return "\n".join([
-        START,
-        f"The table is signoff's specification table from `signoff run signoff/pendant_ramp.toml` of {stamp},",
-        "copied unchanged. Every figure comes from the schematic, because no block is drawn yet.",
-        "Rows marked open stand in signoff/pending with their reasons.",
-        "",
-        table.strip(),
-        END,
-    ])
+
+def table_of(name):
+    path = ROOT / "build" / "signoff" / name / "spec" / "table.md"
+    if not path.exists():
+        sys.exit(f"{path} is missing: run signoff run signoff/{name}.toml first")
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return path.read_text().strip(), stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def section():
+    lines = [START]
+    for name, about in CONFIGURATIONS:
+        table, stamp = table_of(name)
+        lines += [
+            "",
+            f"`signoff run signoff/{name}.toml` of {stamp}, its specification table copied unchanged. {about}",
+            "The Status column says whether each figure comes from the schematic or the extracted layout.",
+            "",
+            table,
+        ]
+    lines += ["", "Rows marked open stand in signoff/pending with their reasons.", END]
+    return "\n".join(lines)
 
 
 def main():
-    table_path = ROOT / "build" / "signoff" / "pendant_ramp" / "spec" / "table.md"
-    if not table_path.exists():
-        sys.exit(f"{table_path} is missing: run signoff run signoff/pendant_ramp.toml first")
-    stamp = datetime.datetime.fromtimestamp(table_path.stat().st_mtime, datetime.timezone.utc)
     readme = ROOT / "README.md"
     text = readme.read_text()
-    new = section(table_path.read_text(), stamp.strftime("%Y-%m-%d %H:%M UTC"))
-    if START in text:
-        text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: new, text, flags=re.S)
-    elif "\nRESULTS\n" in text:
-        text = text.replace("\nRESULTS\n", "\n" + new + "\n")
-    else:
+    if START not in text:
         sys.exit("README.md has no results section")
+    text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: section(), text, flags=re.S)
     readme.write_text(text)
 
 
