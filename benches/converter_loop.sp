@@ -12,6 +12,15 @@ lbreak src fb 1t
 cbreak fb drive 1t
 vtest drive 0 dc 0 ac 1
 
+* wire estimates
+* the drawn converter's schematic carries none, so they sit on its nets here
+xwire_tail xconv.tail 0 cparasitic c=2f
+xwire_n1 xconv.n1 0 cparasitic c=2f
+xwire_out1 xconv.out1 0 cparasitic c=3f
+xwire_gate xconv.gate 0 cparasitic c=4f
+xwire_src src 0 cparasitic c=5f
+xwire_ib ib 0 cparasitic c=3f
+
 .control
 set noaskquit
 

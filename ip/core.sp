@@ -65,12 +65,4 @@ xch32 vctrl vssa cap_cmim w=20.35u l=20.35u
 xcf fine vssa cap_cmim w=2.53u l=2.53u
 xcc coarse vssa cap_cmim w=15.22u l=15.22u
 
-* wire estimates
-xw1 src vssa cparasitic c=5f
-xw2 iin vssa cparasitic c=5f
-xw3 ramp vssa cparasitic c=10f
-xw4 vctrl vssa cparasitic c=10f
-xw5 fine vssa cparasitic c=0.5f
-xw6 coarse vssa cparasitic c=2f
-
 .ends core

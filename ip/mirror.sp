@@ -42,14 +42,4 @@ xtodump dump step steer vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.48p as=0.48p pd=
 * long diode holds the dump node at 0.67 to 0.87 V, so the cascode stays saturated between steps
 xdump dump dump vssa vssa sg13_hv_nmos w=1.2u l=20u ng=1 ad=0.576p as=0.576p pd=3.36u ps=3.36u
 
-* wire estimates
-xw1 iin vssa cparasitic c=5f
-xw2 midin vssa cparasitic c=4f
-xw3 midout vssa cparasitic c=2f
-xw4 steer vssa cparasitic c=2f
-xw5 cas vssa cparasitic c=4f
-xw6 dump vssa cparasitic c=2f
-xw7 ib vssa cparasitic c=3f
-xw8 nbias vssa cparasitic c=2f
-
 .ends mirror

@@ -50,12 +50,4 @@ xr18 r17 r18 vssa rppd w=0.5u l=88.6u b=0
 xr19 r18 r19 vssa rppd w=0.5u l=88.6u b=0
 xr20 r19 vssa vssa rppd w=0.5u l=88.6u b=0
 
-* wire estimates
-xw1 tail vssa cparasitic c=2f
-xw2 n1 vssa cparasitic c=2f
-xw3 out1 vssa cparasitic c=3f
-xw4 gate vssa cparasitic c=4f
-xw5 src vssa cparasitic c=5f
-xw6 ib vssa cparasitic c=3f
-
 .ends vi_conv
