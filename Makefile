@@ -1,10 +1,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test pytest signoff clean
+.PHONY: all rtl layout sim test pytest signoff clean
 
 all: rtl
 
@@ -14,13 +16,22 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	grep -q '^core outline' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
 sim: rtl
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0
 
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

@@ -1,0 +1,485 @@
+set build [file normalize build/layout]
+file mkdir $build/cells
+cd $build/cells
+drc off
+
+# geometry helpers
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# device placement
+
+# A generated cell is saved once and read back, because its labels are the
+# only record of where its terminals lie.
+proc read_cell {def} {
+    global build cell_cache
+    if {[info exists cell_cache($def)]} {
+        return $cell_cache($def)
+    }
+    load $def
+    set fixed {}
+    catch {set fixed [property FIXED_BBOX]}
+    save
+    load core
+    set labels {}
+    set xmin 1e9
+    set ymin 1e9
+    set xmax -1e9
+    set ymax -1e9
+    set section ""
+    set handle [open $build/cells/$def.mag]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> section]} {
+            continue
+        }
+        if {[lindex $line 0] eq "rect" && $section ne "checkpaint"} {
+            lassign [lrange $line 1 4] x1 y1 x2 y2
+            set xmin [expr {min($xmin, $x1 * 0.005)}]
+            set ymin [expr {min($ymin, $y1 * 0.005)}]
+            set xmax [expr {max($xmax, $x2 * 0.005)}]
+            set ymax [expr {max($ymax, $y2 * 0.005)}]
+        }
+        if {[lindex $line 0] eq "rlabel"} {
+            lassign [lrange $line 2 5] x1 y1 x2 y2
+            dict set labels [lindex $line 7] \
+                [list [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]
+        }
+    }
+    close $handle
+    if {$fixed eq ""} {
+        set fixed [list $xmin $ymin $xmax $ymax]
+    }
+    set cell_cache($def) [list $fixed $labels]
+    return $cell_cache($def)
+}
+
+# Places a generated device with the lower left corner of its outline at x y.
+proc device {name generator x y args} {
+    global devices
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$generator $name {*}$args
+    lassign [read_cell [instance list celldef $name]] fixed labels
+    lassign $fixed fx1 fy1 fx2 fy2
+    set ox [expr {[snap $x] - $fx1}]
+    set oy [expr {[snap $y] - $fy1}]
+    set pins {}
+    dict for {label position} $labels {
+        dict set pins $label [list [expr {$ox + [lindex $position 0]}] [expr {$oy + [lindex $position 1]}]]
+    }
+    dict set devices $name [dict create outline \
+        [list [expr {$ox + $fx1}] [expr {$oy + $fy1}] [expr {$ox + $fx2}] [expr {$oy + $fy2}]] \
+        pins $pins params $args]
+    return [dict get $devices $name outline]
+}
+
+proc pin {name label} {
+    global devices
+    return [dict get $devices $name pins $label]
+}
+
+proc outline {name} {
+    global devices
+    return [dict get $devices $name outline]
+}
+
+# channels and trunks
+
+set pitch 0.7
+
+proc tap {channel net x y layer} {
+    global taps
+    dict lappend taps $channel [list $net $x $y $layer]
+}
+
+proc channel_nets {channel} {
+    global taps
+    set nets {}
+    foreach item [dict get $taps $channel] {
+        set net [lindex $item 0]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+# Tracks run on metal3, one a net, stepping away from the row from base.
+# Every track reaches left to its net's metal4 trunk.
+proc route_channel {channel base direction} {
+    global taps pitch trunk_x trunk_y
+    set nets [channel_nets $channel]
+    set vias {}
+    foreach net $nets {
+        set track [expr {$base + $direction * $pitch * [lsearch $nets $net]}]
+        set left $trunk_x($net)
+        set right $left
+        foreach item [dict get $taps $channel] {
+            lassign $item tap_net x y layer
+            if {$tap_net ne $net} {
+                continue
+            }
+            set right [expr {max($right, $x)}]
+            set end [expr {$track + $direction * 0.15}]
+            if {$layer eq "metal2"} {
+                rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $end
+                lappend vias [list via2 $x $track]
+            } else {
+                rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $end
+                lappend vias [list via3 $x $track]
+            }
+        }
+        rect metal3 [expr {$left - 0.2}] [expr {$track - 0.15}] [expr {$right + 0.2}] [expr {$track + 0.15}]
+        lappend trunk_y($net) $track
+    }
+    foreach via $vias {
+        square {*}$via 0.1
+    }
+}
+
+proc channel_depth {nets} {
+    global pitch
+    return [expr {1.0 + $pitch * ([llength $nets] - 1) + 0.6}]
+}
+
+# MOS terminals: drain, source and body stubs go down, the gate stub goes up.
+# Drain and source stubs step 0.05 um outward, because the generator leaves
+# only 0.2 um between its strips and the lower gate pad.
+proc mos_taps {name below above nets} {
+    lassign $nets drain gate source body
+    lassign [outline $name] x1 y1 x2 y2
+    set center [expr {($x1 + $x2) / 2.0}]
+    foreach {label net} [list D $drain S $source] {
+        lassign [pin $name $label] x y
+        set x [expr {$x < $center ? $x - 0.05 : $x + 0.05}]
+        tap $below $net $x $y metal2
+    }
+    lassign [pin $name G] x y
+    tap $above $gate $x $y metal2
+    lower_gate_pad $name
+    if {[dict exists [dict get $::devices $name pins] B]} {
+        body_tap $below $body $x1 $y1
+    }
+}
+
+# The lower gate pad of a short device is under the metal2 minimum area, so
+# it is lengthened downward.
+proc lower_gate_pad {name} {
+    if {[dict get $::devices $name params l] >= 1} {
+        return
+    }
+    lassign [pin $name G] x gate_y
+    lassign [pin $name D] - channel_y
+    set y [expr {2 * $channel_y - $gate_y}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.445}] [expr {$x + 0.14}] [expr {$y + 0.1}]
+}
+
+# body contact on a guard ring: a via1 at a corner, clear of the gate pads
+proc body_tap {channel net x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    square via1 $x $y 0.1
+    tap $channel $net $x [expr {$y + 0.15}] metal2
+}
+
+proc row_nets {row} {
+    set below {}
+    set above {}
+    foreach item $row {
+        lassign [lindex $item 4] drain gate source body
+        foreach net [list $drain $source $body] {
+            if {$net ni $below} {
+                lappend below $net
+            }
+        }
+        if {$gate ni $above} {
+            lappend above $gate
+        }
+    }
+    return [list $below $above]
+}
+
+# Each row item is: name generator w l {drain gate source body} gap before it.
+proc place_row {index row x y {extra {}}} {
+    global row_base row_top
+    set top $y
+    foreach item $row {
+        lassign $item name generator width length nets gap
+        set x [expr {$x + $gap}]
+        lassign [device $name $generator $x $y w $width l $length nf 1 guard 1] x1 y1 x2 y2
+        mos_taps $name row${index}_below row${index}_above $nets
+        set x $x2
+        set top [expr {max($top, $y2)}]
+    }
+    set row_base($index) $y
+    set row_top($index) $top
+    return $x
+}
+
+# netlist in rows
+
+set trunk_nets {vssa vdda vinit init ramp vctrl fine coarse step stepb ib_conv ib_mirror
+    src iin tail n1 out1 gate nbias cas midin midout steer dump}
+set port_nets {vctrl fine coarse ramp vinit init step stepb ib_conv ib_mirror vdda vssa}
+set index 0
+foreach net $trunk_nets {
+    set trunk_x($net) [expr {1.0 + 0.8 * $index}]
+    set trunk_y($net) {}
+    incr index
+}
+set origin_x [expr {$trunk_x(dump) + 3.0}]
+
+# converter and bias nmos, loads interdigitated
+set nmos_row {
+    {xload1_a sg13_hv_nmos 1 4 {n1 n1 vssa vssa} 0}
+    {xload2_a sg13_hv_nmos 1 4 {out1 n1 vssa vssa} 0}
+    {xload2_b sg13_hv_nmos 1 4 {out1 n1 vssa vssa} 0}
+    {xload1_b sg13_hv_nmos 1 4 {n1 n1 vssa vssa} 0}
+    {xdrive sg13_hv_nmos 8 4 {gate out1 vssa vssa} 1.5}
+    {xfollow sg13_hv_nmos 20 1 {iin gate src vssa} 1.5}
+    {xndiode sg13_hv_nmos 2 4 {nbias nbias vssa vssa} 1.5}
+    {xnsink sg13_hv_nmos 2 4 {cas nbias vssa vssa} 1.5}
+    {xdump sg13_hv_nmos 1.2 20 {dump dump vssa vssa} 1.5}
+}
+
+# bias pmos and steering pair, then the input pair interdigitated in its own well
+set pmos_row {
+    {xconv_bias sg13_hv_pmos 10 2 {ib_conv ib_conv vdda vdda} 0}
+    {xtail sg13_hv_pmos 10 2 {tail ib_conv vdda vdda} 1.5}
+    {xsource sg13_hv_pmos 20 2 {gate ib_conv vdda vdda} 1.5}
+    {xmirror_bias sg13_hv_pmos 10 2 {ib_mirror ib_mirror vdda vdda} 1.5}
+    {xpsource sg13_hv_pmos 2.5 2 {nbias ib_mirror vdda vdda} 1.5}
+    {xcasbias sg13_hv_pmos 1 6 {cas cas vdda vdda} 1.5}
+    {xtoramp sg13_hv_pmos 1 0.5 {ramp stepb steer vdda} 1.5}
+    {xtodump sg13_hv_pmos 1 0.5 {dump step steer vdda} 1.5}
+    {xinn_a sg13_hv_pmos 2 2 {n1 src tail tail} 4.0}
+    {xinp_a sg13_hv_pmos 2 2 {out1 vctrl tail tail} 0}
+    {xinp_b sg13_hv_pmos 2 2 {out1 vctrl tail tail} 0}
+    {xinn_b sg13_hv_pmos 2 2 {n1 src tail tail} 0}
+}
+
+# mirror and cascode arrays: 3 x 3 common centroids, output unit in the middle,
+# dummy units all on vdda around both
+set mirror_rows {}
+set dummy {vdda vdda vdda vdda}
+for {set r 0} {$r < 5} {incr r} {
+    set row {}
+    for {set c 0} {$c < 10} {incr c} {
+        set length [expr {$c < 5 ? 8 : 4}]
+        set column [expr {$c % 5}]
+        set position [expr {($r - 1) * 3 + $column}]
+        if {$position > 5} {
+            incr position -1
+        }
+        if {$r == 0 || $r == 4 || $column == 0 || $column == 4} {
+            lappend row [list xdummy_${r}_$c sg13_hv_pmos 4 $length $dummy 0]
+        } elseif {$r == 2 && $column == 2} {
+            if {$c < 5} {
+                lappend row [list xout sg13_hv_pmos 4 8 {midout iin vdda vdda} 0]
+            } else {
+                lappend row [list xcout sg13_hv_pmos 4 4 {steer cas midout vdda} 0]
+            }
+        } elseif {$c < 5} {
+            lappend row [list xin$position sg13_hv_pmos 4 8 {midin iin vdda vdda} 0]
+        } else {
+            lappend row [list xcin$position sg13_hv_pmos 4 4 {iin cas midin vdda} 0]
+        }
+    }
+    lappend mirror_rows $row
+}
+
+load core
+
+# ports at the left edge, below everything
+
+set port_index 0
+foreach net $port_nets {
+    set port_y($net) [expr {0.6 + 0.8 * $port_index}]
+    lappend trunk_y($net) $port_y($net)
+    incr port_index
+}
+set bottom_channel_base [expr {$port_y(vssa) + 1.5 + $pitch * 8}]
+
+# capacitor row
+
+set plate_y [expr {$bottom_channel_base + 8.0}]
+set unit_pitch 22.2
+
+proc mim_column_links {x y rows} {
+    global unit_pitch
+    for {set r 0} {$r < $rows - 1} {incr r} {
+        set top [expr {$y + $r * $unit_pitch + 10.775}]
+        set next [expr {$y + ($r + 1) * $unit_pitch - 10.775}]
+        rect metal5 [expr {$x - 0.5}] [expr {$top - 0.1}] [expr {$x + 0.5}] [expr {$next + 0.1}]
+        rect metal6 [expr {$x - 0.82}] [expr {$top - 0.9}] [expr {$x + 0.82}] [expr {$next + 0.9}]
+    }
+}
+
+# Bottom plates join on a metal5 bar and top plates on a TopMetal1 bar below
+# the array, so neither plate grows into one wide sheet.
+proc mim_feeds {columns plate_bottom contact_bottom top_net bottom_net} {
+    global plate_y
+    set first [lindex $columns 0]
+    set last [lindex $columns end]
+    set bar_y [expr {$plate_y - 2.0}]
+    set top_bar_y [expr {$plate_y - 5.82}]
+    foreach x $columns {
+        rect metal5 [expr {$x - 0.5}] [expr {$plate_bottom + 0.1}] [expr {$x + 0.5}] [expr {$bar_y - 0.5}]
+        rect metal6 [expr {$x - 0.82}] [expr {$contact_bottom + 0.1}] [expr {$x + 0.82}] [expr {$top_bar_y - 0.82}]
+    }
+    set bottom_x [expr {$first + 2.0}]
+    rect metal5 [expr {$first - 0.5}] [expr {$bar_y - 0.5}] [expr {max($last, $bottom_x) + 0.5}] [expr {$bar_y + 0.5}]
+    rect metal6 [expr {$first - 0.82}] [expr {$top_bar_y - 0.82}] [expr {$last + 0.82}] [expr {$top_bar_y + 0.82}]
+    square via4 $bottom_x $bar_y 0.1
+    tap row0_below $bottom_net $bottom_x [expr {$bar_y + 0.15}] metal4
+    rect metal5 [expr {$first - 0.6}] [expr {$top_bar_y - 1.4}] [expr {$first + 0.6}] [expr {$top_bar_y + 0.6}]
+    square via5 $first $top_bar_y 0.31
+    square via4 $first [expr {$top_bar_y - 1.1}] 0.1
+    tap row0_below $top_net $first [expr {$top_bar_y - 0.95}] metal4
+}
+
+proc mim_array {prefix net x columns rows} {
+    global plate_y unit_pitch
+    set centers {}
+    set number 1
+    for {set c 0} {$c < $columns} {incr c} {
+        set cx [expr {$x + 10.775 + $c * $unit_pitch}]
+        for {set r 0} {$r < $rows} {incr r} {
+            device $prefix$number cap_cmim [expr {$cx - 10.775}] [expr {$plate_y + $r * $unit_pitch}] w 20.35 l 20.35
+            incr number
+        }
+        mim_column_links $cx [expr {$plate_y + 10.775}] $rows
+        lappend centers $cx
+    }
+    mim_feeds $centers $plate_y [expr {$plate_y + 0.8}] $net vssa
+    return [expr {$x + ($columns - 1) * $unit_pitch + 21.55}]
+}
+
+proc mim_single {name size top_net bottom_net x} {
+    global plate_y
+    lassign [device $name cap_cmim $x $plate_y w $size l $size] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set inset [expr {0.6 + 0.2}]
+    mim_feeds [list $cx] $y1 [expr {$y1 + $inset}] $top_net $bottom_net
+    return $x2
+}
+
+# init switch beside the ramp capacitor, with the one substrate tie that serves it
+set init_x $origin_x
+lassign [device xinit sg13_hv_nmos $init_x [expr {$plate_y - 4.0}] w 8 l 0.5 nf 1 guard 0] ix1 iy1 ix2 iy2
+lassign [pin xinit D] dx dy
+lassign [pin xinit S] sx sy
+lassign [pin xinit G] gx gy
+tap row0_below ramp [expr {$dx - 0.05}] $dy metal2
+tap row0_below vinit [expr {$sx + 0.05}] $sy metal2
+tap init_above init $gx $gy metal2
+lower_gate_pad xinit
+set tie_x [expr {($dx + $sx) / 2.0}]
+set tie_y [expr {$iy1 - 1.3}]
+box values [snap [expr {$tie_x - 1.0}]] [snap [expr {$tie_y - 0.15}]] [snap [expr {$tie_x + 1.0}]] [snap [expr {$tie_y + 0.15}]]
+sg13g2::hvsubconn_draw
+body_tap row0_below vssa $tie_x $tie_y
+
+set x [expr {$ix2 + 6.0}]
+set x [mim_array xcr ramp $x 4 4]
+set x [mim_array xch vctrl [expr {$x + 4.0}] 8 4]
+set x [mim_single xcf 2.53 fine vssa [expr {$x + 4.0}]]
+set x [mim_single xcc 15.22 coarse vssa [expr {$x + 4.0}]]
+set x [mim_single xcomp 18.2 out1 gate [expr {$x + 4.0}]]
+set mim_right $x
+set mim_top [expr {$plate_y + 3 * $unit_pitch + 21.55}]
+
+# transistor rows
+
+set rows [list $nmos_row $pmos_row {*}$mirror_rows]
+set y $mim_top
+set right 0
+set index 1
+foreach row $rows {
+    lassign [row_nets $row] below above
+    if {$index == 1} {
+        lappend below src
+    }
+    set y [expr {$y + 1.0 + [channel_depth $below]}]
+    set right [expr {max($right, [place_row $index $row $origin_x $y])}]
+    set y [expr {$row_top($index) + [channel_depth $above]}]
+    incr index
+}
+set row_count [expr {$index - 1}]
+
+# one n-well over the mirror and cascode arrays and their channels
+set array_first [lindex [lindex $mirror_rows 0] 0 0]
+set array_last [lindex [lindex $mirror_rows end] end 0]
+lassign [outline $array_first] ax1 ay1
+lassign [outline $array_last] - - ax2 ay2
+rect nwell [expr {$ax1 - 0.8}] [expr {$ay1 - 0.8}] [expr {$ax2 + 0.8}] [expr {$ay2 + 0.8}]
+
+# converter resistor: one serpentine of 20 segments between two dummy strips
+set resistor_x [expr {$right + 4.0}]
+device xres rppd $resistor_x $row_base(1) w 0.5 l 88.6 nx 22 bar 0 guard 1
+for {set k 1} {$k < 20} {incr k} {
+    set end [expr {$k % 2 ? "R1" : "R2"}]
+    lassign [pin xres ${end}_$k] x1 y1
+    lassign [pin xres ${end}_[expr {$k + 1}]] x2 y2
+    rect metal2 [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y1 + 0.18}]
+}
+lassign [pin xres R2_1] x y
+tap row1_below src $x $y metal2
+lassign [pin xres R2_20] x y
+tap row1_below vssa $x $y metal2
+foreach strip {0 21} {
+    lassign [pin xres R1_$strip] x1 y1
+    lassign [pin xres R2_$strip] x2 y2
+    rect metal2 [expr {$x1 - 0.1}] $y2 [expr {$x1 + 0.1}] $y1
+    tap row1_below vssa $x2 $y2 metal2
+}
+lassign [pin xres B] x y
+body_tap row1_below vssa $x $y
+
+# wiring
+
+route_channel row0_below [expr {$plate_y - 8.0}] -1
+route_channel init_above [expr {$iy2 + 1.2}] 1
+for {set index 1} {$index <= $row_count} {incr index} {
+    route_channel row${index}_below [expr {$row_base($index) - 1.0}] -1
+    route_channel row${index}_above [expr {$row_top($index) + 1.0}] 1
+}
+
+foreach net $trunk_nets {
+    if {[llength $trunk_y($net)] == 0} {
+        continue
+    }
+    set low [tcl::mathfunc::min {*}$trunk_y($net)]
+    set high [tcl::mathfunc::max {*}$trunk_y($net)]
+    rect metal4 [expr {$trunk_x($net) - 0.15}] [expr {$low - 0.3}] [expr {$trunk_x($net) + 0.15}] [expr {$high + 0.3}]
+    foreach y $trunk_y($net) {
+        square via3 $trunk_x($net) $y 0.1
+    }
+}
+
+foreach net $port_nets {
+    set y $port_y($net)
+    rect metal3 0 [expr {$y - 0.15}] [expr {$trunk_x($net) + 0.2}] [expr {$y + 0.15}]
+    box values 0 [snap [expr {$y - 0.15}]] 0.3 [snap [expr {$y + 0.15}]]
+    label $net c metal3
+    port make
+}
+
+# output
+
+select top cell
+puts "core outline [box values]"
+cd $build
+save core
+gds write core.gds
+quit -noprompt
