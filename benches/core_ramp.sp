@@ -92,6 +92,8 @@ set init_value = $&init_settle_uv
 set start_value = $&start_v
 set end_value = $&end_v
 set converter_value = $&converter_ua
+set wr_singlescale
+set wr_vecnames
 wrdata ramp.txt v(ramp)
 
 * output conductance of the second core over the ramp range
