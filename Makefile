@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout sim test pytest signoff clean
+.PHONY: all rtl layout layout_png sim test pytest signoff clean
 
 all: rtl
 
@@ -24,6 +24,9 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
 	grep -q '^core outline' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+layout_png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
 
 sim: rtl
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0

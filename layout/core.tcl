@@ -392,10 +392,10 @@ body_tap row0_below vssa $tie_x $tie_y
 
 set x [expr {$ix2 + 6.0}]
 set x [mim_array xcr ramp $x 4 4]
-set x [mim_array xch vctrl [expr {$x + 4.0}] 8 4]
+set x [mim_single xcomp 18.2 out1 gate [expr {$x + 4.0}]]
 set x [mim_single xcf 2.53 fine vssa [expr {$x + 4.0}]]
 set x [mim_single xcc 15.22 coarse vssa [expr {$x + 4.0}]]
-set x [mim_single xcomp 18.2 out1 gate [expr {$x + 4.0}]]
+set x [mim_array xch vctrl [expr {$x + 4.0}] 4 8]
 set mim_right $x
 set mim_top [expr {$plate_y + 3 * $unit_pitch + 21.55}]
 
