@@ -26,6 +26,35 @@ Probe names
    The ramp is a port of the core, so ``v(xcore.ramp)`` does not exist. Benches probe the net at the
    level where it is named.
 
+Core layout
+-----------
+
+Wire estimates under LVS
+   LVS refused the core while its schematics held ``cparasitic`` wire loads, because they are ideal
+   elements. The estimates were removed from the core, converter and mirror schematics, and
+   converter_loop, which keeps the converter as a schematic, places the same loads on the same nets
+   through the instance (``xconv.gate``).
+
+Resistor without EXTBlock
+   Magic writes rppd without EXTBlock (111/0), so the extraction found no resistor and left ``src``
+   unmatched. ``make layout`` adds the block over every strip of the rppd cell with 0.18 um beyond the
+   poly.
+
+Single gate contact
+   Devices generated with only the upper gate contact and a guard ring placed the ring's implant
+   0.22 um from the gate, and the DRC deck reported pSD.i and pSD.j on every transistor. Both gate
+   contacts are kept. The drain and source stubs step 0.05 um outward to clear the lower gate pad, and
+   the body via sits at a corner of the ring.
+
+Via endcaps and small pads
+   The first body vias had no Metal2 endcap on their upper side (M2.c1), and the lower gate pad of a
+   0.5 um device is 0.08 um2, under the Metal2 minimum area (M2.d). Every stub now passes 0.05 um beyond
+   its via, and short devices get a longer lower pad.
+
+Cell name from a path
+   Magic's ``save`` with a path renamed the core to that path, so the GDS held no cell named core. The
+   script saves from inside the build folder.
+
 Buffer
 ------
 
