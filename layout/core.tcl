@@ -209,8 +209,8 @@ proc row_nets {row} {
     return [list $below $above]
 }
 
-# Each row item is: name generator w l {drain gate source body} gap before it.
-proc place_row {index row x y {extra {}}} {
+# row items: name, generator, w, l, {drain gate source body}, gap before it
+proc place_row {index row x y} {
     global row_base row_top
     set top $y
     foreach item $row {
@@ -239,7 +239,9 @@ foreach net $trunk_nets {
 }
 set origin_x [expr {$trunk_x(dump) + 3.0}]
 
-# converter and bias nmos, loads interdigitated
+# converter and bias nmos
+# The loads, like the input pair below, are split into halves that LVS merges
+# again, and the halves are drawn in ABBA order.
 set nmos_row {
     {xload1_a sg13_hv_nmos 1 4 {n1 n1 vssa vssa} 0}
     {xload2_a sg13_hv_nmos 1 4 {out1 n1 vssa vssa} 0}
@@ -252,7 +254,7 @@ set nmos_row {
     {xdump sg13_hv_nmos 1.2 20 {dump dump vssa vssa} 1.5}
 }
 
-# bias pmos and steering pair, then the input pair interdigitated in its own well
+# bias and steering pmos, input pair in its own well
 set pmos_row {
     {xconv_bias sg13_hv_pmos 10 2 {ib_conv ib_conv vdda vdda} 0}
     {xtail sg13_hv_pmos 10 2 {tail ib_conv vdda vdda} 1.5}
@@ -268,8 +270,9 @@ set pmos_row {
     {xinn_b sg13_hv_pmos 2 2 {n1 src tail tail} 0}
 }
 
-# mirror and cascode arrays: 3 x 3 common centroids, output unit in the middle,
-# dummy units all on vdda around both
+# mirror and cascode common centroids
+# Each 3 x 3 array has its output unit in the middle, and a ring of dummy
+# units with every terminal on vdda surrounds both.
 set mirror_rows {}
 set dummy {vdda vdda vdda vdda}
 for {set r 0} {$r < 5} {incr r} {
@@ -396,7 +399,6 @@ set x [mim_single xcomp 18.2 out1 gate [expr {$x + 4.0}]]
 set x [mim_single xcf 2.53 fine vssa [expr {$x + 4.0}]]
 set x [mim_single xcc 15.22 coarse vssa [expr {$x + 4.0}]]
 set x [mim_array xch vctrl [expr {$x + 4.0}] 4 8]
-set mim_right $x
 set mim_top [expr {$plate_y + 3 * $unit_pitch + 21.55}]
 
 # transistor rows
