@@ -51,6 +51,18 @@ Via endcaps and small pads
    0.5 um device is 0.08 um2, under the Metal2 minimum area (M2.d). Every stub now passes 0.05 um beyond
    its via, and short devices get a longer lower pad.
 
+Wire on the fine node
+   With Cf and Cc beside Ch, the extracted core put 35 fF of wire on fine (three times the drawn Cf)
+   and 16 fF between fine and coarse, which would have quadrupled the fine step. Cf and Cc now sit at
+   the left edge below the ports, with their top plates brought to the edge on TopMetal1. The
+   extraction gives 1.0 fF on fine, 4.3 fF on coarse and 0.26 fF between them.
+
+Coupling onto the held node
+   The metal4 trunks of vctrl, ramp and step ran side by side over the core's height, and the extraction
+   gave 15 fF from ramp and 18 fF from step onto vctrl. On 20 pF that moves vctrl by 0.76 mV over a
+   ramp, a bow of about 130 uV. The trunks and tracks of vctrl and ramp now have quiet neighbours or an
+   empty track on each side, which leaves 0.17 fF and 0.22 fF.
+
 Cell name from a path
    Magic's ``save`` with a path renamed the core to that path, so the GDS held no cell named core. The
    script saves from inside the build folder.

@@ -115,14 +115,60 @@ proc channel_nets {channel} {
     return $nets
 }
 
+# The held control voltage and the ramp are given quiet neighbours, or an
+# empty track where none is left, because a long parallel run beside a switched
+# line moved vctrl by millivolts.
+set quiet_nets {vssa vdda vinit ib_conv ib_mirror nbias cas}
+set guarded_nets {vctrl ramp}
+
+proc track_order {nets} {
+    global quiet_nets guarded_nets
+    set quiet {}
+    set guarded {}
+    set other {}
+    foreach net $nets {
+        if {$net in $guarded_nets} {
+            lappend guarded $net
+        } elseif {$net in $quiet_nets} {
+            lappend quiet $net
+        } else {
+            lappend other $net
+        }
+    }
+    set order {}
+    foreach net $guarded {
+        if {[llength $order] == 0 || [lindex $order end] in $guarded_nets} {
+            if {[llength $quiet]} {
+                set quiet [lassign $quiet neighbour]
+                lappend order $neighbour
+            } else {
+                lappend order ""
+            }
+        }
+        lappend order $net
+    }
+    if {[llength $guarded]} {
+        if {[llength $quiet]} {
+            set quiet [lassign $quiet neighbour]
+            lappend order $neighbour
+        } else {
+            lappend order ""
+        }
+    }
+    return [concat $order $quiet $other]
+}
+
 # Tracks run on metal3, one a net, stepping away from the row from base.
 # Every track reaches left to its net's metal4 trunk.
 proc route_channel {channel base direction} {
     global taps pitch trunk_x trunk_y
-    set nets [channel_nets $channel]
+    set order [track_order [channel_nets $channel]]
     set vias {}
-    foreach net $nets {
-        set track [expr {$base + $direction * $pitch * [lsearch $nets $net]}]
+    foreach net $order {
+        if {$net eq ""} {
+            continue
+        }
+        set track [expr {$base + $direction * $pitch * [lsearch $order $net]}]
         set left $trunk_x($net)
         set right $left
         foreach item [dict get $taps $channel] {
@@ -150,7 +196,7 @@ proc route_channel {channel base direction} {
 
 proc channel_depth {nets} {
     global pitch
-    return [expr {1.0 + $pitch * ([llength $nets] - 1) + 0.6}]
+    return [expr {1.0 + $pitch * ([llength [track_order $nets]] - 1) + 0.6}]
 }
 
 # MOS terminals: drain, source and body stubs go down, the gate stub goes up.
@@ -228,14 +274,18 @@ proc place_row {index row x y} {
 
 # netlist in rows
 
-set trunk_nets {vssa vdda vinit init ramp vctrl fine coarse step stepb ib_conv ib_mirror
-    src iin tail n1 out1 gate nbias cas midin midout steer dump}
-set port_nets {vctrl fine coarse ramp vinit init step stepb ib_conv ib_mirror vdda vssa}
-set index 0
+# trunks in an order that keeps switched lines off vctrl and ramp
+set trunk_nets {vssa vctrl vdda ramp vinit step ib_mirror stepb ib_conv init
+    nbias src cas iin tail n1 out1 gate midin midout steer dump}
+set port_nets {vssa vctrl vdda ramp vinit step ib_mirror stepb ib_conv init}
+set x 1.0
 foreach net $trunk_nets {
-    set trunk_x($net) [expr {1.0 + 0.8 * $index}]
+    if {$net in $guarded_nets} {
+        set x [expr {$x + 0.8}]
+    }
+    set trunk_x($net) $x
     set trunk_y($net) {}
-    incr index
+    set x [expr {$x + ($net in $guarded_nets ? 1.6 : 0.8)}]
 }
 set origin_x [expr {$trunk_x(dump) + 3.0}]
 
@@ -311,7 +361,7 @@ foreach net $port_nets {
     lappend trunk_y($net) $port_y($net)
     incr port_index
 }
-set bottom_channel_base [expr {$port_y(vssa) + 1.5 + $pitch * 8}]
+set bottom_channel_base [expr {$port_y([lindex $port_nets end]) + 1.5 + $pitch * 8}]
 
 # capacitor row
 
@@ -377,6 +427,33 @@ proc mim_single {name size top_net bottom_net x} {
     return $x2
 }
 
+# bridge capacitors
+# Cf and Cc sit at the left edge below the ports, and their top plates reach
+# the edge on TopMetal1. A track along the capacitor row put 35 fF on fine,
+# three times the drawn Cf.
+proc edge_capacitor {name size net x top} {
+    global trunk_x trunk_low
+    set plate [expr {$size + 1.2}]
+    lassign [device $name cap_cmim $x [expr {$top - $plate}] w $size l $size] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    rect metal6 0 [expr {$cy - 0.82}] $cx [expr {$cy + 0.82}]
+    box values 0 [snap [expr {$cy - 0.82}]] 0.5 [snap [expr {$cy + 0.82}]]
+    label $net c metal6
+    port make
+    set tab_x [expr {$x1 + 1.0}]
+    set via_y [expr {$y1 - 1.7}]
+    rect metal5 [expr {$tab_x - 0.5}] [expr {$y1 + 0.1}] [expr {$tab_x + 0.5}] [expr {$y1 - 2.0}]
+    square via4 $tab_x $via_y 0.1
+    rect metal4 [expr {$trunk_x(vssa) - 0.15}] [expr {$via_y - 0.15}] [expr {$tab_x + 0.15}] [expr {$via_y + 0.15}]
+    set trunk_low(vssa) [expr {min($trunk_low(vssa), $via_y - 0.15)}]
+    return $x2
+}
+
+set trunk_low(vssa) 0
+set x [edge_capacitor xcf 2.53 fine 2.5 -2.0]
+edge_capacitor xcc 15.22 coarse [expr {$x + 2.5}] -2.0
+
 # init switch beside the ramp capacitor, with the one substrate tie that serves it
 set init_x $origin_x
 lassign [device xinit sg13_hv_nmos $init_x [expr {$plate_y - 4.0}] w 8 l 0.5 nf 1 guard 0] ix1 iy1 ix2 iy2
@@ -396,8 +473,6 @@ body_tap row0_below vssa $tie_x $tie_y
 set x [expr {$ix2 + 6.0}]
 set x [mim_array xcr ramp $x 4 4]
 set x [mim_single xcomp 18.2 out1 gate [expr {$x + 4.0}]]
-set x [mim_single xcf 2.53 fine vssa [expr {$x + 4.0}]]
-set x [mim_single xcc 15.22 coarse vssa [expr {$x + 4.0}]]
 set x [mim_array xch vctrl [expr {$x + 4.0}] 4 8]
 set mim_top [expr {$plate_y + 3 * $unit_pitch + 21.55}]
 
@@ -462,6 +537,9 @@ foreach net $trunk_nets {
         continue
     }
     set low [tcl::mathfunc::min {*}$trunk_y($net)]
+    if {[info exists trunk_low($net)]} {
+        set low [expr {min($low, $trunk_low($net) + 0.3)}]
+    }
     set high [tcl::mathfunc::max {*}$trunk_y($net)]
     rect metal4 [expr {$trunk_x($net) - 0.15}] [expr {$low - 0.3}] [expr {$trunk_x($net) + 0.15}] [expr {$high + 0.3}]
     foreach y $trunk_y($net) {

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 1400
+WIDTH = 1200
 
 
 def render(gds, png):
