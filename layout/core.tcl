@@ -199,9 +199,10 @@ proc channel_depth {nets} {
     return [expr {1.0 + $pitch * ([llength [track_order $nets]] - 1) + 0.6}]
 }
 
-# MOS terminals: drain, source and body stubs go down, the gate stub goes up.
-# Drain and source stubs step 0.05 um outward, because the generator leaves
-# only 0.2 um between its strips and the lower gate pad.
+# MOS terminals
+# Drain, source and body stubs go down and the gate stub goes up. Drain and
+# source stubs step 0.05 um outward, because the generator leaves only 0.2 um
+# between its strips and the lower gate pad.
 proc mos_taps {name below above nets} {
     lassign $nets drain gate source body
     lassign [outline $name] x1 y1 x2 y2
@@ -231,7 +232,7 @@ proc lower_gate_pad {name} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.445}] [expr {$x + 0.14}] [expr {$y + 0.1}]
 }
 
-# body contact on a guard ring: a via1 at a corner, clear of the gate pads
+# body via at a guard ring corner, clear of the gate pads
 proc body_tap {channel net x y} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
     square via1 $x $y 0.1
@@ -484,9 +485,6 @@ set right 0
 set index 1
 foreach row $rows {
     lassign [row_nets $row] below above
-    if {$index == 1} {
-        lappend below src
-    }
     set y [expr {$y + 1.0 + [channel_depth $below]}]
     set right [expr {max($right, [place_row $index $row $origin_x $y])}]
     set y [expr {$row_top($index) + [channel_depth $above]}]
@@ -501,7 +499,7 @@ lassign [outline $array_first] ax1 ay1
 lassign [outline $array_last] - - ax2 ay2
 rect nwell [expr {$ax1 - 0.8}] [expr {$ay1 - 0.8}] [expr {$ax2 + 0.8}] [expr {$ay2 + 0.8}]
 
-# converter resistor: one serpentine of 20 segments between two dummy strips
+# converter resistor, one serpentine between two dummy strips
 set resistor_x [expr {$right + 4.0}]
 device xres rppd $resistor_x $row_base(1) w 0.5 l 88.6 nx 22 bar 0 guard 1
 for {set k 1} {$k < 20} {incr k} {
