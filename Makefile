@@ -1,10 +1,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test pytest signoff crossings clean
+.PHONY: all rtl layout layout_png sim test pytest signoff crossings clean
 
 all: rtl
 
@@ -14,13 +16,25 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	grep -q '^core outline' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout_png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
+
 sim: rtl
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0
 
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -36,7 +50,7 @@ signoff: rtl
 test: rtl pytest signoff
 
 # outside CI
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) sweeps/crossings.py 4
 
 clean:

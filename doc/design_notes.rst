@@ -26,6 +26,47 @@ Probe names
    The ramp is a port of the core, so ``v(xcore.ramp)`` does not exist. Benches probe the net at the
    level where it is named.
 
+Core layout
+-----------
+
+Wire estimates under LVS
+   LVS refused the core while its schematics held ``cparasitic`` wire loads, because they are ideal
+   elements. The estimates were removed from the core, converter and mirror schematics, and
+   converter_loop, which keeps the converter as a schematic, places the same loads on the same nets
+   through the instance (``xconv.gate``).
+
+Resistor without EXTBlock
+   Magic writes rppd without EXTBlock (111/0), so the extraction found no resistor and left ``src``
+   unmatched. ``make layout`` adds the block over every strip of the rppd cell with 0.18 um beyond the
+   poly.
+
+Single gate contact
+   Devices generated with only the upper gate contact and a guard ring placed the ring's implant
+   0.22 um from the gate, and the DRC deck reported pSD.i and pSD.j on every transistor. Both gate
+   contacts are kept. The drain and source stubs step 0.05 um outward to clear the lower gate pad, and
+   the body via sits at a corner of the ring.
+
+Via endcaps and small pads
+   The first body vias had no Metal2 endcap on their upper side (M2.c1), and the lower gate pad of a
+   0.5 um device is 0.08 um2, under the Metal2 minimum area (M2.d). Every stub now passes 0.05 um beyond
+   its via, and short devices get a longer lower pad.
+
+Wire on the fine node
+   With Cf and Cc beside Ch, the extracted core put 35 fF of wire on fine (three times the drawn Cf)
+   and 16 fF between fine and coarse, which would have quadrupled the fine step. Cf and Cc now sit at
+   the left edge below the ports, with their top plates brought to the edge on TopMetal1. The
+   extraction gives 1.0 fF on fine, 4.3 fF on coarse and 0.26 fF between them.
+
+Coupling onto the held node
+   The metal4 trunks of vctrl, ramp and step ran side by side over the core's height, and the extraction
+   gave 15 fF from ramp and 18 fF from step onto vctrl. On 20 pF that moves vctrl by 0.76 mV over a
+   ramp, a bow of about 130 uV. The trunks and tracks of vctrl and ramp now have quiet neighbours or an
+   empty track on each side, which leaves 0.17 fF and 0.22 fF.
+
+Cell name from a path
+   Magic's ``save`` with a path renamed the core to that path, so the GDS held no cell named core. The
+   script saves from inside the build folder.
+
 Buffer
 ------
 
