@@ -12,14 +12,14 @@ lbreak src fb 1t
 cbreak fb drive 1t
 vtest drive 0 dc 0 ac 1
 
-* wire estimates
-* the drawn converter's schematic carries none, so they sit on its nets here
-xwire_tail xconv.tail 0 cparasitic c=2f
-xwire_n1 xconv.n1 0 cparasitic c=2f
-xwire_out1 xconv.out1 0 cparasitic c=3f
-xwire_gate xconv.gate 0 cparasitic c=4f
-xwire_src src 0 cparasitic c=5f
-xwire_ib ib 0 cparasitic c=3f
+* wire loads
+* the converter stays a schematic here, so its nets carry the totals of the drawn core's extraction
+xwire_tail xconv.tail 0 cparasitic c=28f
+xwire_n1 xconv.n1 0 cparasitic c=52f
+xwire_out1 xconv.out1 0 cparasitic c=76f
+xwire_gate xconv.gate 0 cparasitic c=74f
+xwire_src src 0 cparasitic c=48f
+xwire_ib ib 0 cparasitic c=52f
 
 .control
 set noaskquit

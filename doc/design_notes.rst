@@ -67,6 +67,12 @@ Cell name from a path
    Magic's ``save`` with a path renamed the core to that path, so the GDS held no cell named core. The
    script saves from inside the build folder.
 
+Converter wiring after extraction
+   The extracted core carries 28 to 76 fF on the converter's inner nets (tail, n1, out1, gate, src and
+   ib_conv) against the 2 to 5 fF first estimated. converter_loop, which keeps the converter as a
+   schematic, now loads those nets with the extraction's totals, and its phase margin fell from 69 to
+   61.5 degrees at the worst corner (slow), still above 55.
+
 Buffer
 ------
 
