@@ -1,53 +1,81 @@
-level shifter from the 1.2 V logic rail to vdda
+level shifter from the 1.2 V logic rail to vdda, driving the bridge's precharge switches
 
 vdvdd dvdd 0 {dvdd}
 vvdda vdda 0 {vdd}
 vvssa vssa 0 0
 
-* logic drive through the kit's buffer cell
-vdrive drive 0 pulse(0 {dvdd} 200n 2n 2n 300n 1000n)
-rdrive drive bufin 2k
-xbuf in bufin dvdd vssa sg13g2_buf_1
+* logic drive through the kit's buffer cell, with the edges and source impedance of the whole-circuit decks
+* The edges come 10 us apart under a 100 ns step limit, so that the solver arrives at each one
+* from the long steps of a ramp phase, as in the whole circuit.
+vdrive_up drive_up 0 pulse(0 {dvdd} 10u 20n 20n 170n 20u)
+vdrive_dn drive_dn 0 pulse(0 {dvdd} 20u 20n 20n 170n 20u)
+rdrive_up drive_up bufin_up 2k
+rdrive_dn drive_dn bufin_dn 2k
+cdrive_up bufin_up vssa 50f
+cdrive_dn bufin_dn vssa 50f
+xbuf_up in_up bufin_up dvdd vssa sg13g2_buf_1
+xbuf_dn in_dn bufin_dn dvdd vssa sg13g2_buf_1
 
-xdut in out outb dvdd vdda vssa level_shifter
+xdut in_up pre_up pre_upb dvdd vdda vssa level_shifter
+xdut_dn in_dn pre_dn pre_dnb dvdd vdda vssa level_shifter
 
-* switch gates
-cload out vssa 100f
-cloadb outb vssa 100f
+* bridge in coarse gear with share low, so fine and coarse swing from rail to rail
+vgear gear_drive 0 {vdd}
+rgear gear_drive gear 2k
+vshare share_drive 0 0
+rshare share_drive share 2k
+vvreset vreset_drive 0 0
+rvreset vreset_drive vreset 2k
+vinit_source vinit_drive 0 0.25
+rinit vinit_drive vinit 5k
+xch vctrl vssa cap_cmim w=115.47u l=115.47u
+xcf fine vssa cap_cmim w=2.53u l=2.53u
+xcc coarse vssa cap_cmim w=15.22u l=15.22u
+xbridge vctrl fine coarse vinit pre_up pre_upb pre_dn share gear vreset vdda vssa bridge
 
-.save v(in) v(out) v(outb) v(dvdd) v(vdda) i(vvdda)
-.tran 0.1n 1000n
+* switched nodes start where the last share would leave them
+.ic v(vctrl)=0.74 v(xch.1)=0.74 v(fine)=0.74 v(xcf.1)=0.74 v(coarse)=0.74 v(xcc.1)=0.74 v(xbridge.middle)=0.74
+
+.save v(in_up) v(pre_up) v(pre_upb) v(fine) v(coarse) v(dvdd) v(vdda) i(vvdda)
+.tran 0.1n 60u 0 100n
 
 .control
 run
 let vin_half = v(dvdd)[0]/2
 let vout_half = v(vdda)[0]/2
 
-meas tran t_in_rise when v(in)=$&vin_half rise=1
-meas tran t_out_rise when v(out)=$&vout_half rise=1
-meas tran t_in_fall when v(in)=$&vin_half fall=1
-meas tran t_out_fall when v(out)=$&vout_half fall=1
+meas tran t_in_rise when v(in_up)=$&vin_half rise=2
+meas tran t_out_rise when v(pre_up)=$&vout_half rise=2
+meas tran t_in_fall when v(in_up)=$&vin_half fall=2
+meas tran t_out_fall when v(pre_up)=$&vout_half fall=2
 let delay_rise_ns = (t_out_rise - t_in_rise)*1e9
 let delay_fall_ns = (t_out_fall - t_in_fall)*1e9
 
-* outb must mirror out
-meas tran t_outb_fall when v(outb)=$&vout_half fall=1
-meas tran t_outb_rise when v(outb)=$&vout_half rise=1
+* pre_upb must mirror pre_up
+meas tran t_outb_fall when v(pre_upb)=$&vout_half fall=2
+meas tran t_outb_rise when v(pre_upb)=$&vout_half rise=2
 let skew_rise_ns = abs(t_outb_fall - t_out_rise)*1e9
 let skew_fall_ns = abs(t_outb_rise - t_out_fall)*1e9
 
-meas tran out_high_v avg v(out) from=400n to=480n
-meas tran out_low_v avg v(out) from=900n to=980n
-meas tran outb_high_v avg v(outb) from=900n to=980n
-meas tran outb_low_v avg v(outb) from=400n to=480n
+meas tran out_high_v find v(pre_up) at=30.18u
+meas tran out_low_v find v(pre_up) at=39u
+meas tran outb_high_v find v(pre_upb) at=39u
+meas tran outb_low_v find v(pre_upb) at=30.18u
+
+* precharged levels at the end of each slot
+meas tran coarse_up_v find v(coarse) at=30.19u
+meas tran coarse_down_v find v(coarse) at=40.19u
+let coarse_up_short_mv = abs(v(vdda)[0] - coarse_up_v)*1e3
+let coarse_down_short_mv = abs(coarse_down_v)*1e3
 
 * idle current in both states, long after the edges
-meas tran idd_high avg i(vvdda) from=400n to=480n
-meas tran idd_low avg i(vvdda) from=900n to=980n
+meas tran idd_high find i(vvdda) at=30.18u
+meas tran idd_low find i(vvdda) at=39u
 let idle_na = max(abs(idd_high), abs(idd_low))*1e9
 
 print delay_rise_ns delay_fall_ns skew_rise_ns skew_fall_ns
 print out_high_v out_low_v outb_high_v outb_low_v
+print coarse_up_short_mv coarse_down_short_mv
 print idle_na
 .endc
 

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import subprocess
@@ -18,6 +19,7 @@ VREF = 1.25
 VINIT = 0.25
 SOURCE_OHMS = 5e3
 FINE_RATIO = 12e-15 / (12e-15 + 20e-12)
+COARSE_RATIO = 360e-15 / (360e-15 + 20e-12)
 SETTLED_GUESS = {"tt": 0.74, "slow": 0.90, "fast": 0.60}
 
 
@@ -45,6 +47,35 @@ class Corner:
             )
         except (KeyError, ValueError) as error:
             raise MeasurementError(f"the sign-off environment is incomplete: {error}") from error
+
+
+STROBE_CLOCK = 520
+PROBE_AFTER_STROBE_S = 60e-9
+
+
+def strobe_time(period):
+    """Time at which the strobe of a period leaves the logic, half a clock after its clock edge."""
+    clock = CLOCK_NS * 1e-9
+    release = RESET_S * 0.8 + 1e-9
+    first_edge = (math.ceil(release / clock - 0.5) + 0.5) * clock
+    return first_edge + (period * PERIOD_CLOCKS + STROBE_CLOCK + 0.5) * clock
+
+
+SEQUENCER_OUTPUTS = ("init", "step", "strobe", "pre_up", "pre_dn", "share", "gear", "vreset")
+EDGE_NS = 20
+DRIVE_OHMS = 2e3
+DRIVE_FARADS = 50e-15
+PIN_OHMS = 1e3
+PIN_FARADS = 20e-15
+
+
+def drive_lines():
+    """Source impedance between the logic and the kit's buffer cells, as a routed flop output."""
+    lines = []
+    for name in SEQUENCER_OUTPUTS:
+        lines.append(f"rdrive_{name} drive_{name} seq_{name} {DRIVE_OHMS:g}")
+        lines.append(f"cdrive_{name} seq_{name} 0 {DRIVE_FARADS:g}")
+    return lines
 
 
 SEQUENCER = ROOT / "build" / "sequencer.vvp"
@@ -78,8 +109,11 @@ class Run:
     warm: bool = True
     sampling: bool = False
     extra: tuple = ()
+    probe: bool = False
 
     def stop_time(self):
+        if self.probe:
+            return strobe_time(self.periods - 1) + PROBE_AFTER_STROBE_S
         return RESET_S + (self.periods + 0.02) * PERIOD_S
 
     def deck(self, corner):
@@ -93,7 +127,7 @@ class Run:
             f"vsupply vdda 0 {corner.vdd}",
             f"vlogic dvdd 0 {corner.dvdd}",
             "iref vdda ibias 1u",
-            f"vref_source vref_quiet 0 {VREF}",
+            f"vref_source vref_quiet 0 {self.vref_wave()}",
             f"rref vref_quiet vref {SOURCE_OHMS}",
             f"vinit_source vinit_quiet 0 {self.vinit_wave()}",
             f"rinit vinit_quiet vinit {SOURCE_OHMS}",
@@ -125,6 +159,9 @@ class Run:
     def vinit_wave(self):
         return f"{VINIT}"
 
+    def vref_wave(self):
+        return f"{VREF}"
+
     def initial(self):
         # the bridge's switched nodes are precharged before every share, so any start will do
         return [f".ic v(xdut.vctrl)={self.vctrl:.9f} v(xdut.fine)=0 v(xdut.coarse)=0 v(xdut.xbridge.middle)=0"]
@@ -139,15 +176,21 @@ class Run:
             f"vreset_n rst_a 0 pwl(0 0 {RESET_S * 0.8} 0 {RESET_S * 0.8 + 2e-9} {high})",
             f"vwarm warm_a 0 {high if self.warm else 0}",
             f".model to_logic adc_bridge in_low={0.35 * high} in_high={0.65 * high}",
-            "ato_logic [rst_a warm_a decision] [rst_n warm decision_d] to_logic",
+            f"rpin_decision decision decision_pin {PIN_OHMS:g}",
+            f"cpin_decision decision_pin 0 {PIN_FARADS:g}",
+            "ato_logic [rst_a warm_a decision_pin] [rst_n warm decision_d] to_logic",
             "* outputs leave the logic half a clock after the edge that sets them, so an analog step",
             "* rejected near an output edge never takes the solver back past a clock edge the logic has run",
             f".model sequencer_model d_cosim simulation=\"ivlng\" sim_args=[\"{library}\"] delay=95n",
             "asequencer [clk rst_n warm decision_d] [init step strobe pre_up pre_dn share gear vreset ready]"
             " sequencer_model",
-            f".model to_analog dac_bridge out_low=0 out_high={high} out_undef=0 t_rise=5n t_fall=5n",
+            "* Outputs ramp in 20 ns into a routed source impedance, and decision reaches the logic through",
+            "* its pin. With 5 ns ramps straight onto the buffer cells, runs stopped with a step too small",
+            "* at the first step after an output edge.",
+            f".model to_analog dac_bridge out_low=0 out_high={high} out_undef=0 t_rise={EDGE_NS}n t_fall={EDGE_NS}n",
             "ato_analog [init step strobe pre_up pre_dn share gear vreset ready]"
-            " [seq_init seq_step seq_strobe seq_pre_up seq_pre_dn seq_share seq_gear seq_vreset ready_a] to_analog",
+            " [" + " ".join(f"drive_{name}" for name in SEQUENCER_OUTPUTS) + " ready_a] to_analog",
+            *drive_lines(),
         ]
 
     def load(self, vdd):
@@ -231,43 +274,31 @@ def find_trip(corner):
         raise MeasurementError("the two trip sweeps drew different mismatch")
     return fine, bias
 
-# settings tried in turn when the operating point fails or a run stalls on its step size;
-# the 1 Tohm shunt leaks about 4 uV a period from Ch, against under 1 uV for the first
-RETRIES = [
-    ("1e13", [], "100n"),
-    ("1e12", [], "100n"),
-    ("1e12", [".option method=trap"], "100n"),
-    ("1e12", [], "20n"),
-]
+# after the transient operating point come the co-simulation's messages for an event out of time order
+STALL_MARKERS = ("Timestep too small", "time reversal", "Transient op", "time is behind", "impossible delay",
+                 "in the past")
 
 
 def run(corner, job, timeout_s=3000):
-    """Run one deck, repeating it with the next settings while it stalls."""
-    for attempt, (shunt, options, max_step) in enumerate(RETRIES, start=1):
-        deck_path = corner.folder / f"{job.name}.sp"
-        text = job.deck(corner).replace(" 0 100n\n", f" 0 {max_step}\n")
-        text = text.replace(".option rshunt=1e13 itl1=400",
-                            "\n".join([f".option rshunt={shunt} itl1=400"] + options))
-        deck_path.write_text(text)
-        log_path = corner.folder / f"{job.name}.log"
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=timeout_s)
-        log_text = log_path.read_text(errors="replace")
-        stalled = any(mark in log_text for mark in ("Timestep too small", "time reversal", "Transient op started"))
-        if stalled and attempt < len(RETRIES):
-            print(f"note: {job.name} stalled, repeated with {RETRIES[attempt]}", file=sys.stderr)
-            (corner.folder / f"{job.name}.attempt{attempt}.log").write_text(log_text)
-            continue
-        break
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice stopped with code {result.returncode}, see {log_path}")
+    """Run one deck with the project's single set of solver options; any stall fails the bench."""
+    deck_path = corner.folder / f"{job.name}.sp"
+    deck_path.write_text(job.deck(corner))
+    log_path = corner.folder / f"{job.name}.log"
+    started = os.times()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout_s)
+    finished = os.times()
+    cpu_s = finished.children_user + finished.children_system - started.children_user - started.children_system
+    print(f"{job.name}_cpu_s = {cpu_s:.1f}")
+    log_text = log_path.read_text(errors="replace")
     for line in log_text.splitlines():
         # a transient operating point means every DC method failed, and it drops the .ic
-        for marker in ("Error", "ERROR", "doAnalyses", "aborted", "Timestep too small", "Transient op",
-                       "time is behind"):
+        for marker in ("Error", "ERROR", "doAnalyses", "aborted") + STALL_MARKERS:
             if marker in line:
                 raise MeasurementError(f"ngspice reported '{line.strip()}', see {log_path}")
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice stopped with code {result.returncode}, see {log_path}")
     return corner.folder / f"{job.name}.txt"
 
 
@@ -294,14 +325,14 @@ def strobe_end_points(corner, path, count, extra=()):
 def trim(corner, target, sampling=False, bias=None):
     """Control voltage whose end point is target, by a secant over two one-period probes."""
     first = SETTLED_GUESS.get(corner.name, 0.74)
-    path = run(corner, Run("probe1", first, periods=1, sampling=sampling, extra=("v(xdut.ib_conv)",)))
+    path = run(corner, Run("probe1", first, periods=1, sampling=sampling, extra=("v(xdut.ib_conv)",), probe=True))
     if bias is not None:
         probe_bias = measure.read_wrdata(path, ["v(xdut.ib_conv)"])["v(xdut.ib_conv)"][0]
         if abs(probe_bias - bias) > 1e-6:
             raise MeasurementError("the trip sweep and the loop drew different mismatch")
     first_end = strobe_end_points(corner, path, 1)[2][0]
     second = first * (target - VINIT) / (first_end - VINIT)
-    path = run(corner, Run("probe2", second, periods=1, sampling=sampling))
+    path = run(corner, Run("probe2", second, periods=1, sampling=sampling, probe=True))
     second_end = strobe_end_points(corner, path, 1)[2][0]
     return measure.secant(first, first_end, second, second_end, target), 2
 

@@ -138,3 +138,46 @@ def trip_point(levels, decisions):
         raise MeasurementError(f"the decisions do not change once from low to high: {decisions.astype(int)}")
     index = flips[0]
     return float(0.5 * (levels[index] + levels[index + 1]))
+
+
+def share_moves(time, vctrl, pre_up, pre_dn, strobes, threshold, precharge_after, settled_after, before=10e-9):
+    """Direction of the precharge after each strobe, with vctrl just before the strobe and after the share.
+
+    Exactly one of pre_up and pre_dn must be high precharge_after the strobe.
+    """
+    time = np.asarray(time, dtype=float)
+    strobes = np.atleast_1d(np.asarray(strobes, dtype=float))
+    if strobes.size == 0:
+        raise MeasurementError("no strobes")
+    for name, signal in (("vctrl", vctrl), ("pre_up", pre_up), ("pre_dn", pre_dn)):
+        if np.shape(signal) != time.shape or not np.all(np.isfinite(signal)):
+            raise MeasurementError(f"{name} is not a finite record on the time axis")
+    moves = []
+    for strobe in strobes:
+        up = value_at(time, pre_up, strobe + precharge_after)[0] > threshold
+        down = value_at(time, pre_dn, strobe + precharge_after)[0] > threshold
+        if up == down:
+            raise MeasurementError(f"no single precharge after the strobe at {strobe:.9g} s")
+        start = value_at(time, vctrl, strobe - before)[0]
+        end = value_at(time, vctrl, strobe + settled_after)[0]
+        moves.append(("up" if up else "down", float(start), float(end)))
+    return moves
+
+
+def share_error_pct(moves, direction, ratio, rail):
+    """Error of the first share in the given direction against ratio times its drive, in percent.
+
+    An up share is expected to move vctrl by ratio (rail - vctrl), a down share by -ratio vctrl, so
+    a move the wrong way reads above 100%.
+    """
+    if direction not in ("up", "down"):
+        raise MeasurementError(f"unknown share direction {direction}")
+    if not ratio > 0 or not rail > 0:
+        raise MeasurementError("the ratio and the rail must be positive")
+    for kind, start, end in moves:
+        if kind == direction:
+            expected = ratio * (rail - start) if direction == "up" else -ratio * start
+            if expected == 0 or not math.isfinite(expected):
+                raise MeasurementError(f"the {direction} share has no drive")
+            return float(abs((end - start) / expected - 1.0) * 100.0)
+    raise MeasurementError(f"no {direction} share in the record")

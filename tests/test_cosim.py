@@ -46,13 +46,14 @@ def test_sequencer_runs_in_a_folder_with_capitals(tmp_path):
     assert len(step_on) == 1 and len(init_off) == 1
 
     # the oscillator rises half a clock after zero; init ends and step starts on the fourth rising
-    # edge after reset, and the outputs reach the analog side half a clock after their edge
+    # edge after reset, and the outputs leave the logic half a clock after their edge
     clock = bench.CLOCK_NS * 1e-9
     release = bench.RESET_S * 0.8 + 1e-9
     first_edge = (np.ceil(release / clock - 0.5) + 0.5) * clock
-    expected = first_edge + 3 * clock + 0.5 * clock
-    assert abs(init_off[0] - expected) < 10e-9
-    assert abs(step_on[0] - expected) < 10e-9
+    # the crossing at half of dvdd comes half an edge later, plus the drive network's delay
+    expected = first_edge + 3.5 * clock + 0.5 * bench.EDGE_NS * 1e-9 + 0.69 * bench.DRIVE_OHMS * bench.DRIVE_FARADS
+    assert abs(init_off[0] - expected) < 5e-9
+    assert abs(step_on[0] - expected) < 5e-9
 
 def test_missing_sequencer_fails(tmp_path):
     with pytest.raises(MeasurementError):

@@ -150,3 +150,83 @@ def test_trip_point_wrong_sense_or_no_flip_fails(decisions):
 def test_trip_point_bad_input_fails(levels, decisions):
     with pytest.raises(MeasurementError):
         measure.trip_point(levels, decisions)
+
+
+RATIO = 0.018
+RAIL = 3.3
+
+
+def share_trace(first, second, scale=(1.0, 1.0)):
+    """vctrl with one share after each of two strobes at 10 and 20, in the given directions."""
+    time = np.arange(0, 30, 0.01)
+    vctrl = np.full_like(time, 0.25)
+    up = np.zeros_like(time)
+    down = np.zeros_like(time)
+    level = 0.25
+    for strobe, kind, factor in ((10.0, first, scale[0]), (20.0, second, scale[1])):
+        pulse = (time > strobe + 0.5) & (time < strobe + 1.5)
+        (up if kind == "up" else down)[pulse] = 1.2
+        move = RATIO * (RAIL - level) if kind == "up" else -RATIO * level
+        level += factor * move
+        vctrl[time > strobe + 2] = level
+    return time, vctrl, up, down
+
+
+def moves_of(time, vctrl, up, down):
+    return measure.share_moves(time, vctrl, up, down, [10.0, 20.0], 0.6, 1.0, 3.0, before=0.1)
+
+
+@pytest.mark.parametrize("order", [("up", "down"), ("down", "up")])
+def test_share_moves_known_answer_in_both_orders(order):
+    moves = moves_of(*share_trace(*order))
+    assert [kind for kind, _, _ in moves] == list(order)
+    assert moves[0][1] == pytest.approx(0.25)
+    assert measure.share_error_pct(moves, "up", RATIO, RAIL) == pytest.approx(0, abs=1e-9)
+    assert measure.share_error_pct(moves, "down", RATIO, RAIL) == pytest.approx(0, abs=1e-9)
+
+
+def test_share_error_catches_a_factor_of_two():
+    moves = moves_of(*share_trace("up", "down", scale=(2.0, 0.5)))
+    assert measure.share_error_pct(moves, "up", RATIO, RAIL) == pytest.approx(100.0)
+    assert measure.share_error_pct(moves, "down", RATIO, RAIL) == pytest.approx(50.0)
+
+
+def test_share_error_catches_a_move_the_wrong_way():
+    moves = moves_of(*share_trace("up", "down", scale=(-1.0, 1.0)))
+    assert measure.share_error_pct(moves, "up", RATIO, RAIL) == pytest.approx(200.0)
+
+
+def test_share_error_uses_the_first_share_of_its_direction():
+    time, vctrl, up, down = share_trace("up", "up", scale=(1.0, 2.0))
+    moves = moves_of(time, vctrl, up, down)
+    assert measure.share_error_pct(moves, "up", RATIO, RAIL) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        measure.share_error_pct(moves, "down", RATIO, RAIL)
+
+
+def test_share_moves_without_a_single_precharge_fails():
+    time, vctrl, up, down = share_trace("up", "down")
+    with pytest.raises(MeasurementError):
+        moves_of(time, vctrl, np.zeros_like(time), down)
+    with pytest.raises(MeasurementError):
+        moves_of(time, vctrl, up + down, down + up)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "late"])
+def test_share_moves_garbled_input_fails(damage):
+    time, vctrl, up, down = share_trace("up", "down")
+    if damage == "nan":
+        vctrl[1500] = np.nan
+    elif damage == "short":
+        vctrl = vctrl[:-10]
+    with pytest.raises(MeasurementError):
+        strobes = [10.0, 29.5] if damage == "late" else [10.0, 20.0]
+        measure.share_moves(time, vctrl, up, down, strobes, 0.6, 1.0, 3.0, before=0.1)
+
+
+def test_share_error_bad_arguments_fail():
+    moves = [("up", 0.25, 0.30)]
+    with pytest.raises(MeasurementError):
+        measure.share_error_pct(moves, "sideways", RATIO, RAIL)
+    with pytest.raises(MeasurementError):
+        measure.share_error_pct(moves, "up", 0.0, RAIL)
