@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test pytest signoff clean
+.PHONY: all rtl sim calibrate test pytest signoff clean
 
 all: rtl
 
@@ -16,6 +16,10 @@ build/sequencer.vvp: rtl/sequencer.sv
 
 sim: rtl
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0
+
+# outside CI: 130 periods from reset on transistors, about 25 minutes on one thread
+calibrate: rtl
+	signoff sim make/calibrate.toml calibrate --corner tt --samples 0
 
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
