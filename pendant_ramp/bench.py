@@ -18,6 +18,7 @@ RESET_S = 0.5e-6
 VREF = 1.25
 VINIT = 0.25
 SOURCE_OHMS = 5e3
+MAX_STEP_NS = 20
 FINE_RATIO = 12e-15 / (12e-15 + 20e-12)
 COARSE_RATIO = 360e-15 / (360e-15 + 20e-12)
 SETTLED_GUESS = {"tt": 0.74, "slow": 0.90, "fast": 0.60}
@@ -143,7 +144,9 @@ class Run:
             "* which otherwise fails and drops the .ic; it leaks under 1 uV a period from Ch",
             ".option rshunt=1e13 itl1=400",
             *self.initial(),
-            f".tran 5n {self.stop_time():.9g} 0 100n",
+            "* every whole-circuit run uses this step limit; with 50 or 100 ns some runs stopped with a step",
+            "* too small within a few steps of a logic edge",
+            f".tran 5n {self.stop_time():.9g} 0 {MAX_STEP_NS:g}n",
             ".save " + " ".join(WAVES + list(self.extra)),
             ".control",
             "set wr_singlescale",
@@ -208,7 +211,7 @@ class Run:
         ]
 
 
-STROBE_SPACING_S = 4e-6
+STROBE_SPACING_S = 2e-6
 TRIP_START_S = 2e-6
 DECISION_AFTER_S = 150e-9
 TRIP_WAVES = ("v(decision)", "v(vinit)", "v(xdut.ib_conv)")
@@ -223,7 +226,7 @@ class TripRun(Run):
     """
     low: float = VREF - 0.02
     high: float = VREF + 0.02
-    strobes: int = 40
+    strobes: int = 20
 
     def stop_time(self):
         return TRIP_START_S + self.strobes * STROBE_SPACING_S
@@ -239,7 +242,10 @@ class TripRun(Run):
         return [
             "* sequencer pins from sources: init holds the ramp on vinit, strobes come every few us",
             f"vseq_init seq_init 0 {high}",
-            f"vseq_strobe seq_strobe 0 pulse(0 {high} {first:.9g} 1n 1n {CLOCK_NS - 1}n {STROBE_SPACING_S})",
+            f"vseq_strobe drive_strobe 0 pulse(0 {high} {first:.9g} {EDGE_NS}n {EDGE_NS}n {CLOCK_NS - EDGE_NS}n"
+            f" {STROBE_SPACING_S})",
+            f"rdrive_strobe drive_strobe seq_strobe {DRIVE_OHMS:g}",
+            f"cdrive_strobe seq_strobe 0 {DRIVE_FARADS:g}",
             *[f"v{name} {name} 0 0" for name in quiet],
         ]
 
@@ -268,11 +274,12 @@ def find_trip(corner):
     vctrl = SETTLED_GUESS.get(corner.name, 0.74)
     coarse, offset, bias = trip_point(corner, TripRun("trip_coarse", vctrl, 0, extra=TRIP_WAVES))
     centre = coarse - offset
-    fine, _, fine_bias = trip_point(corner, TripRun("trip_fine", vctrl, 0, low=centre - 1.5e-3,
-                                                    high=centre + 1.5e-3, strobes=30, extra=TRIP_WAVES))
+    fine, _, fine_bias = trip_point(corner, TripRun("trip_fine", vctrl, 0, low=centre - 2e-3,
+                                                    high=centre + 2e-3, strobes=40, extra=TRIP_WAVES))
     if abs(fine_bias - bias) > 1e-6:
         raise MeasurementError("the two trip sweeps drew different mismatch")
     return fine, bias
+
 
 # after the transient operating point come the co-simulation's messages for an event out of time order
 STALL_MARKERS = ("Timestep too small", "time reversal", "Transient op", "time is behind", "impossible delay",
