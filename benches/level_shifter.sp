@@ -4,7 +4,7 @@ vdvdd dvdd 0 {dvdd}
 vvdda vdda 0 {vdd}
 vvssa vssa 0 0
 
-* logic drive through the kit's buffer cell, with the edges and source impedance of the whole-circuit decks
+* logic drive with the edges, source impedance and buffer of the whole circuit
 * The edges come 10 us apart under a 100 ns step limit, so that the solver arrives at each one
 * from the long steps of a ramp phase, as in the whole circuit.
 vdrive_up drive_up 0 pulse(0 {dvdd} 10u 20n 20n 170n 20u)
@@ -13,8 +13,16 @@ rdrive_up drive_up bufin_up 2k
 rdrive_dn drive_dn bufin_dn 2k
 cdrive_up bufin_up vssa 50f
 cdrive_dn bufin_dn vssa 50f
-xbuf_up in_up bufin_up dvdd vssa sg13g2_buf_1
-xbuf_dn in_dn bufin_dn dvdd vssa sg13g2_buf_1
+
+* the top level's buffer on dvdd, two thick-oxide inverters
+xpbuf_up mid_up bufin_up dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xnbuf_up mid_up bufin_up vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xpout_up in_up mid_up dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xnout_up in_up mid_up vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xpbuf_dn mid_dn bufin_dn dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xnbuf_dn mid_dn bufin_dn vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xpout_dn in_dn mid_dn dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xnout_dn in_dn mid_dn vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 xdut in_up pre_up pre_upb dvdd vdda vssa level_shifter
 xdut_dn in_dn pre_dn pre_dnb dvdd vdda vssa level_shifter

@@ -2,14 +2,16 @@
 + seq_share seq_gear seq_vreset decision dvdd vdda vssa
 
 * sequencer outputs, buffered on dvdd
-xbuf_init init_d seq_init dvdd vssa sg13g2_buf_1
-xbuf_step step_d seq_step dvdd vssa sg13g2_buf_1
-xbuf_strobe strobe_d seq_strobe dvdd vssa sg13g2_buf_1
-xbuf_pre_up pre_up_d seq_pre_up dvdd vssa sg13g2_buf_1
-xbuf_pre_dn pre_dn_d seq_pre_dn dvdd vssa sg13g2_buf_1
-xbuf_share share_d seq_share dvdd vssa sg13g2_buf_1
-xbuf_gear gear_d seq_gear dvdd vssa sg13g2_buf_1
-xbuf_vreset vreset_d seq_vreset dvdd vssa sg13g2_buf_1
+* Thick-oxide buffers take the place of the kit's sg13g2_buf_1. With the thin-oxide cell, whole-circuit
+* runs stopped with a step too small while a cell switched, at every corner.
+xbuf_init init_d seq_init dvdd vssa logic_buffer
+xbuf_step step_d seq_step dvdd vssa logic_buffer
+xbuf_strobe strobe_d seq_strobe dvdd vssa logic_buffer
+xbuf_pre_up pre_up_d seq_pre_up dvdd vssa logic_buffer
+xbuf_pre_dn pre_dn_d seq_pre_dn dvdd vssa logic_buffer
+xbuf_share share_d seq_share dvdd vssa logic_buffer
+xbuf_gear gear_d seq_gear dvdd vssa logic_buffer
+xbuf_vreset vreset_d seq_vreset dvdd vssa logic_buffer
 
 * level shifters
 xls_init init_d init initb dvdd vdda vssa level_shifter
@@ -38,4 +40,15 @@ xwire_out out vssa cparasitic c=40f
 xwire_vref vref vssa cparasitic c=30f
 xwire_vinit vinit vssa cparasitic c=30f
 xwire_decision decision vssa cparasitic c=5f
+.ends
+
+.subckt logic_buffer out in dvdd vssa
+
+* two inverters on dvdd, pmos wide for the 1.08 V rail
+xpfirst middle in dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xnfirst middle in vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xpsecond out middle dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xnsecond out middle vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
+xwire_middle middle vssa cparasitic c=1f
 .ends

@@ -73,3 +73,18 @@ def test_library_name_is_lower_case_and_relative(tmp_path):
     name = bench.sequencer_library(folder)
     assert name == name.lower() and "/" not in name
     assert (folder / name).read_bytes() == bench.SEQUENCER.read_bytes()
+
+
+def test_strobe_time_known_answer():
+    # first rising edge after the reset release at 0.475 us, strobe leaves 520.5 clocks later
+    assert bench.strobe_time(0) == pytest.approx(99.37e-6, abs=1e-12)
+    assert bench.strobe_time(3) - bench.strobe_time(0) == pytest.approx(3 * bench.PERIOD_S, abs=1e-12)
+
+
+def test_probe_ends_between_strobe_and_precharge():
+    clock = bench.CLOCK_NS * 1e-9
+    for periods in (1, 2):
+        job = Run("probe", 0.74, periods=periods, probe=True)
+        strobe = bench.strobe_time(periods - 1)
+        assert strobe + 20e-9 < job.stop_time() < strobe + clock - 20e-9
+    assert Run("loop", 0.74, periods=1).stop_time() > bench.strobe_time(0) + 4 * clock
