@@ -27,6 +27,7 @@ def commit():
 
 def calibrate(corner):
     started = datetime.datetime.now(datetime.timezone.utc)
+    revision = commit()
     path = bench.run(corner, Run("calibrate", corner.vdd, periods=PERIODS, warm=False, extra=WAVES))
     columns, strobes, ends, refs = bench.strobe_end_points(corner, path, PERIODS, WAVES)
     time = columns["time"]
@@ -56,7 +57,7 @@ def calibrate(corner):
         "",
         f"This file and calibrate.csv are written by `make calibrate` (benches/calibrate.py). The run of"
         f" {started:%Y-%m-%d %H:%M} UTC simulated the whole circuit at the {corner.name} corner"
-        f" ({corner.vdd} V, dvdd {corner.dvdd} V) on the schematic core, at commit {commit()}, from reset"
+        f" ({corner.vdd} V, dvdd {corner.dvdd} V) on the schematic core, at commit {revision}, from reset"
         f" with Ch preset to vdda, for {PERIODS} periods with the sequencer in Icarus Verilog.",
         "",
         "| result | value |",

@@ -98,6 +98,13 @@ Level shifter internal nodes
    "timestep too small" at a level shifter's first edge. The wire estimate on those nodes was raised to
    5 fF, closer to a drawn pair with its output inverter, and the run completes.
 
+Level shifter bench load
+   The level_shifter bench drove 100 fF of ideal load from an ideal edge. It now drives both precharge
+   PMOS of the bridge with fine and coarse swinging between the rails, through the kit's buffer cell
+   with the whole-circuit decks' edge and source impedance. In the whole circuit nodea undershoots vssa
+   by about 0.13 V at every falling input, through the pull-down's gate-drain capacitance, while neither
+   the pull-down nor the load conducts.
+
 Trip-point sweep under mismatch
    The fine sweep of vinit was centred on the coarse trip point, which is a level at the buffer output,
    so a sample with a 3 mV buffer offset swept past its trip point and never saw the decision change.
@@ -109,10 +116,37 @@ Operating point at fast under mismatch
    whole-circuit decks allow 400 iterations (``itl1``), and the sample converges by gmin stepping.
 
 Runs that stall
-   Two of 27 endpoint runs stopped with "timestep too small" at a level shifter or at the decision
-   node, once with trapezoidal integration too. A stalled run is repeated with trapezoidal integration
-   and then with a 20 ns step limit, and the bench's log names every repeat. The level shifter's
-   regenerative nodes are the usual place, so its sizing is the first suspect when a run stalls.
+   Whole-circuit runs stopped with "timestep too small" within a few steps of a logic edge, and the
+   stalled runs used to be repeated with other options. The node named was always a high-impedance
+   one at that moment: the level shifter's nodea on a falling pre_up (its pull-down has just turned
+   off and its load is not yet on), the decision node at a strobe, or ibias, which is fed by the ideal
+   bench current. A run from reset with Ch at vdda stopped at tt at the fourth pre_up edge every time,
+   also with a 50 ns step limit, with the reset moved by 0.1 ps and with the clock generated inside the
+   logic. The same run went through when that one edge came from a PWL source, and the level_shifter
+   bench with its real load did not stall at any corner with 1, 5 or 20 ns edges, so the stall could
+   not be reproduced in the block bench. The trip sweep, which has no logic in the loop, stopped at tt
+   at its last strobe. Looser abstol or vntol, tighter chgtol, reltol 1e-3, trapezoidal integration
+   and the KLU solver each removed one stall and moved another, and 2 kohm with 50 fF between the
+   dac_bridge and the buffer cell cleared the pre_up stall at tt but not at fast. The mechanism inside
+   the solver was not isolated.
+
+   The fix is one set of options for every whole-circuit run (gear, reltol 1e-4, 10 Tohm shunt, 400
+   operating-point iterations and a 20 ns step limit) and a drive that avoids ideal edges on the
+   IP's inputs. Each sequencer output ramps in 20 ns into 2 kohm and 50 fF, as a routed flop output
+   would, and decision reaches the logic through its pin (1 kohm, 20 fF). At 20 ns the trip sweep and
+   the slow six-period run that had stopped at 100 ns both complete. Nothing is repeated any more. A
+   run that stalls, reports an event out of time order or falls back to a transient operating point
+   fails its bench.
+
+Trim probes past the precharge
+   A trim probe ran 1.02 periods, so a probe whose end point landed low saw pre_up and a share before it
+   ended, and the trim depended on the bridge. A probe now stops 60 ns after its strobe, before the
+   precharge slot.
+
+Trip sweep strobe
+   The trip sweep drove the strobe from an ideal 1 ns pulse straight onto the buffer cell, unlike the
+   loop runs. It now uses the loop's 20 ns edge and source impedance, and its strobes come 2 us apart,
+   which halves its CPU time.
 
 Bridge nodes at the operating point
    Three fast mismatch samples still fell back to a transient operating point with the 1 Tohm shunt.

@@ -82,14 +82,16 @@ Rows marked open stand in signoff/pending with their reasons.
 ## Use
 
 `make sim` runs the main bench, the end point at the typical corner on transistors with the sequencer
-in Icarus Verilog. `make test` is what CI runs: it builds the sequencer, runs the unit tests of the
+in Icarus Verilog. `make calibrate`, which CI does not run, simulates the whole circuit from reset for
+130 periods at the typical corner (about 35 minutes on one thread) and writes doc/calibrate.csv and
+doc/calibrate.md. `make test` is what CI runs: it builds the sequencer, runs the unit tests of the
 project's measurements and runs `signoff run` on every configuration in signoff/.
 
 The project needs the sign-off command `signoff`, installed on the machine, with ngspice (with
 XSPICE and the Icarus co-simulation library), Icarus Verilog, Python 3 with NumPy and pytest, and the
-IHP SG13G2 PDK under `$PDK_ROOT`. A whole-circuit run that stalls on its step size or loses its
-operating point is repeated with other solver settings (doc/design_notes.rst), and the bench's log
-names each repeat. The last line of `signoff run` is its verdict, and only
+IHP SG13G2 PDK under `$PDK_ROOT`. Every whole-circuit run uses one set of solver settings, and a run
+that stalls on its step size or loses its operating point fails its bench (doc/design_notes.rst). The
+last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 signoff/pending, with its reason.
 
