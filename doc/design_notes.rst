@@ -117,26 +117,29 @@ Operating point at fast under mismatch
 
 Runs that stall
    Whole-circuit runs stopped with "timestep too small" within a few steps of a logic edge, and the
-   stalled runs used to be repeated with other options. The node named was always a high-impedance
-   one at that moment: the level shifter's nodea on a falling pre_up (its pull-down has just turned
-   off and its load is not yet on), the decision node at a strobe, or ibias, which is fed by the ideal
-   bench current. A run from reset with Ch at vdda stopped at tt at the fourth pre_up edge every time,
-   also with a 50 ns step limit, with the reset moved by 0.1 ps and with the clock generated inside the
-   logic. The same run went through when that one edge came from a PWL source, and the level_shifter
-   bench with its real load did not stall at any corner with 1, 5 or 20 ns edges, so the stall could
-   not be reproduced in the block bench. The trip sweep, which has no logic in the loop, stopped at tt
-   at its last strobe. Looser abstol or vntol, tighter chgtol, reltol 1e-3, trapezoidal integration
-   and the KLU solver each removed one stall and moved another, and 2 kohm with 50 fF between the
-   dac_bridge and the buffer cell cleared the pre_up stall at tt but not at fast. The mechanism inside
-   the solver was not isolated.
+   stalled runs used to be repeated with other options. The stall is repeatable for a given deck. The
+   node named was one of high impedance at that moment (the level shifter's nodea on a falling
+   pre_up, decision at a strobe, vref, or ibias), and it changed from deck to deck. A run from reset
+   with Ch at vdda stopped at tt at the fourth pre_up edge every time, also with a 50 ns step limit,
+   with the reset moved by 0.1 ps, with the clock generated inside the logic and with decision held
+   constant. The level_shifter bench with its real load never stalled with 1, 5 or 20 ns edges, so
+   the stall could not be reproduced in the block bench. The trip sweep, which has no logic in the
+   loop, stopped too. Looser abstol or vntol, tighter chgtol, reltol 1e-3, trapezoidal integration,
+   the KLU solver, slower edges or a source impedance on the sequencer outputs each removed one stall
+   and moved another. Turning off the thin-oxide gate current or raising the series resistance of the
+   MIM units did not move it at all.
 
-   The fix is one set of options for every whole-circuit run (gear, reltol 1e-4, 10 Tohm shunt, 400
-   operating-point iterations and a 20 ns step limit) and a drive that avoids ideal edges on the
-   IP's inputs. Each sequencer output ramps in 20 ns into 2 kohm and 50 fF, as a routed flop output
-   would, and decision reaches the logic through its pin (1 kohm, 20 fF). At 20 ns the trip sweep and
-   the slow six-period run that had stopped at 100 ns both complete. Nothing is repeated any more. A
-   run that stalls, reports an event out of time order or falls back to a transient operating point
-   fails its bench.
+   Every stall examined began while one of the kit's thin-oxide buffer cells (sg13g2_buf_1) on the
+   sequencer outputs was switching. With two thick-oxide inverters on dvdd in place of each cell, the
+   four decks that had stalled at a fixed point (a trim probe at tt, the trip sweeps at tt and fast and
+   the six-period run at slow) ran through. Why the thin-oxide models fail to converge there was not
+   isolated. The top level now buffers the sequencer outputs with those inverters (logic_buffer).
+
+   Every whole-circuit run also uses one set of options (gear, reltol 1e-4, 10 Tohm shunt, 400
+   operating-point iterations and a 20 ns step limit). Each sequencer output ramps in 20 ns into
+   2 kohm and 50 fF, as a routed flop output would, and decision reaches the logic through its pin
+   (1 kohm, 20 fF). Nothing is repeated any more. A run that stalls, reports an event out of time
+   order or falls back to a transient operating point fails its bench.
 
 Trim probes past the precharge
    A trim probe ran 1.02 periods, so a probe whose end point landed low saw pre_up and a share before it

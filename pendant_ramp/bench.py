@@ -274,8 +274,8 @@ def find_trip(corner):
     vctrl = SETTLED_GUESS.get(corner.name, 0.74)
     coarse, offset, bias = trip_point(corner, TripRun("trip_coarse", vctrl, 0, extra=TRIP_WAVES))
     centre = coarse - offset
-    fine, _, fine_bias = trip_point(corner, TripRun("trip_fine", vctrl, 0, low=centre - 2e-3,
-                                                    high=centre + 2e-3, strobes=40, extra=TRIP_WAVES))
+    fine, _, fine_bias = trip_point(corner, TripRun("trip_fine", vctrl, 0, low=centre - 1.5e-3,
+                                                    high=centre + 1.5e-3, strobes=30, extra=TRIP_WAVES))
     if abs(fine_bias - bias) > 1e-6:
         raise MeasurementError("the two trip sweeps drew different mismatch")
     return fine, bias
