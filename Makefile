@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout_png sim test pytest signoff crossings clean
+.PHONY: all rtl layout layout_png sim calibrate test pytest signoff crossings clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ layout_png: layout
 
 sim: rtl
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0
+
+# outside CI: 130 periods from reset on transistors, about 25 minutes on one thread
+calibrate: rtl layout
+	signoff sim make/calibrate.toml calibrate --corner tt --samples 0
 
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

@@ -145,6 +145,13 @@ Level shifter internal nodes
    "timestep too small" at a level shifter's first edge. The wire estimate on those nodes was raised to
    5 fF, closer to a drawn pair with its output inverter, and the run completes.
 
+Level shifter bench load
+   The level_shifter bench drove 100 fF of ideal load from an ideal edge. It now drives both precharge
+   PMOS of the bridge with fine and coarse swinging between the rails, through the kit's buffer cell
+   with the whole-circuit decks' edge and source impedance. In the whole circuit nodea undershoots vssa
+   by about 0.13 V at every falling input, through the pull-down's gate-drain capacitance, while neither
+   the pull-down nor the load conducts.
+
 Trip-point sweep under mismatch
    The fine sweep of vinit was centred on the coarse trip point, which is a level at the buffer output,
    so a sample with a 3 mV buffer offset swept past its trip point and never saw the decision change.
@@ -156,10 +163,40 @@ Operating point at fast under mismatch
    whole-circuit decks allow 400 iterations (``itl1``), and the sample converges by gmin stepping.
 
 Runs that stall
-   Two of 27 endpoint runs stopped with "timestep too small" at a level shifter or at the decision
-   node, once with trapezoidal integration too. A stalled run is repeated with trapezoidal integration
-   and then with a 20 ns step limit, and the bench's log names every repeat. The level shifter's
-   regenerative nodes are the usual place, so its sizing is the first suspect when a run stalls.
+   Whole-circuit runs stopped with "timestep too small" within a few steps of a logic edge, and the
+   stalled runs used to be repeated with other options. The stall is repeatable for a given deck. The
+   node named was one of high impedance at that moment (the level shifter's nodea on a falling
+   pre_up, decision at a strobe, vref, or ibias), and it changed from deck to deck. A run from reset
+   with Ch at vdda stopped at tt at the fourth pre_up edge every time, also with a 50 ns step limit,
+   with the reset moved by 0.1 ps, with the clock generated inside the logic and with decision held
+   constant. The level_shifter bench with its real load never stalled with 1, 5 or 20 ns edges, so
+   the stall could not be reproduced in the block bench. The trip sweep, which has no logic in the
+   loop, stopped too. Looser abstol or vntol, tighter chgtol, reltol 1e-3, trapezoidal integration,
+   the KLU solver, slower edges or a source impedance on the sequencer outputs each removed one stall
+   and moved another. Turning off the thin-oxide gate current or raising the series resistance of the
+   MIM units did not move it at all.
+
+   Every stall examined began while one of the kit's thin-oxide buffer cells (sg13g2_buf_1) on the
+   sequencer outputs was switching. With two thick-oxide inverters on dvdd in place of each cell, the
+   four decks that had stalled at a fixed point (a trim probe at tt, the trip sweeps at tt and fast and
+   the six-period run at slow) ran through. Why the thin-oxide models fail to converge there was not
+   isolated. The top level now buffers the sequencer outputs with those inverters (logic_buffer).
+
+   Every whole-circuit run also uses one set of options (gear, reltol 1e-4, 10 Tohm shunt, 400
+   operating-point iterations and a 20 ns step limit). Each sequencer output ramps in 20 ns into
+   2 kohm and 50 fF, as a routed flop output would, and decision reaches the logic through its pin
+   (1 kohm, 20 fF). Nothing is repeated any more. A run that stalls, reports an event out of time
+   order or falls back to a transient operating point fails its bench.
+
+Trim probes past the precharge
+   A trim probe ran 1.02 periods, so a probe whose end point landed low saw pre_up and a share before it
+   ended, and the trim depended on the bridge. A probe now stops 60 ns after its strobe, before the
+   precharge slot.
+
+Trip sweep strobe
+   The trip sweep drove the strobe from an ideal 1 ns pulse straight onto the buffer cell, unlike the
+   loop runs. It now uses the loop's 20 ns edge and source impedance, and its strobes come 2 us apart,
+   which halves its CPU time.
 
 Bridge nodes at the operating point
    Three fast mismatch samples still fell back to a transient operating point with the 1 Tohm shunt.
