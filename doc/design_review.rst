@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. They worked concrete cases
 through it by hand and reported the faults below, each with the case that fails. A second reading of
-the plan and the specification added findings 8 to 11. Each row gives the fix that was built, or the
-reason why none was, and the test or run that covers it.
+the plan and the specification added findings 8 to 11. Findings 12 to 19 came from the review of the
+first built circuit and its CI run, and of the plan's Verification, Layout, Model, Logic and Planted
+faults sections. Each row gives the fix that was built, or the reason why none was, and the test or
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +85,75 @@ reason why none was, and the test or run that covers it.
      - Hides a dead start-up path
      - A short cold-start run at each corner with Ch preset to vdda must check vctrl after vreset,
        after one coarse up share and after one coarse down share.
-     - Not built yet, listed in signoff/pending.
+     - cold_start at every corner, with the rows cold_start_vreset, cold_start_coarse_up and
+       cold_start_coarse_down.
    * - 11
      - The inl bench uses the schematic core, so layout coupling in the core is never seen at the
        buffer output.
      - Hides layout INL
      - The inl bench must take the core's extracted netlist at the same corner once the core is
        drawn, and fail if it is missing or older than the layout.
-     - inl, listed in signoff/pending until the core is drawn.
+     - inl, which simulates the core's capacitance-only extraction through the core's layout key in
+       signoff/pendant_ramp.toml. signoff extracts the GDS that ``make layout`` builds in the same run.
+   * - 12
+     - Whole-circuit runs stalled with "timestep too small" near a logic edge or fell back to a
+       transient operating point, and were repeated with other solver options. The tt figure came
+       from trapezoidal integration, whose supply current rings by 1.4 uA.
+     - Breaks every long run, and figures depend on the options that converged
+     - Every stall examined came within a few steps of an edge at one of the kit's thin-oxide buffer
+       cells on the sequencer outputs. Two thick-oxide inverters on dvdd take each cell's place, and
+       the sequencer outputs ramp in 20 ns into a routed source impedance. Every run uses one set of
+       options with a 20 ns step limit, and a run that stalls fails its bench.
+     - The whole CI run with no repeat, and make calibrate (130 periods from reset at tt,
+       doc/calibrate.md).
+   * - 13
+     - ngspice lowercases the d_cosim path, so in a checkout under a folder with a capital letter
+       every whole-circuit run waited at zero CPU.
+     - Breaks use in a home folder and can time CI out
+     - The compiled sequencer is copied into each run folder under a lower-case name and named
+       relative to it. A missing or garbled file fails before ngspice starts.
+     - tests/test_cosim.py runs the sequencer alone through d_cosim in a folder with capitals, and CI
+       runs from a clone in such a folder.
+   * - 14
+     - The INL figure moved between 6 and 27 uV with the solver options.
+     - Hides the floor that the extracted core is judged against
+     - One set of options. inl at tt was run with the deck's step limit and with half of it, and the
+       figures are recorded in doc/design_notes.rst.
+     - inl at every corner, on the extracted core.
+   * - 15
+     - Any run with a pre_up edge was at risk once repeats were removed (a low decision, the cold
+       start, a trim probe that lands low).
+     - Voids the model, start-up and end-point rows
+     - The level_shifter bench drives its real load (both precharge PMOS, fine and coarse swinging)
+       through the sequencer's edge and source impedance. Trim probes stop 60 ns after their strobe,
+       before the precharge slot.
+     - level_shifter at every corner, cold_start (coarse up and down shares), and the endpoint runs.
+   * - 16
+     - One model bench that also runs the six-period transistor run lets a transistor failure void
+       every model row, and hides the planted gear fault behind a crash.
+     - Hides the model's planted fault
+     - The model and agreement benches are separate, and the gear fault is aimed at the model bench.
+     - Not built yet, listed in signoff/pending with the model.
+   * - 17
+     - A logic bench whose decision is fixed from slot 516 cannot see a sequencer that reads the
+       decision at the strobe's rising edge.
+     - Hides the planted logic fault
+     - The bench must model the comparator as a latch that holds the previous result until a fixed
+       delay after the strobe, and check each precharge against the same period's end point.
+     - Not built yet, listed in signoff/pending with the sequencer bench.
+   * - 18
+     - .noise of the StrongARM pair has no operating point, so the noise estimate is the
+       preamplifier's alone and can read 20 to 40% low.
+     - Understates the model's comparator noise
+     - The pair's part must come from a biased replica divided by the preamplifier's gain, printed
+       beside the preamplifier's part as an estimate.
+     - Not built yet, listed in signoff/pending with the model.
+   * - 19
+     - Unused ports (the comparator's strobeb, the core's initb, the bridge's pre_dnb, shareb, gearb
+       and vresetb) would reach LVS, stray files sat in the root, and CI stopped where apt could have
+       installed a tool.
+     - Loose ends before LVS
+     - The ports were removed. .ci/run installs from apt what apt serves and fails at once, naming
+       the tool, where Magic, Netgen, KLayout, its Python module or ngspice's co-simulation library
+       is missing.
+     - LVS of the core in signoff/core.toml, and CI.

@@ -7,8 +7,8 @@ period of 99.94 us, and once per period a comparator checks its end point agains
 precharges a small capacitor to one rail, which then shares its charge with the large capacitor that
 holds the control voltage of the charging current. The specification asks for the calibrated end
 point to stay within 15 mV of Vref over process, supply (3.0 to 3.6 V), temperature (-20 to 85 C) and
-mismatch, and within 8 mV at typical, for at most 40 uA from the 3.3 V rail. The results below say
-which of these the schematic meets today.
+mismatch, and within 8 mV at typical, for at most 40 uA from the 3.3 V rail. The core is drawn, and
+the whole-circuit results below simulate its extraction.
 
 The technique follows the charge-sharing calibration described in "On-chip adaptive saw-tooth
 generator for linear-histogram ADC BIST" (section 4), and the cascode-mirror ramp of "Ramp Generator
@@ -40,14 +40,27 @@ for ADC Built-In-Self Test" (section 3).
 |---|---|
 | ip/vi_conv.sp | voltage-to-current converter: PMOS-input two-stage op-amp, NMOS follower, 0.90 Mohm rppd |
 | ip/mirror.sp | wide-swing PMOS cascode mirror 8:1 with the Step steering pair |
-| ip/core.sp | converter, mirror, Cr 10 pF, Ch 20 pF, Cf, Cc and the Init switch (the block to be drawn) |
+| ip/core.sp | converter, mirror, Cr 10 pF, Ch 20 pF, Cf, Cc and the Init switch (the drawn block) |
 | ip/comparator.sp | static preamplifier, StrongARM, set-reset latch, decision inverter on dvdd |
 | ip/bridge.sp | precharge, share and vreset switches |
 | ip/buffer.sp | two-stage Miller buffer, unity gain |
 | ip/level_shifter.sp | 1.2 V to 3.3 V level shifter |
 | ip/bias.sp | bias distribution from the 1 uA ibias pin |
-| ip/pendant_ramp.sp | the blocks wired, with the kit's buffer cell on each sequencer output |
+| ip/pendant_ramp.sp | the blocks wired, with a thick-oxide buffer on dvdd at each sequencer output |
 | rtl/sequencer.sv | period timing, gear rule, vreset, warm start, ready |
+| layout/core.tcl | the core's layout, drawn in Magic from the kit's device generators |
+
+## Layout
+
+![core layout](doc/core_layout.png)
+
+The core measures 234.88 um by 258.93 um (60,817 um2, signoff's core.area_um2). Cr (4 by 4 units)
+and Ch (4 by 8 units) are unit MIM arrays with their bottom plates on vssa. The mirror and its
+cascodes are two 3 by 3 common centroids with the output unit in the middle, in one N-well inside a
+ring of dummy units. The op-amp's input pair and load are interdigitated, and the 20 rppd segments
+form one serpentine with a dummy strip on each side. Cf and Cc sit at the left edge below the ports,
+which keeps the wiring on fine near 1 fF. `make layout` builds build/layout/core.gds, and
+`make layout_png` draws the picture with layout/render.py.
 
 ## Results
 
@@ -82,14 +95,19 @@ Rows marked open stand in signoff/pending with their reasons.
 ## Use
 
 `make sim` runs the main bench, the end point at the typical corner on transistors with the sequencer
-in Icarus Verilog. `make calibrate`, which CI does not run, simulates the whole circuit from reset for
-130 periods at the typical corner (about 35 minutes on one thread) and writes doc/calibrate.csv and
-doc/calibrate.md. `make test` is what CI runs: it builds the sequencer, runs the unit tests of the
-project's measurements and runs `signoff run` on every configuration in signoff/.
+in Icarus Verilog. `make test` is what CI runs: it builds the sequencer and the core's GDS, runs the
+unit tests of the project's measurements and runs `signoff run` on every configuration in signoff/,
+printing each one's wall and CPU time.
+
+Two targets are run outside CI, and their results are committed. `make calibrate` simulates the whole
+circuit from reset for 130 periods at the typical corner (about 35 minutes on one thread) and writes
+doc/calibrate.csv and doc/calibrate.md. `make crossings` runs each block's shortest bench and the
+endpoint bench at five corners that cross the specification's ranges and writes doc/crossings.rst.
 
 The project needs the sign-off command `signoff`, installed on the machine, with ngspice (with
-XSPICE and the Icarus co-simulation library), Icarus Verilog, Python 3 with NumPy and pytest, and the
-IHP SG13G2 PDK under `$PDK_ROOT`. Every whole-circuit run uses one set of solver settings, and a run
+XSPICE and the Icarus co-simulation library), Icarus Verilog, Magic, Netgen, KLayout with its Python
+module under `$PYTHON_EXE`, Python 3 with NumPy, pytest and klayout, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Every whole-circuit run uses one set of solver settings, and a run
 that stalls on its step size or loses its operating point fails its bench (doc/design_notes.rst). The
 last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
@@ -99,3 +117,4 @@ signoff/pending, with its reason.
 
 doc/design_review.rst holds the findings of the plan's review and the test that covers each.
 doc/design_notes.rst records the failures met during design, with cause and fix.
+doc/crossings.rst and doc/calibrate.md hold the runs made outside CI.
