@@ -4,10 +4,16 @@ bridge steps, injection, leakage and reset
 
 vsupply vdda 0 {vdd}
 
-* hold, fine and coarse capacitors
+* hold, fine and coarse capacitors as drawn in the core
 xch vctrl 0 cap_cmim w=115.47u l=115.47u
-xcf fine 0 cap_cmim w=2.582u l=2.582u
-xcc coarse 0 cap_cmim w=15.275u l=15.275u
+xcf fine 0 cap_cmim w=2.43u l=2.43u
+xcc coarse 0 cap_cmim w=15.22u l=15.22u
+
+* the core's extracted wiring on its edge nodes
+xcore_fine fine 0 cparasitic c=0.7f
+xcore_coarse coarse 0 cparasitic c=4f
+xcore_pair fine coarse cparasitic c=0.26f
+xcore_vctrl vctrl 0 cparasitic c=130f
 
 vinit_source vinit_drive 0 0.25
 rinit vinit_drive vinit 5k
@@ -33,8 +39,8 @@ rvreset vreset_drive vreset 2k
 
 * second bridge, reset from 3.6 V for one period
 xch_reset vctrl_reset 0 cap_cmim w=115.47u l=115.47u
-xcf_reset fine_reset 0 cap_cmim w=2.582u l=2.582u
-xcc_reset coarse_reset 0 cap_cmim w=15.275u l=15.275u
+xcf_reset fine_reset 0 cap_cmim w=2.43u l=2.43u
+xcc_reset coarse_reset 0 cap_cmim w=15.22u l=15.22u
 rinit_reset vinit_drive vinit_reset 5k
 xbridge_reset vctrl_reset fine_reset coarse_reset vinit_reset low highb low low low vreset_reset vdda 0 bridge
 vlow low_drive 0 0

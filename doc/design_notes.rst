@@ -67,6 +67,13 @@ Cell name from a path
    Magic's ``save`` with a path renamed the core to that path, so the GDS held no cell named core. The
    script saves from inside the build folder.
 
+Fine ratio after extraction
+   With Cf drawn 2.53 um square, the extracted fine node (0.7 fF of wire and 0.26 fF to coarse) and the
+   bridge's switches gave a fine ratio of 634 to 651 ppm, against 600 ppm planned, so the fine up step
+   reached 3.2 mV at fast and the endpoint bench's two-step preset, which uses the planned ratio, fell
+   short of two real steps. Cf is now 2.43 um square. The bridge bench carries the drawn sizes and the
+   extraction's loads and gives 596 to 603 ppm (slow, tt, fast).
+
 Converter wiring after extraction
    The extracted core carries 28 to 76 fF on the converter's inner nets (tail, n1, out1, gate, src and
    ib_conv) against the 2 to 5 fF first estimated. converter_loop, which keeps the converter as a

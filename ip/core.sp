@@ -61,8 +61,8 @@ xch31 vctrl vssa cap_cmim w=20.35u l=20.35u
 xch32 vctrl vssa cap_cmim w=20.35u l=20.35u
 
 * bridge capacitors
-* 10 fF and 350 fF drawn, the switches add the rest
-xcf fine vssa cap_cmim w=2.53u l=2.53u
+* 9.2 fF and 350 fF drawn, the edge wiring and the switches add the rest
+xcf fine vssa cap_cmim w=2.43u l=2.43u
 xcc coarse vssa cap_cmim w=15.22u l=15.22u
 
 .ends core
