@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had no part in it. They 
 through it by hand and reported the faults below, each with the case that fails. A second reading of
 the plan and the specification added findings 8 to 11. Findings 12 to 19 came from the review of the
 first built circuit and its CI run, and of the plan's Verification, Layout, Model, Logic and Planted
-faults sections. Each row gives the fix that was built, or the reason why none was, and the test or
+faults sections. Findings 20 to 24 came from a review of two later changes by a reader who had no part
+in them: thick-oxide buffers in place of the kit's buffer cells on the sequencer outputs, and Cf and
+Cc moved from beside Ch to the core's left edge. Each row gives the fix that was built, or the reason why none was, and the test or
 run that covers it.
 
 .. list-table::
@@ -157,3 +159,38 @@ run that covers it.
        the tool, where Magic, Netgen, KLayout, its Python module or ngspice's co-simulation library
        is missing.
      - LVS of the core in signoff/core.toml, and CI.
+   * - 20
+     - With Cf drawn 2.53 um square at the core's edge, the extracted fine node and the bridge's
+       switches give 634 to 651 ppm against the planned 600 ppm, so the fine up step reaches 3.23 mV
+       at fast (plan 3.0 mV) and the end-point budget grows by 0.25 mV at tt and 0.46 mV at fast.
+     - Costs margin
+     - Cf is drawn 2.43 um square, which gives 596 to 603 ppm.
+     - bridge at every corner, with the drawn sizes and the extraction's loads.
+   * - 21
+     - The endpoint bench presets two up steps with the planned ratio, so against 646 ppm its preset
+       is 1.86 real steps and the rows run up to 0.46 mV easier than the worst start.
+     - Costs margin, hidden by the bench
+     - Fixed with finding 20, since the drawn ratio now lies within 0.6% of the planned one. The
+       preset is not yet checked against two measured up steps.
+     - endpoint at every corner and under mismatch.
+   * - 22
+     - The bridge bench still stood in for the first core (Cf and Cc sized up for the old wire
+       estimates), so it read 613 ppm where the drawn core gives 641 ppm.
+     - Would feed the model a step 5% small
+     - The bench carries Cf and Cc as drawn and the core's extracted wiring on fine, coarse and vctrl.
+     - bridge at every corner.
+   * - 23
+     - The plan still names the kit's buffer cell on each sequencer output and allows thin-oxide
+       devices only there, while the top level now uses thick-oxide buffers.
+     - Decides what gets built
+     - The README and doc/design_notes.rst describe the buffers (logic_buffer in ip/pendant_ramp.sp).
+       The plan's text is outside the project and keeps the old wording.
+     - None in CI. Checked by reading.
+   * - 24
+     - The level_shifter bench copies the buffer's devices inline instead of instantiating the top's
+       buffer, and times the shifter from the buffer's output, so no bench reports the buffer's own
+       6.4 to 7.4 ns at slow.
+     - Drift risk
+     - Not changed. The reviewer measured buffer plus shifter at 7.7 to 10.3 ns at slow against the
+       190 ns slots, and non-overlap gaps of at least 187 ns.
+     - level_shifter at every corner, for the shifter alone.
