@@ -140,9 +140,9 @@ class Run:
         ]
         lines += self.load(corner.vdd)
         lines += [
-            "* a 10 Tohm shunt on every node defines the switched nodes at the operating point,",
-            "* which otherwise fails and drops the .ic; it leaks under 1 uV a period from Ch",
-            ".option rshunt=1e13 itl1=400",
+            "* no rshunt: a shunt on every node made runs stop with a step too small at logic edges, and",
+            "* the .ic on the switched nodes and the ramp lets the operating point converge without it",
+            ".option itl1=400",
             *self.initial(),
             "* every whole-circuit run uses this step limit; with 50 or 100 ns some runs stopped with a step",
             "* too small within a few steps of a logic edge",
@@ -166,8 +166,13 @@ class Run:
         return f"{VREF}"
 
     def initial(self):
-        # the bridge's switched nodes are precharged before every share, so any start will do
-        return [f".ic v(xdut.vctrl)={self.vctrl:.9f} v(xdut.fine)=0 v(xdut.coarse)=0 v(xdut.xbridge.middle)=0"]
+        # the bridge's switched nodes are precharged before every share, so any start will do;
+        # the ramp floats while init and step are both low at the operating point
+        return [f".ic v(xdut.vctrl)={self.vctrl:.9f} v(xdut.ramp)={self.ramp_start():.7f} v(xdut.fine)=0"
+                " v(xdut.coarse)=0 v(xdut.xbridge.middle)=0"]
+
+    def ramp_start(self):
+        return VINIT
 
     def logic(self, corner):
         library = sequencer_library(corner.folder)
@@ -230,6 +235,9 @@ class TripRun(Run):
 
     def stop_time(self):
         return TRIP_START_S + self.strobes * STROBE_SPACING_S
+
+    def ramp_start(self):
+        return self.low
 
     def vinit_wave(self):
         end = self.stop_time()
