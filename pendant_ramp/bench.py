@@ -140,9 +140,9 @@ class Run:
         ]
         lines += self.load(corner.vdd)
         lines += [
-            "* no rshunt: a shunt on every node made runs stop with a step too small at logic edges, and",
-            "* the .ic on the switched nodes and the ramp lets the operating point converge without it",
-            ".option itl1=400",
+            "* a 10 Tohm shunt on every node keeps the operating point from failing with Ch far from its",
+            "* settled value; it leaks under 1 uV a period from Ch",
+            ".option rshunt=1e13 itl1=400",
             *self.initial(),
             "* every whole-circuit run uses this step limit; with 50 or 100 ns some runs stopped with a step",
             "* too small within a few steps of a logic edge",
