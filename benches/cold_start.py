@@ -6,6 +6,7 @@ from pendant_ramp.bench import Run
 PERIODS = 2
 LOW_VREF = 0.40
 PRECHARGE_AFTER_S = 1.5 * bench.CLOCK_NS * 1e-9
+START_AFTER_S = 2.5 * bench.CLOCK_NS * 1e-9
 SETTLED_AFTER_S = 4 * bench.CLOCK_NS * 1e-9 + 130e-9
 WAVES = ("v(xdut.vctrl)", "v(vinit)", "v(seq_pre_up)", "v(seq_pre_dn)", "v(decision)")
 
@@ -25,15 +26,15 @@ def cold_start(corner):
     time = columns["time"]
     vctrl = columns["v(xdut.vctrl)"]
     moves = measure.share_moves(time, vctrl, columns["v(seq_pre_up)"], columns["v(seq_pre_dn)"], strobes,
-                                0.5 * corner.dvdd, PRECHARGE_AFTER_S, SETTLED_AFTER_S)
+                                0.5 * corner.dvdd, PRECHARGE_AFTER_S, START_AFTER_S, SETTLED_AFTER_S)
 
     decisions = measure.value_at(time, columns["v(decision)"], strobes + bench.DECISION_AFTER_S)
     for number, (end, ref, decision, (kind, start, stop)) in enumerate(zip(ends, refs, decisions, moves), start=1):
         print(f"period {number}: end point {end:.5f} V, vref {ref:.5f} V, decision {decision:.3f} V,"
               f" {kind} share, vctrl {start:.6f} V to {stop:.6f} V ({(stop - start) * 1e3:+.3f} mV)")
 
-    # vreset holds Ch on vinit until the first strobe, and the first share follows it
-    vinit = measure.value_at(time, columns["v(vinit)"], strobes[0] - bench.BEFORE_STROBE_S)[0]
+    # vreset lets go of Ch at the first strobe, so vctrl is read in the gap before the first share
+    vinit = measure.value_at(time, columns["v(vinit)"], strobes[0] + START_AFTER_S)[0]
     print(f"vreset_mv = {abs(moves[0][1] - vinit) * 1e3:.4f}")
     print(f"coarse_up_pct = {measure.share_error_pct(moves, 'up', bench.COARSE_RATIO, corner.vdd):.3f}")
     print(f"coarse_down_pct = {measure.share_error_pct(moves, 'down', bench.COARSE_RATIO, corner.vdd):.3f}")

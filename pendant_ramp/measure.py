@@ -140,11 +140,14 @@ def trip_point(levels, decisions):
     return float(0.5 * (levels[index] + levels[index + 1]))
 
 
-def share_moves(time, vctrl, pre_up, pre_dn, strobes, threshold, precharge_after, settled_after, before=10e-9):
-    """Direction of the precharge after each strobe, with vctrl just before the strobe and after the share.
+def share_moves(time, vctrl, pre_up, pre_dn, strobes, threshold, precharge_after, start_after, settled_after):
+    """Direction of the precharge after each strobe, with vctrl before and after the share that follows.
 
-    Exactly one of pre_up and pre_dn must be high precharge_after the strobe.
+    Exactly one of pre_up and pre_dn must be high precharge_after the strobe. vctrl is read start_after
+    and settled_after the strobe, which must bracket the share.
     """
+    if not start_after < settled_after:
+        raise MeasurementError("the share lies outside the window")
     time = np.asarray(time, dtype=float)
     strobes = np.atleast_1d(np.asarray(strobes, dtype=float))
     if strobes.size == 0:
@@ -158,7 +161,7 @@ def share_moves(time, vctrl, pre_up, pre_dn, strobes, threshold, precharge_after
         down = value_at(time, pre_dn, strobe + precharge_after)[0] > threshold
         if up == down:
             raise MeasurementError(f"no single precharge after the strobe at {strobe:.9g} s")
-        start = value_at(time, vctrl, strobe - before)[0]
+        start = value_at(time, vctrl, strobe + start_after)[0]
         end = value_at(time, vctrl, strobe + settled_after)[0]
         moves.append(("up" if up else "down", float(start), float(end)))
     return moves

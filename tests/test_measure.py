@@ -173,7 +173,7 @@ def share_trace(first, second, scale=(1.0, 1.0)):
 
 
 def moves_of(time, vctrl, up, down):
-    return measure.share_moves(time, vctrl, up, down, [10.0, 20.0], 0.6, 1.0, 3.0, before=0.1)
+    return measure.share_moves(time, vctrl, up, down, [10.0, 20.0], 0.6, 1.0, 1.7, 3.0)
 
 
 @pytest.mark.parametrize("order", [("up", "down"), ("down", "up")])
@@ -221,7 +221,13 @@ def test_share_moves_garbled_input_fails(damage):
         vctrl = vctrl[:-10]
     with pytest.raises(MeasurementError):
         strobes = [10.0, 29.5] if damage == "late" else [10.0, 20.0]
-        measure.share_moves(time, vctrl, up, down, strobes, 0.6, 1.0, 3.0, before=0.1)
+        measure.share_moves(time, vctrl, up, down, strobes, 0.6, 1.0, 1.7, 3.0)
+
+
+def test_share_moves_window_must_bracket_the_share():
+    time, vctrl, up, down = share_trace("up", "down")
+    with pytest.raises(MeasurementError):
+        measure.share_moves(time, vctrl, up, down, [10.0, 20.0], 0.6, 1.0, 3.0, 1.7)
 
 
 def test_share_error_bad_arguments_fail():
