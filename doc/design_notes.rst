@@ -46,8 +46,9 @@ Bridge
 Operating point of switched nodes
    With every switch off, the fine, coarse and series nodes are defined only by leakage, the operating
    point fails and the fallback transient operating point drops every ``.ic``. The block benches start
-   with ``uic`` and an ``.ic`` on every such node. The whole-circuit benches add a 10 Tohm shunt on each
-   node (``rshunt``), which leaks under 1 uV a period from Ch and lets the operating point converge.
+   with ``uic`` and an ``.ic`` on every such node. The whole-circuit benches once added a 10 Tohm shunt
+   on each node (``rshunt``), which made runs stall (see Runs that stall). They now rely on the ``.ic``
+   on those nodes and on the ramp, and the operating point converges by gmin stepping.
 
 Injection window
    The first injection measurement included the gear edge and read 0.35 mV. vctrl is now sampled 130 ns
@@ -117,29 +118,33 @@ Operating point at fast under mismatch
 
 Runs that stall
    Whole-circuit runs stopped with "timestep too small" within a few steps of a logic edge, and the
-   stalled runs used to be repeated with other options. The stall is repeatable for a given deck. The
-   node named was one of high impedance at that moment (the level shifter's nodea on a falling
-   pre_up, decision at a strobe, vref, or ibias), and it changed from deck to deck. A run from reset
-   with Ch at vdda stopped at tt at the fourth pre_up edge every time, also with a 50 ns step limit,
-   with the reset moved by 0.1 ps, with the clock generated inside the logic and with decision held
-   constant. The level_shifter bench with its real load never stalled with 1, 5 or 20 ns edges, so
-   the stall could not be reproduced in the block bench. The trip sweep, which has no logic in the
-   loop, stopped too. Looser abstol or vntol, tighter chgtol, reltol 1e-3, trapezoidal integration,
-   the KLU solver, slower edges or a source impedance on the sequencer outputs each removed one stall
-   and moved another. Turning off the thin-oxide gate current or raising the series resistance of the
-   MIM units did not move it at all.
+   stalled runs used to be repeated with other options. Nothing is repeated any more. A run that
+   stalls, reports an event out of time order or falls back to a transient operating point fails its
+   bench, and every whole-circuit run uses one set of options (gear, reltol 1e-4, 10 Tohm shunt, 400
+   operating-point iterations and a 20 ns step limit).
 
-   Every stall examined began while one of the kit's thin-oxide buffer cells (sg13g2_buf_1) on the
-   sequencer outputs was switching. With two thick-oxide inverters on dvdd in place of each cell, the
-   four decks that had stalled at a fixed point (a trim probe at tt, the trip sweeps at tt and fast and
-   the six-period run at slow) ran through. Why the thin-oxide models fail to converge there was not
-   isolated. The top level now buffers the sequencer outputs with those inverters (logic_buffer).
+   The stall is repeatable for a given deck but moves with any small change to it. The node named is
+   usually the first in the netlist's order (ibias, then vref), which points to a failure of the whole
+   Newton step rather than of one node. A run from reset with Ch at vdda stopped at tt at the fourth
+   pre_up edge every time, also with a 50 ns step limit, with the reset moved by 0.1 ps, with the clock
+   generated inside the logic and with decision held constant, and it ran through when that one edge
+   came from a PWL source. The level_shifter bench with its real load never stalled with 1, 5 or 20 ns
+   edges, so the stall could not be reproduced in the block bench. The trip sweep, which has no logic in
+   the loop, stalls too, mostly in its fine sweep, where every strobe finds the latch close to balance.
+   Looser abstol or vntol, tighter chgtol, reltol 1e-3, trapezoidal or first-order integration, the KLU
+   solver, slower edges, a source impedance on the sequencer outputs, thick-oxide buffers in place of
+   the kit's thin-oxide cell, no shunt, and 10 fF on the comparator's latch nodes each cleared some
+   stalled decks and left or created others. Turning off the thin-oxide gate current or raising the
+   series resistance of the MIM units did not move the stall at all. The cause was not found.
 
-   Every whole-circuit run also uses one set of options (gear, reltol 1e-4, 10 Tohm shunt, 400
-   operating-point iterations and a 20 ns step limit). Each sequencer output ramps in 20 ns into
-   2 kohm and 50 fF, as a routed flop output would, and decision reaches the logic through its pin
-   (1 kohm, 20 fF). Nothing is repeated any more. A run that stalls, reports an event out of time
-   order or falls back to a transient operating point fails its bench.
+   The decks keep the changes that did not hurt and follow the specification's bench rules. Each
+   sequencer output ramps in 20 ns into 2 kohm and 50 fF, as a routed flop output would, decision
+   reaches the logic through its pin (1 kohm, 20 fF), and the top level buffers the sequencer outputs
+   with two thick-oxide inverters on dvdd (logic_buffer). Without the shunt the operating point failed
+   at slow with Ch preset to vdda, so the shunt stays. With these, the endpoint runs at tt and slow, the
+   nominal fast run, three of eight fast mismatch samples, the cold start at every corner and the inl
+   runs completed. Five fast mismatch samples stalled in their trip sweeps, so endpoint_mismatch is
+   not measured at fast.
 
 Trim probes past the precharge
    A trim probe ran 1.02 periods, so a probe whose end point landed low saw pre_up and a share before it
@@ -147,9 +152,15 @@ Trim probes past the precharge
    precharge slot.
 
 Trip sweep strobe
-   The trip sweep drove the strobe from an ideal 1 ns pulse straight onto the buffer cell, unlike the
-   loop runs. It now uses the loop's 20 ns edge and source impedance, and its strobes come 2 us apart,
-   which halves its CPU time.
+   The trip sweep drove the strobe from an ideal 1 ns pulse straight onto the buffer, unlike the loop
+   runs. It now uses the loop's 20 ns edge and source impedance. Its strobes come 2 us apart, and the
+   coarse sweep has 20 strobes over 40 mV, so both sweeps together take about 70 s of CPU against
+   about 95 s before.
+
+INL floor
+   The inl bench at tt on the schematic core gave 5.871 uV with the decks' 20 ns step limit and
+   6.110 uV with 10 ns, so the measurement floor is repeatable within 0.3 uV. Before, trapezoidal
+   repeats had given 6 to 27 uV.
 
 Bridge nodes at the operating point
    Three fast mismatch samples still fell back to a transient operating point with the 1 Tohm shunt.
