@@ -101,7 +101,7 @@ Level shifter internal nodes
 
 Level shifter bench load
    The level_shifter bench drove 100 fF of ideal load from an ideal edge. It now drives both precharge
-   PMOS of the bridge with fine and coarse swinging between the rails, through the kit's buffer cell
+   PMOS of the bridge with fine and coarse swinging between the rails, through the top level's buffer
    with the whole-circuit decks' edge and source impedance. In the whole circuit nodea undershoots vssa
    by about 0.13 V at every falling input, through the pull-down's gate-drain capacitance, while neither
    the pull-down nor the load conducts.
@@ -156,6 +156,11 @@ Trip sweep strobe
    runs. It now uses the loop's 20 ns edge and source impedance. Its strobes come 2 us apart, and the
    coarse sweep has 20 strobes over 40 mV, so both sweeps together take about 70 s of CPU against
    about 95 s before.
+
+vreset release in the cold start
+   The sequencer releases vreset at the strobe edge of the first period, not before it, so vctrl read
+   just before the first strobe still equals vinit exactly. The cold_start bench reads it in the gap
+   before the first share, where the release has added 65 to 115 uV.
 
 INL floor
    The inl bench at tt on the schematic core gave 5.871 uV with the decks' 20 ns step limit and
