@@ -83,7 +83,7 @@ Rows marked open stand in signoff/pending with their reasons.
 
 `make sim` runs the main bench, the end point at the typical corner on transistors with the sequencer
 in Icarus Verilog. `make calibrate`, which CI does not run, simulates the whole circuit from reset for
-130 periods at the typical corner (about 35 minutes on one thread) and writes doc/calibrate.csv and
+130 periods at the typical corner (about 40 minutes on one thread) and writes doc/calibrate.csv and
 doc/calibrate.md. `make test` is what CI runs: it builds the sequencer, runs the unit tests of the
 project's measurements and runs `signoff run` on every configuration in signoff/.
 
