@@ -17,7 +17,7 @@ build/sequencer.vvp: rtl/sequencer.sv
 sim: rtl
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0
 
-# outside CI: 130 periods from reset on transistors, about 25 minutes on one thread
+# outside CI: 130 periods from reset on transistors, about 40 minutes on one thread
 calibrate: rtl
 	signoff sim make/calibrate.toml calibrate --corner tt --samples 0
 
