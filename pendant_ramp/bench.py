@@ -71,7 +71,7 @@ PIN_FARADS = 20e-15
 
 
 def drive_lines():
-    """Source impedance between the logic and the kit's buffer cells, as a routed flop output."""
+    """Source impedance between the logic and the top level's buffers, as a routed flop output."""
     lines = []
     for name in SEQUENCER_OUTPUTS:
         lines.append(f"rdrive_{name} drive_{name} seq_{name} {DRIVE_OHMS:g}")
@@ -144,8 +144,7 @@ class Run:
             "* settled value; it leaks under 1 uV a period from Ch",
             ".option rshunt=1e13 itl1=400",
             *self.initial(),
-            "* every whole-circuit run uses this step limit; with 50 or 100 ns some runs stopped with a step",
-            "* too small within a few steps of a logic edge",
+            "* one step limit for every whole-circuit run",
             f".tran 5n {self.stop_time():.9g} 0 {MAX_STEP_NS:g}n",
             ".save " + " ".join(WAVES + list(self.extra)),
             ".control",
@@ -192,9 +191,7 @@ class Run:
             f".model sequencer_model d_cosim simulation=\"ivlng\" sim_args=[\"{library}\"] delay=95n",
             "asequencer [clk rst_n warm decision_d] [init step strobe pre_up pre_dn share gear vreset ready]"
             " sequencer_model",
-            "* Outputs ramp in 20 ns into a routed source impedance, and decision reaches the logic through",
-            "* its pin. With 5 ns ramps straight onto the buffer cells, runs stopped with a step too small",
-            "* at the first step after an output edge.",
+            "* outputs ramp in 20 ns into a routed source impedance, decision reaches the logic through its pin",
             f".model to_analog dac_bridge out_low=0 out_high={high} out_undef=0 t_rise={EDGE_NS}n t_fall={EDGE_NS}n",
             "ato_analog [init step strobe pre_up pre_dn share gear vreset ready]"
             " [" + " ".join(f"drive_{name}" for name in SEQUENCER_OUTPUTS) + " ready_a] to_analog",
