@@ -141,10 +141,10 @@ Runs that stall
    sequencer output ramps in 20 ns into 2 kohm and 50 fF, as a routed flop output would, decision
    reaches the logic through its pin (1 kohm, 20 fF), and the top level buffers the sequencer outputs
    with two thick-oxide inverters on dvdd (logic_buffer). Without the shunt the operating point failed
-   at slow with Ch preset to vdda, so the shunt stays. With these, the endpoint runs at tt and slow, the
-   nominal fast run, three of eight fast mismatch samples, the cold start at every corner and the inl
-   runs completed. Five fast mismatch samples stalled in their trip sweeps, so endpoint_mismatch is
-   not measured at fast.
+   at slow with Ch preset to vdda, so the shunt stays. With these, the endpoint runs at tt and slow,
+   five of the eight fast mismatch samples, the cold start at every corner and the inl runs at tt
+   complete. The nominal fast run and fast samples 1, 6 and 8 stall in their trip sweeps, so
+   endpoint_corners and endpoint_mismatch are not measured at fast.
 
 Trim probes past the precharge
    A trim probe ran 1.02 periods, so a probe whose end point landed low saw pre_up and a share before it
