@@ -31,7 +31,7 @@ layout_png: layout
 sim: rtl
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0
 
-# outside CI: 130 periods from reset on transistors, about 25 minutes on one thread
+# outside CI: 130 periods from reset on transistors, about 40 minutes on one thread
 calibrate: rtl layout
 	signoff sim make/calibrate.toml calibrate --corner tt --samples 0
 

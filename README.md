@@ -100,7 +100,7 @@ unit tests of the project's measurements and runs `signoff run` on every configu
 printing each one's wall and CPU time.
 
 Two targets are run outside CI, and their results are committed. `make calibrate` simulates the whole
-circuit from reset for 130 periods at the typical corner (about 35 minutes on one thread) and writes
+circuit from reset for 130 periods at the typical corner (about 40 minutes on one thread) and writes
 doc/calibrate.csv and doc/calibrate.md. `make crossings` runs each block's shortest bench and the
 endpoint bench at five corners that cross the specification's ranges and writes doc/crossings.rst.
 
