@@ -33,7 +33,7 @@ sim: rtl
 
 # outside CI: 130 periods from reset on transistors, about 40 minutes on one thread
 calibrate: rtl layout
-	signoff sim make/calibrate.toml calibrate --corner tt --samples 0
+	signoff sim sweeps/calibrate.toml calibrate --corner tt --samples 0
 
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

@@ -36,15 +36,13 @@ def simulate(label, benches, extra, names, cores):
                "-j", str(cores), "--out", str(out), *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{label}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"{' '.join(command)} failed with code {result.returncode}, see {OUT / (label + '.log')}")
     table = out / "spec" / "table.md"
     values = out / "spec" / "values.csv"
     if not table.exists() or not values.exists():
         sys.exit(f"{out} holds no specification table")
     with open(values) as handle:
         rows = list(csv.DictReader(handle))
-    return result.stdout, table.read_text(), rows
+    return result.stdout + result.stderr, table.read_text(), rows, result.returncode
 
 
 def literal(text):
@@ -88,17 +86,22 @@ def main():
     lines += ["", "Rows", "----", "",
               "The specification's rows and the project's own rows that hold at every corner, as signoff judged",
               "them over these corners.", ""]
-    for _, table, _ in results:
+    for _, table, _, _ in results:
         lines += literal(table)
     lines += ["Figures by corner", "-----------------", "", ".. list-table::", "   :header-rows: 1", "",
               "   * - Row", "     - Corner", "     - Figure", "     - Unit"]
-    for _, _, rows in results:
+    for _, _, rows, _ in results:
         for row in rows:
             lines += [f"   * - {row['row']}", f"     - {row['where']}", f"     - {float(row['value']):.5g}",
                       f"     - {row['unit']}"]
-    lines += ["", "Bench output", "------------", "", "Every figure that each bench printed, as signoff sim listed it.", ""]
-    for output, _, _ in results:
-        lines += literal("\n".join(line for line in output.splitlines() if ": " in line and "=" in line))
+    lines += ["", "Bench output", "------------", "",
+              "Every figure that each bench printed and every row that signoff sim reported, as it listed them,",
+              "with the command's exit code. A run that failed is listed as it failed.", ""]
+    for (label, benches, _), (output, _, _, code) in zip(RUNS, results):
+        kept = [line for line in output.splitlines()
+                if (": " in line and "=" in line) or line.startswith(("row ", "error", "Error"))]
+        lines += [f"``signoff sim`` of {', '.join(benches)} exited with code {code}.", ""]
+        lines += literal("\n".join(kept))
     DOC.write_text("\n".join(lines) + "\n")
     print(f"wrote {DOC}")
 
