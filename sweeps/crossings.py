@@ -46,6 +46,8 @@ def simulate(label, benches, extra, names, cores):
 
 
 def literal(text):
+    if not text.strip():
+        return ["Nothing was printed.", ""]
     return ["::", ""] + ["   " + line for line in text.strip().splitlines()] + [""]
 
 
