@@ -100,9 +100,10 @@ Bridge
 Operating point of switched nodes
    With every switch off, the fine, coarse and series nodes are defined only by leakage, the operating
    point fails and the fallback transient operating point drops every ``.ic``. The block benches start
-   with ``uic`` and an ``.ic`` on every such node. The whole-circuit benches once added a 10 Tohm shunt
-   on each node (``rshunt``), which made runs stall (see Runs that stall). They now rely on the ``.ic``
-   on those nodes and on the ramp, and the operating point converges by gmin stepping.
+   with ``uic`` and an ``.ic`` on every such node. The whole-circuit benches add a 10 Tohm shunt on
+   each node (``rshunt``) and an ``.ic`` on those nodes and on the ramp. Without the shunt, the
+   operating point with Ch preset to vdda fails at slow, because the railed converter and the mirror
+   then carry no current and their nodes are defined by leakage alone.
 
 Injection window
    The first injection measurement included the gear edge and read 0.35 mV. vctrl is now sampled 130 ns
@@ -190,6 +191,15 @@ Runs that stall
    the kit's thin-oxide cell, no shunt, and 10 fF on the comparator's latch nodes each cleared some
    stalled decks and left or created others. Turning off the thin-oxide gate current or raising the
    series resistance of the MIM units did not move the stall at all. The cause was not found.
+
+   With the extracted core, every stall at fast came 6 to 9 ns into a strobe edge of a trip sweep,
+   while the first inverter of the strobe's buffer was switching and before its level shifter moved.
+   The same stall repeats exactly from its deck, but not when the strobe's edge is made 1 ns slower or
+   faster. Three more changes were each run on all nine fast endpoint runs (nominal and eight
+   samples). Shunts of 10 Tohm on vctrl, ramp, fine, coarse and the bridge's middle node in place of
+   the global shunt left five of nine stalling. A gmin of 1e-15 left five of nine. No shunt at all left
+   three of nine. First-order integration cleared four decks that had stalled, but a trip sweep took
+   three to four times the CPU, which the CI budget cannot carry, and it was not run on the rest.
 
    The decks keep the changes that did not hurt and follow the specification's bench rules. Each
    sequencer output ramps in 20 ns into 2 kohm and 50 fF, as a routed flop output would, decision

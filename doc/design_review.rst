@@ -102,12 +102,14 @@ run that covers it.
        transient operating point, and were repeated with other solver options. The tt figure came
        from trapezoidal integration, whose supply current rings by 1.4 uA.
      - Breaks every long run, and figures depend on the options that converged
-     - Every stall examined came within a few steps of an edge at one of the kit's thin-oxide buffer
-       cells on the sequencer outputs. Two thick-oxide inverters on dvdd take each cell's place, and
-       the sequencer outputs ramp in 20 ns into a routed source impedance. Every run uses one set of
-       options with a 20 ns step limit, and a run that stalls fails its bench.
-     - The whole CI run with no repeat, and make calibrate (130 periods from reset at tt,
-       doc/calibrate.md).
+     - Partly fixed. The repeats are gone: every run uses one set of options with a 20 ns step limit,
+       and a run that stalls fails its bench. Thick-oxide inverters on dvdd take the place of the
+       kit's buffer cells, and the sequencer outputs ramp in 20 ns into a routed source impedance,
+       which cleared the stalls at tt and slow. At fast, runs still stop 6 to 9 ns into a strobe edge
+       in the trip sweeps, and the cause was not found (doc/design_notes.rst, Runs that stall).
+     - The whole CI run, in which a stalled run fails its row, and the fast rows that stall stand in
+       signoff/pending. make calibrate ran 130 periods from reset at tt without a stall
+       (doc/calibrate.md).
    * - 13
      - ngspice lowercases the d_cosim path, so in a checkout under a folder with a capital letter
        every whole-circuit run waited at zero CPU.
