@@ -205,10 +205,17 @@ Runs that stall
    sequencer output ramps in 20 ns into 2 kohm and 50 fF, as a routed flop output would, decision
    reaches the logic through its pin (1 kohm, 20 fF), and the top level buffers the sequencer outputs
    with two thick-oxide inverters on dvdd (logic_buffer). Without the shunt the operating point failed
-   at slow with Ch preset to vdda, so the shunt stays. With these, the endpoint runs at tt and slow,
-   five of the eight fast mismatch samples, the cold start at every corner and the inl runs at tt
-   complete. The nominal fast run and fast samples 1, 6 and 8 stall in their trip sweeps, so
-   endpoint_corners and endpoint_mismatch are not measured at fast.
+   at slow with Ch preset to vdda, so the shunt stays.
+
+   In the whole run on the extracted core every stall was in a trip sweep, and none in a trim probe,
+   a six-period run, a cold start or an inl run: the nominal fast run and fast samples 2 and 6, and
+   tt samples 1, 2 and 5. The trip sweep was the only deck whose strobe came from an analog pulse
+   source, while the loop runs take theirs from the co-simulation through a dac_bridge. The trip sweep
+   now sends its strobe through the same bridge, from an adc_bridge on a timing pulse, and every
+   endpoint run at tt, slow and fast, nominal and sampled, completes. The end-point errors agree with the
+   earlier runs within 2 uV (tt samples 3, 4, 6, 7 and 8), and the bridge adds 15 to 25 s of CPU to a
+   run. Why an analog pulse edge at a logic input stalls the solver where a bridge edge does not was
+   not found.
 
 Trim probes past the precharge
    A trim probe ran 1.02 periods, so a probe whose end point landed low saw pre_up and a share before it

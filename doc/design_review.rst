@@ -102,14 +102,13 @@ run that covers it.
        transient operating point, and were repeated with other solver options. The tt figure came
        from trapezoidal integration, whose supply current rings by 1.4 uA.
      - Breaks every long run, and figures depend on the options that converged
-     - Partly fixed. The repeats are gone: every run uses one set of options with a 20 ns step limit,
-       and a run that stalls fails its bench. Thick-oxide inverters on dvdd take the place of the
-       kit's buffer cells, and the sequencer outputs ramp in 20 ns into a routed source impedance,
-       which cleared the stalls at tt and slow. At fast, runs still stop 6 to 9 ns into a strobe edge
-       in the trip sweeps, and the cause was not found (doc/design_notes.rst, Runs that stall).
-     - The whole CI run, in which a stalled run fails its row, and the fast rows that stall stand in
-       signoff/pending. make calibrate ran 130 periods from reset at tt without a stall
-       (doc/calibrate.md).
+     - The repeats are gone: every run uses one set of options with a 20 ns step limit, and a run
+       that stalls fails its bench. Thick-oxide inverters on dvdd take the place of the kit's buffer
+       cells, the sequencer outputs ramp in 20 ns into a routed source impedance, and the trip sweep's
+       strobe reaches the circuit through the same dac_bridge as the loop's. The solver's reason for
+       the stalls was not found (doc/design_notes.rst, Runs that stall).
+     - The whole CI run, in which a stalled run fails its row, and make calibrate (130 periods from
+       reset at tt, doc/calibrate.md).
    * - 13
      - ngspice lowercases the d_cosim path, so in a checkout under a folder with a capital letter
        every whole-circuit run waited at zero CPU.

@@ -247,8 +247,12 @@ class TripRun(Run):
         return [
             "* sequencer pins from sources: init holds the ramp on vinit, strobes come every few us",
             f"vseq_init seq_init 0 {high}",
-            f"vseq_strobe drive_strobe 0 pulse(0 {high} {first:.9g} {EDGE_NS}n {EDGE_NS}n {CLOCK_NS - EDGE_NS}n"
-            f" {STROBE_SPACING_S})",
+            "* the strobe reaches the analog side through the same bridge as the sequencer's outputs",
+            f"vstrobe_timing strobe_timing 0 pulse(0 {high} {first:.9g} 1n 1n {CLOCK_NS - 1}n {STROBE_SPACING_S})",
+            f".model to_logic adc_bridge in_low={0.35 * high} in_high={0.65 * high}",
+            "astrobe_logic [strobe_timing] [strobe] to_logic",
+            f".model to_analog dac_bridge out_low=0 out_high={high} out_undef=0 t_rise={EDGE_NS}n t_fall={EDGE_NS}n",
+            "astrobe_analog [strobe] [drive_strobe] to_analog",
             f"rdrive_strobe drive_strobe seq_strobe {DRIVE_OHMS:g}",
             f"cdrive_strobe seq_strobe 0 {DRIVE_FARADS:g}",
             *[f"v{name} {name} 0 0" for name in quiet],
