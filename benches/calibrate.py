@@ -25,10 +25,29 @@ def commit():
     return result.stdout.strip() + (" with local changes" if dirty else "")
 
 
+def core_netlist(corner):
+    """Which core the run simulated, as the sign-off netlist labels it."""
+    try:
+        text = corner.netlist.read_text()
+    except OSError as error:
+        raise measure.MeasurementError(f"cannot read {corner.netlist}: {error}") from error
+    if "* core, extracted by Magic" in text:
+        return "the core's capacitance-only extraction"
+    if ".subckt core " in text:
+        return "the schematic core"
+    raise measure.MeasurementError(f"{corner.netlist} holds no core")
+
+
 def calibrate(corner):
     started = datetime.datetime.now(datetime.timezone.utc)
     revision = commit()
-    path = bench.run(corner, Run("calibrate", corner.vdd, periods=PERIODS, warm=False, extra=WAVES))
+    # a hang still fails, but a loaded machine must not
+    path = bench.run(corner, Run("calibrate", corner.vdd, periods=PERIODS, warm=False, extra=WAVES),
+                     timeout_s=PERIODS * 120)
+    report(corner, path, started, revision)
+
+
+def report(corner, path, started, revision):
     columns, strobes, ends, refs = bench.strobe_end_points(corner, path, PERIODS, WAVES)
     time = columns["time"]
     vctrl = measure.value_at(time, columns["v(xdut.vctrl)"], strobes - bench.BEFORE_STROBE_S)
@@ -57,7 +76,7 @@ def calibrate(corner):
         "",
         f"This file and calibrate.csv are written by `make calibrate` (benches/calibrate.py). The run of"
         f" {started:%Y-%m-%d %H:%M} UTC simulated the whole circuit at the {corner.name} corner"
-        f" ({corner.vdd} V, dvdd {corner.dvdd} V) on the schematic core, at commit {revision}, from reset"
+        f" ({corner.vdd} V, dvdd {corner.dvdd} V) on {core_netlist(corner)}, at commit {revision}, from reset"
         f" with Ch preset to vdda, for {PERIODS} periods with the sequencer in Icarus Verilog.",
         "",
         "| result | value |",
