@@ -61,7 +61,9 @@ run that covers it.
        CI time aim.
      - Misses the 30-minute aim
      - The trim is a secant over two one-period probes.
-     - Each endpoint run prints its probe count, and CI prints each configuration's wall time.
+     - Each endpoint run prints its probe count and the CPU time of each simulation, and CI prints
+       each configuration's wall and CPU time. The last CI run took 187 CPU-minutes, over the 150
+       aimed at, and stands in signoff/pending.
    * - 7
      - The INL line for the mirror's output resistance assumed 30 uV, while 25 Gohm gives 39 uV.
      - Costs margin

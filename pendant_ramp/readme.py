@@ -9,10 +9,11 @@ START = "<!-- results: written by python3 -m pendant_ramp.readme, do not edit by
 END = "<!-- end of results -->"
 
 CONFIGURATIONS = [
-    ("pendant_ramp", "The whole circuit. The core is simulated as its capacitance-only extraction, and the "
-                     "other blocks as schematics with their estimated wire loads."),
-    ("core", "The drawn core alone, with DRC, LVS, its ramp's INL on the extraction and the project's own "
-             "layout-rule measurement."),
+    ("pendant_ramp", "The whole circuit, with the core simulated as its capacitance-only extraction and "
+                     "the other blocks as schematics with their estimated wire loads. signoff marks these "
+                     "figures as met on the schematic because those other blocks have no layout."),
+    ("core", "The drawn core alone, after DRC and LVS, with its ramp's INL simulated on the extraction and "
+             "the project's own layout-rule measurement on its GDS."),
 ]
 
 
@@ -31,7 +32,6 @@ def section():
         lines += [
             "",
             f"`signoff run signoff/{name}.toml` of {stamp}, its specification table copied unchanged. {about}",
-            "The Status column says whether each figure comes from the schematic or the extracted layout.",
             "",
             table,
         ]
