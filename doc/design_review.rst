@@ -194,6 +194,6 @@ run that covers it.
        buffer, and times the shifter from the buffer's output, so no bench reports the buffer's own
        6.4 to 7.4 ns at slow.
      - Drift risk
-     - Not changed. The reviewer measured buffer plus shifter at 7.7 to 10.3 ns at slow against the
+     - Not changed. The review measured buffer plus shifter at 7.7 to 10.3 ns at slow against the
        190 ns slots, and non-overlap gaps of at least 187 ns.
      - level_shifter at every corner, for the shifter alone.

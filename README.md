@@ -54,7 +54,7 @@ for ADC Built-In-Self Test" (section 3).
 
 ![core layout](doc/core_layout.png)
 
-The core measures 234.88 um by 258.93 um (60,817 um2, signoff's core.area_um2). Cr (4 by 4 units)
+The core measures 234.88 um by 258.93 um (60,817 um2, core.area_um2 of the core run below). Cr (4 by 4 units)
 and Ch (4 by 8 units) are unit MIM arrays with their bottom plates on vssa. The mirror and its
 cascodes are two 3 by 3 common centroids with the output unit in the middle, in one N-well inside a
 ring of dummy units. The op-amp's input pair and load are interdigitated, and the 20 rppd segments
