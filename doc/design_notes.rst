@@ -257,6 +257,17 @@ Bit order of a co-simulated vector
 Benches
 -------
 
+Calibration time-out
+   The first run of ``make calibrate`` on the extracted core was stopped by the whole-circuit runner's
+   fixed 50-minute time-out while other simulations loaded the machine, and wrote nothing. The
+   time-out now grows with the period count (120 s a period), so a hang still fails and a slow machine
+   does not, and the calibration's configuration allows 270 minutes.
+
+Commit named by the crossings record
+   The first crossings record read the commit when it wrote the document, so it named a later,
+   documentation-only commit instead of the one simulated. The script now reads the commit when the
+   run starts.
+
 Figures from intermediate measures
    ``meas`` prints its own ``name = value`` lines, which the sign-off tool takes as figures. Values that
    are not figures are computed in the control block instead, or carry names that no row uses.
