@@ -130,7 +130,7 @@ class Run:
             "iref vdda ibias 1u",
             f"vref_source vref_quiet 0 {self.vref_wave()}",
             f"rref vref_quiet vref {SOURCE_OHMS}",
-            f"vinit_source vinit_quiet 0 {self.vinit_wave()}",
+            *self.vinit_lines(corner),
             f"rinit vinit_quiet vinit {SOURCE_OHMS}",
             "",
             *self.logic(corner),
@@ -157,6 +157,9 @@ class Run:
             ".end",
         ]
         return "\n".join(lines) + "\n"
+
+    def vinit_lines(self, corner):
+        return [f"vinit_source vinit_quiet 0 {self.vinit_wave()}"]
 
     def vinit_wave(self):
         return f"{VINIT}"
@@ -217,32 +220,57 @@ STROBE_SPACING_S = 2e-6
 TRIP_START_S = 2e-6
 DECISION_AFTER_S = 150e-9
 TRIP_WAVES = ("v(decision)", "v(vinit)", "v(xdut.ib_conv)")
+TRIP_STROBES = 9
+TRIP_FIRST_STEP_V = 0.01
+SEARCH_FARADS = 1e-12
+SEARCH_WINDOW_S = 100e-9
 
 
 @dataclass
 class TripRun(Run):
-    """The whole circuit held in init while vinit sweeps past the comparator's trip point.
+    """The whole circuit held in init while vinit searches for the comparator's trip point.
 
     The sequencer is replaced by sources on its pins, and the analog netlist is unchanged, so the
-    mismatch draw is that of the loop runs.
+    mismatch draw is that of the loop runs. After each strobe the bench's search source moves vinit
+    up if the decision was low and down if it was high, by a step that halves every strobe.
     """
-    low: float = VREF - 0.02
-    high: float = VREF + 0.02
-    strobes: int = 20
+    start: float = VREF
+    strobes: int = TRIP_STROBES
 
     def stop_time(self):
         return TRIP_START_S + self.strobes * STROBE_SPACING_S
 
     def ramp_start(self):
-        return self.low
+        return self.start
 
-    def vinit_wave(self):
-        end = self.stop_time()
-        return f"pwl(0 {self.low:.7f} {TRIP_START_S} {self.low:.7f} {end:.9g} {self.high:.7f})"
+    def strobe_times(self):
+        return [TRIP_START_S + (number + 0.5) * STROBE_SPACING_S for number in range(self.strobes)]
+
+    def vinit_lines(self, corner):
+        window = ["0", "0"]
+        for number, strobe in enumerate(self.strobe_times()[:-1]):
+            step = TRIP_FIRST_STEP_V / 2 ** number
+            opens = strobe + DECISION_AFTER_S + 50e-9
+            closes = opens + SEARCH_WINDOW_S
+            window += [f"{opens:.9g}", "0", f"{opens + 1e-9:.9g}", f"{step:.9g}",
+                       f"{closes - 1e-9:.9g}", f"{step:.9g}", f"{closes:.9g}", "0"]
+        rate = SEARCH_FARADS / (SEARCH_WINDOW_S - 1e-9)
+        threshold = 0.5 * corner.dvdd
+        return [
+            "* trip search: a charge step on an ideal capacitor after each decision, halving each time",
+            f"vsearch_window search_window 0 pwl({' '.join(window)})",
+            f"bsearch 0 search i={rate:.6g} * v(search_window) * (v(decision) > {threshold:.4g} ? 1 : -1)",
+            f"csearch search 0 {SEARCH_FARADS:g}",
+            "esearch vinit_quiet 0 search 0 1",
+        ]
+
+    def initial(self):
+        lines = super().initial()
+        return [lines[0] + f" v(search)={self.start:.7f}"]
 
     def logic(self, corner):
         high = corner.dvdd
-        first = TRIP_START_S + 0.5 * STROBE_SPACING_S
+        first = self.strobe_times()[0]
         quiet = ["seq_step", "seq_pre_up", "seq_pre_dn", "seq_share", "seq_gear", "seq_vreset"]
         return [
             "* sequencer pins from sources: init holds the ramp on vinit, strobes come every few us",
@@ -259,12 +287,12 @@ class TripRun(Run):
         ]
 
 
-def trip_point(corner, job):
+def find_trip(corner):
     """Buffer output level at which this circuit's own comparator changes its decision.
 
-    Also returns the buffer's offset from vinit, which places the next sweep, and the bias node,
-    which shows which mismatch draw the run had.
+    Also returns the bias node, which shows which mismatch draw the run had.
     """
+    job = TripRun("trip", SETTLED_GUESS.get(corner.name, 0.74), 0, extra=TRIP_WAVES)
     path = run(corner, job)
     columns = measure.read_wrdata(path, WAVES + list(TRIP_WAVES))
     time = columns["time"]
@@ -272,22 +300,10 @@ def trip_point(corner, job):
     if len(strobes) != job.strobes:
         raise MeasurementError(f"{path}: {len(strobes)} strobes, expected {job.strobes}")
     levels = measure.value_at(time, columns["v(out)"], strobes - BEFORE_STROBE_S)
-    inputs = measure.value_at(time, columns["v(vinit)"], strobes - BEFORE_STROBE_S)
     decisions = measure.value_at(time, columns["v(decision)"], strobes + DECISION_AFTER_S) > 0.5 * corner.dvdd
-    offset = float(np.median(levels - inputs))
-    return measure.trip_point(levels, decisions), offset, columns["v(xdut.ib_conv)"][0]
-
-
-def find_trip(corner):
-    """Trip point by a coarse and a fine sweep; the bias node checks that the draw is the loop's."""
-    vctrl = SETTLED_GUESS.get(corner.name, 0.74)
-    coarse, offset, bias = trip_point(corner, TripRun("trip_coarse", vctrl, 0, extra=TRIP_WAVES))
-    centre = coarse - offset
-    fine, _, fine_bias = trip_point(corner, TripRun("trip_fine", vctrl, 0, low=centre - 1.5e-3,
-                                                    high=centre + 1.5e-3, strobes=30, extra=TRIP_WAVES))
-    if abs(fine_bias - bias) > 1e-6:
-        raise MeasurementError("the two trip sweeps drew different mismatch")
-    return fine, bias
+    for number, (level, low) in enumerate(zip(levels, decisions), start=1):
+        print(f"trip strobe {number}: out {level:.6f} V, decision {'low' if low else 'high'}")
+    return measure.search_trip_point(levels, decisions), columns["v(xdut.ib_conv)"][0]
 
 
 # after the transient operating point come the co-simulation's messages for an event out of time order

@@ -140,6 +140,21 @@ def trip_point(levels, decisions):
     return float(0.5 * (levels[index] + levels[index + 1]))
 
 
+def search_trip_point(levels, decisions):
+    """Trip point from the levels and decisions of a search, in the order they were tried.
+
+    Sorted by level, the decisions must be low (1) below the trip and high (0) above it, with both seen.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if levels.shape != decisions.shape or levels.ndim != 1:
+        raise MeasurementError("levels and decisions must be equal arrays")
+    if not np.all(np.isfinite(levels)):
+        raise MeasurementError("a search level is not a number")
+    order = np.argsort(levels, kind="stable")
+    return trip_point(levels[order], decisions[order])
+
+
 def share_moves(time, vctrl, pre_up, pre_dn, strobes, threshold, precharge_after, start_after, settled_after):
     """Direction of the precharge after each strobe, with vctrl before and after the share that follows.
 

@@ -152,6 +152,43 @@ def test_trip_point_bad_input_fails(levels, decisions):
         measure.trip_point(levels, decisions)
 
 
+def halving_search(trip, start=1.25, first_step=0.01, strobes=9):
+    """Levels and decisions of an ideal comparator searched as the trip bench searches it."""
+    levels, decisions, level = [], [], start
+    for number in range(strobes):
+        low = level < trip
+        levels.append(level)
+        decisions.append(low)
+        level += (1 if low else -1) * first_step / 2 ** number
+    return levels, decisions
+
+
+@pytest.mark.parametrize("trip", [1.2431, 1.25, 1.2507, 1.2612])
+def test_search_trip_point_finds_known_trip(trip):
+    levels, decisions = halving_search(trip)
+    assert measure.search_trip_point(levels, decisions) == pytest.approx(trip, abs=0.05e-3)
+
+
+def test_search_trip_point_does_not_swap_sense():
+    levels, decisions = halving_search(1.2531)
+    swapped = [not decision for decision in decisions]
+    with pytest.raises(MeasurementError):
+        measure.search_trip_point(levels, swapped)
+
+
+@pytest.mark.parametrize("trip", [1.20, 1.30])
+def test_search_trip_point_outside_range_fails(trip):
+    levels, decisions = halving_search(trip)
+    with pytest.raises(MeasurementError):
+        measure.search_trip_point(levels, decisions)
+
+
+@pytest.mark.parametrize("levels, decisions", [([1.25, float("nan")], [1, 0]), ([1.25, 1.26], [1]), ([], [])])
+def test_search_trip_point_bad_input_fails(levels, decisions):
+    with pytest.raises(MeasurementError):
+        measure.search_trip_point(levels, decisions)
+
+
 RATIO = 0.018
 RAIL = 3.3
 
