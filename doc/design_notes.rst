@@ -293,6 +293,13 @@ Unit of a small figure
    The sign-off tool refused comparator_trip's shift of 0.011 mV as probably lacking a unit prefix. The
    bench lists it under ``as_printed``.
 
+Kit cell models in Icarus
+   Icarus 13 stops on the kit's Verilog cell models ("ifnone with an edge-sensitive path is not
+   supported"), so the routed sequencer could not be simulated. The flow script writes a copy into its
+   run folder without the specify blocks, with each timing check's delayed signal wired to the pin it
+   delays. The gate-level runs of the sequencer benches are therefore zero-delay checks of function and
+   reset, and timing rests on the flow's own reports.
+
 Layout rules
 ------------
 
