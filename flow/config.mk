@@ -19,7 +19,7 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' own grid, which makes routing three times faster
+# tracks on the cells' grid, which the platform's own tracks miss
 export MAKE_TRACKS   = $(SEQUENCER_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(SEQUENCER_ROOT)/flow/fastroute.tcl
 
