@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout_png sim calibrate test pytest signoff crossings clean
+.PHONY: all rtl layout layout_png sim calibrate test pytest signoff crossings switched-load clean
 
 all: rtl
 
@@ -56,6 +56,10 @@ test: rtl pytest signoff
 # outside CI
 crossings: rtl layout
 	$(PYTHON) sweeps/crossings.py 4
+
+# outside CI: the endpoint procedure with the switched adc load at four sampling phases
+switched-load: rtl layout
+	$(PYTHON) sweeps/switched_load.py 4
 
 clean:
 	rm -rf build

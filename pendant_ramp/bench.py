@@ -18,7 +18,7 @@ RESET_S = 0.5e-6
 VREF = 1.25
 VINIT = 0.25
 SOURCE_OHMS = 5e3
-MAX_STEP_NS = 20
+MAX_STEP_NS = 40
 FINE_RATIO = 12e-15 / (12e-15 + 20e-12)
 COARSE_RATIO = 360e-15 / (360e-15 + 20e-12)
 SETTLED_GUESS = {"tt": 0.74, "slow": 0.90, "fast": 0.60}
@@ -111,6 +111,7 @@ class Run:
     sampling: bool = False
     extra: tuple = ()
     probe: bool = False
+    phase: float = 0.0
 
     def stop_time(self):
         if self.probe:
@@ -207,10 +208,10 @@ class Run:
         half = 0.5e-6
         return [
             "* adc sampling capacitor through a kit switch, track and hold at 1 MHz",
-            f"vtrack track 0 pulse(0 {vdd} 0 2n 2n {half - 2e-9} {2 * half})",
+            f"vtrack track 0 pulse(0 {vdd} {self.phase:.9g} 2n 2n {half - 2e-9} {2 * half})",
             "xsample out track sampled 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u",
             "xsample_p out track_n sampled vdda sg13_hv_pmos w=8u l=0.45u ng=1 as=3.84p ad=3.84p ps=17.96u pd=17.96u",
-            f"vtrack_n track_n 0 pulse({vdd} 0 0 2n 2n {half - 2e-9} {2 * half})",
+            f"vtrack_n track_n 0 pulse({vdd} 0 {self.phase:.9g} 2n 2n {half - 2e-9} {2 * half})",
             "csample sampled 0 1p",
             "",
         ]
@@ -354,17 +355,18 @@ def strobe_end_points(corner, path, count, extra=()):
     return columns, strobes, ends, refs
 
 
-def trim(corner, target, sampling=False, bias=None):
+def trim(corner, target, sampling=False, bias=None, phase=0.0):
     """Control voltage whose end point is target, by a secant over two one-period probes."""
     first = SETTLED_GUESS.get(corner.name, 0.74)
-    path = run(corner, Run("probe1", first, periods=1, sampling=sampling, extra=("v(xdut.ib_conv)",), probe=True))
+    path = run(corner, Run("probe1", first, periods=1, sampling=sampling, extra=("v(xdut.ib_conv)",), probe=True,
+                           phase=phase))
     if bias is not None:
         probe_bias = measure.read_wrdata(path, ["v(xdut.ib_conv)"])["v(xdut.ib_conv)"][0]
         if abs(probe_bias - bias) > 1e-6:
             raise MeasurementError("the trip sweep and the loop drew different mismatch")
     first_end = strobe_end_points(corner, path, 1)[2][0]
     second = first * (target - VINIT) / (first_end - VINIT)
-    path = run(corner, Run("probe2", second, periods=1, sampling=sampling, probe=True))
+    path = run(corner, Run("probe2", second, periods=1, sampling=sampling, probe=True, phase=phase))
     second_end = strobe_end_points(corner, path, 1)[2][0]
     return measure.secant(first, first_end, second, second_end, target), 2
 

@@ -199,3 +199,27 @@ def share_error_pct(moves, direction, ratio, rail):
                 raise MeasurementError(f"the {direction} share has no drive")
             return float(abs((end - start) / expected - 1.0) * 100.0)
     raise MeasurementError(f"no {direction} share in the record")
+
+
+def check_both_directions(moves):
+    """Each share direction must occur, and vctrl must move up after an up share and down after a down share."""
+    kinds = {kind for kind, _, _ in moves}
+    for kind in ("up", "down"):
+        if kind not in kinds:
+            raise MeasurementError(f"no {kind} share in the run")
+    for number, (kind, start, stop) in enumerate(moves, start=1):
+        if not (np.isfinite(start) and np.isfinite(stop)):
+            raise MeasurementError(f"share {number}: vctrl is not finite")
+        if (stop > start) != (kind == "up") or stop == start:
+            raise MeasurementError(f"share {number} is {kind}, but vctrl went from {start:.6f} V to {stop:.6f} V")
+
+
+def average_difference_mv(first, second, count=4):
+    """Difference of the averages of the last count end points of two records, in mV."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or second.ndim != 1 or min(first.size, second.size) < count or count < 1:
+        raise MeasurementError(f"both records need at least {count} end points")
+    if not (np.all(np.isfinite(first[-count:])) and np.all(np.isfinite(second[-count:]))):
+        raise MeasurementError("an end point is not finite")
+    return float(abs(np.mean(first[-count:]) - np.mean(second[-count:])) * 1e3)

@@ -273,3 +273,39 @@ def test_share_error_bad_arguments_fail():
         measure.share_error_pct(moves, "sideways", RATIO, RAIL)
     with pytest.raises(MeasurementError):
         measure.share_error_pct(moves, "up", 0.0, RAIL)
+
+
+def test_both_directions_pass():
+    measure.check_both_directions([("up", 0.740, 0.7415), ("down", 0.7415, 0.7411)])
+
+
+@pytest.mark.parametrize("moves", [
+    [("up", 0.740, 0.7415), ("up", 0.7415, 0.7430)],
+    [("down", 0.740, 0.7395), ("down", 0.7395, 0.7390)],
+    [("up", 0.740, 0.7395), ("down", 0.7395, 0.7390)],
+    [("down", 0.7395, 0.7390), ("up", 0.740, 0.7395)],
+    [("up", 0.740, 0.740), ("down", 0.7395, 0.7390)],
+    [("up", 0.740, float("nan")), ("down", 0.7395, 0.7390)],
+    [],
+])
+def test_both_directions_missing_or_wrong_way_fails(moves):
+    with pytest.raises(MeasurementError):
+        measure.check_both_directions(moves)
+
+
+def test_average_difference_known_answer_both_orders():
+    transistor = [1.2600, 1.2500, 1.2521, 1.2515, 1.2509, 1.2503]
+    model = [1.2600, 1.2500, 1.2500, 1.2494, 1.2488, 1.2482]
+    assert measure.average_difference_mv(transistor, model) == pytest.approx(2.1)
+    assert measure.average_difference_mv(model, transistor) == pytest.approx(2.1)
+
+
+def test_average_difference_uses_last_four():
+    assert measure.average_difference_mv([9.0, 0, 0, 0, 0], [0, 0, 0, 0, 0]) == pytest.approx(0)
+    assert measure.average_difference_mv([0, 0, 0, 0, 0.004], [0, 0, 0, 0, 0]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [([1.25] * 3, [1.25] * 6), ([1.25] * 6, [1.25, float("nan")] * 3), ([], [])])
+def test_average_difference_bad_input_fails(first, second):
+    with pytest.raises(MeasurementError):
+        measure.average_difference_mv(first, second)
