@@ -78,6 +78,7 @@ set supply_ua = $&supply
 
 * loop gain, worst of the three points
 ac dec 40 0.01 1g
+wrdata loop_gain.txt v(out_low) v(inn_low) v(out_mid) v(inn_mid) v(out_high) v(inn_high)
 let pm_deg = 1000
 let gain_db = 1000
 let ugf_mhz = 1000

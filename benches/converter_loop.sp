@@ -35,6 +35,7 @@ foreach point 0.25 0.74 1.45
   set headroom_$point = $&headroom
   set current_$point = $&current
   ac dec 40 0.1 1g
+  wrdata loop_gain_{$point}.txt v(src) v(fb)
   let mag = vdb(src) - vdb(fb)
   let phase = 180/pi*cph(v(src)/v(fb))
   let ugf_hz = 0
