@@ -92,10 +92,11 @@ def supply_current_ua(time, branch_current, start, stop):
     return float(-charge / (stop - start) * 1e6)
 
 
-def inl_uv(instants, values, fraction=0.9):
-    """INL against the end-point line over the middle fraction of the span, in uV.
+def inl_deviation(instants, values, fraction=0.9):
+    """Samples inside the middle fraction of the span and their distance from the end-point line, in V.
 
-    The samples are taken in time order on a rising ramp.
+    The samples are taken in time order on a rising ramp. Returns the instants, values and deviations
+    of the samples kept.
     """
     instants = np.asarray(instants, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -112,7 +113,13 @@ def inl_uv(instants, values, fraction=0.9):
         raise MeasurementError("fewer than three samples in the fitted span")
     t, v = instants[keep], values[keep]
     line = v[0] + (v[-1] - v[0]) * (t - t[0]) / (t[-1] - t[0])
-    return float(np.max(np.abs(v - line)) * 1e6)
+    return t, v, v - line
+
+
+def inl_uv(instants, values, fraction=0.9):
+    """INL against the end-point line over the middle fraction of the span, in uV."""
+    _, _, deviation = inl_deviation(instants, values, fraction)
+    return float(np.max(np.abs(deviation)) * 1e6)
 
 
 def secant(x0, y0, x1, y1, target):
