@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout_png sim calibrate test pytest signoff crossings switched-load clean
+.PHONY: all rtl layout layout_png sim calibrate test pytest signoff crossings switched-load plots clean
 
 all: rtl
 
@@ -60,6 +60,10 @@ crossings: rtl layout
 # outside CI: the endpoint procedure with the switched adc load at four sampling phases
 switched-load: rtl layout
 	$(PYTHON) sweeps/switched_load.py 4
+
+# the datasheet's plots and tables, from the last sign-off run
+plots:
+	PYTHONPATH=. $(PYTHON) -m pendant_ramp.plots build/signoff doc
 
 clean:
 	rm -rf build
