@@ -1,0 +1,673 @@
+pendant-ramp datasheet
+======================
+
+pendant-ramp is a self-calibrating saw-tooth generator on IHP SG13G2 for the linear-histogram DNL and INL
+test of a 10-bit ADC. A cascode mirror charges a 10 pF ramp capacitor with a current that a control
+voltage (vctrl) sets, and a two-stage Miller buffer drives the ramp into the ADC's sampling capacitor.
+Once per period a clocked comparator checks the buffer output against vref at the end of the ramp. The
+decision precharges a small capacitor to vdda (end point low) or to vssa (end point high), and that
+capacitor then shares its charge with the 20 pF hold capacitor Ch that holds vctrl. The loop starts in
+coarse gear (Cc, 360 fF) and ends in fine gear (Cf, 12 fF), where each share moves the end point by a few
+millivolts at most. A SystemVerilog sequencer on the 1.2 V logic rail runs the phases and raises ready once
+the end point is calibrated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Function
+   * - Converter (ip/vi_conv.sp)
+     - PMOS-input two-stage op-amp driving an NMOS source follower into a 0.90 Mohm rppd resistor. It turns
+       vctrl into the mirror's input current.
+   * - Mirror (ip/mirror.sp)
+     - Wide-swing PMOS cascode mirror, 8:1, with the step steering pair that dumps the current to a replica
+       node outside the ramp phase.
+   * - Core (ip/core.sp)
+     - The converter, the mirror, Cr, Ch, Cf, Cc and the Init switch. This is the drawn block.
+   * - Comparator (ip/comparator.sp)
+     - Static PMOS-input preamplifier, StrongARM latch, set-reset latch and the decision inverter on dvdd.
+   * - Bridge (ip/bridge.sp)
+     - Precharge, share, gear and vreset switches around Cf and Cc.
+   * - Buffer (ip/buffer.sp)
+     - Two-stage Miller amplifier with a nulling resistor, connected for unity gain.
+   * - Level shifters (ip/level_shifter.sp)
+     - Thick-oxide 1.2 V to 3.3 V shifters between the sequencer and the switches.
+   * - Sequencer (rtl/sequencer.sv)
+     - Period timing, gear rule, vreset, warm start and ready.
+
+The comparator senses the buffer output, so the buffer's offset and gain error lie inside the loop and
+the end point is held where the ADC sees it. Every bias is mirrored from the ibias pin, so no block is
+self-biased and no start-up circuit is needed.
+
+Operation
+---------
+
+Each period begins with init, which holds the ramp node on vinit. During step the mirror current
+charges Cr, and the ramp rises from vinit towards vref. The buffer output then settles on the held end
+point, the strobe fires, and the decision selects pre_up (end point below vref) or pre_dn (end point
+above vref). The precharged capacitor is Cc in coarse gear and Cf in fine gear. It is connected to Ch
+during share, and vctrl moves by the capacitor ratio times the distance to the precharge rail. Exactly
+one share occurs in every period.
+
+A fine up share moves vctrl by 0.6e-3 (vdda - vctrl) and a fine down share by 0.6e-3 vctrl, so the
+settled end point alternates within a band from about 0.6 mV below to a few mV above the comparator's
+trip point. The trip point differs from vref by the comparator's input offset. The buffer's offset is
+inside the loop and does not add to the error.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdda, vssa
+     - supply
+     - Analog rail and its ground
+   * - dvdd
+     - supply
+     - Logic rail for the sequencer and the input side of the level shifters
+   * - ibias
+     - input
+     - Reference current into the bias mirrors, mirrored to every tail and cascode bias
+   * - vinit
+     - input
+     - Ramp start, also the reset value of vctrl
+   * - vref
+     - input
+     - End-point reference
+   * - clk
+     - input
+     - Sequencer clock, logic domain
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - warm
+     - input
+     - Strap read at the first clock after reset. When high, the loop restarts from the held vctrl in
+       fine gear, without vreset.
+   * - out
+     - output
+     - Buffered saw-tooth into the ADC's sampling capacitor
+   * - ready
+     - output
+     - Asserted when calibration is done, held until the next reset
+
+Timing
+------
+
+One period is 526 clocks of 190 ns, which gives 99.94 us. The sequencer's outputs are registered on the
+clock, and the level shifters drive the switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Clocks
+     - Phase
+     - Output high
+   * - 0 to 3
+     - init
+     - init (ramp node to vinit)
+   * - 4 to 515
+     - ramp
+     - step (mirror current into Cr), 97.28 us
+   * - 516 to 520
+     - settle
+     - none, the buffer settles on the held end point
+   * - 521
+     - compare
+     - strobe
+   * - 522
+     - precharge
+     - pre_up if the end point was low, else pre_dn, on Cc in coarse gear and on Cf in fine gear
+   * - 523
+     - gap
+     - none
+   * - 524
+     - share
+     - share
+   * - 525
+     - gap
+     - none
+
+Calibration from reset
+   While rst_n is low every output is held in its reset state. In the first period after reset, vreset
+   holds Ch on vinit, so the coarse walk always starts below every settled value of vctrl. Coarse gear
+   lasts until the first low decision at or after period 64 (counted from 0), and ends at period 72 at
+   the latest. The share of the period in which the gear changes is already fine, so fine gear starts
+   less than one coarse down step below the trip point.
+
+Ready
+   After a cold start, ready is asserted at the start of period 128 and stays high until the next reset.
+
+Warm start
+   With warm high at the first clock after reset, the sequencer skips vreset and coarse gear and runs
+   from the vctrl that Ch still holds. Ready is then asserted once the loop has reversed its decision
+   twice in fine gear and at least 8 periods have run.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Quantity
+     - Range
+     - Note
+   * - vdda
+     - 3.0 to 3.6 V
+     - 3.3 V nominal
+   * - dvdd
+     - 1.08 to 1.32 V
+     - 1.2 V nominal
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - ibias
+     - 1 uA
+     - Into the ibias pin, from the test bench
+   * - vinit
+     - 0.25 V
+     - From the test bench, through its source impedance
+   * - vref
+     - 1.25 V
+     - From the test bench, through its source impedance
+   * - clk
+     - 5.263 MHz (190 ns)
+     - From the test bench
+   * - Load on out
+     - 1 pF sampling capacitor
+     - Tracked and held at 1 MHz by the ADC's sampling switch
+
+The sign-off corners are tt (3.3 V, 27 C, dvdd 1.2 V), slow (ss MOS with wcs resistors and capacitors,
+3.0 V, -20 C, dvdd 1.08 V) and fast (ff MOS with bcs passives, 3.6 V, 85 C, dvdd 1.32 V).
+
+Results
+-------
+
+The table below is regenerated by ``make plots`` from the sign-off run's spec/values.csv and
+spec/table.md. Each figure is placed in the column of the netlist that produced it:
+
+* Schematic means a block bench on the block's schematic with its estimated wire loads.
+* Extracted core means the whole circuit on transistors with the core as its capacitance-only
+  extraction and every other block as its schematic. signoff marks these rows as met on the schematic,
+  because the other blocks are not drawn.
+* Model means the Python model (pendant_ramp/model.py), with parameters that the same bench measured in
+  block simulations at the corner. The agreement row compares the model with the whole circuit from the
+  same preset.
+
+The status is signoff's. Rows listed in signoff/pending stand there with their reasons, and a stretch row
+gates nothing.
+
+.. begin generated: results
+
+.. generated by python3 -m pendant_ramp.plots from the sign-off run named below; do not edit by hand
+
+The figures come from signoff run signoff/pendant_ramp.toml of 2026-12-24 04:34 UTC, a development copy, commit not recorded and signoff run signoff/core.toml of 2026-12-24 04:08 UTC, a development copy, commit not recorded. Each is the worst over the corners and mismatch samples that the row covers, and Where names the corner or sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 9 9 12 17
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted core
+     - Model
+     - Where
+     - Status
+   * - calibrated INL at the buffer output, end-point fit over the middle 90% of the span, extracted core
+     - at most 250 uV
+     - 
+     - 18.77 uV
+     - 
+     - fast
+     - met on the schematic
+   * - calibrated INL, stretch limit
+     - at most 120 uV
+     - 
+     - 18.77 uV
+     - 
+     - fast
+     - met on the schematic (stretch)
+   * - end-point error under mismatch, comparator and buffer offsets untrimmed
+     - at most 15 mV
+     - 
+     - 
+     - 
+     - 
+     - failed
+   * - end-point error at every corner, the main function on transistors
+     - at most 15 mV
+     - 
+     - 
+     - 
+     - 
+     - failed
+   * - end-point error at typical, the main function on transistors
+     - at most 8 mV
+     - 
+     - 4.598 mV
+     - 
+     - tt
+     - met on the schematic
+   * - average current from the 3.3 V rail over one calibrated period
+     - at most 40 uA
+     - 
+     - 18.93 uA
+     - 
+     - tt
+     - met on the schematic
+   * - buffer loop phase margin, sampling switch open (0) and closed (1), schematic
+     - at least 55 deg
+     - 64.96 deg
+     - 
+     - 
+     - fast sampling=1
+     - met on the schematic
+   * - voltage-to-current converter loop phase margin
+     - at least 55 deg
+     - 61.53 deg
+     - 
+     - 
+     - slow
+     - met on the schematic
+   * - model, charging current 35% high and 35% low: last period outside the 15 mV window, the worse of the two
+     - at most 128 periods
+     - 
+     - 
+     - 
+     - 
+     - not measured
+   * - model, charging current 35% high and 35% low: last period outside the 8 mV window, the worse of the two
+     - at most 128 periods
+     - 
+     - 
+     - 
+     - 
+     - not measured
+   * - model against transistors, end point averaged over the last four of six periods
+     - at most 3 mV
+     - 
+     - 
+     - 
+     - 
+     - not measured
+   * - model into an ideal 10-bit ADC over 0.30 to 1.20 V, 64261 samples at 1 MHz over 643 coherent periods (stretch)
+     - at most 0.15 LSB
+     - 
+     - 
+     - 
+     - 
+     - not measured (stretch)
+   * - comparator's strobed trip point with the buffer and vref's source impedance as neighbours, against its static offset
+     - at most 0.5 mV
+     - 0.01316 mV
+     - 
+     - 
+     - slow
+     - met on the schematic
+   * - op-amp output's distance to vdda at vctrl 0.25, 0.74 and 1.45 V, the smallest
+     - at least 0.15 V
+     - 0.5311 V
+     - 
+     - 
+     - slow
+     - met on the schematic
+   * - from reset with Ch at vdda, vctrl against vinit at the end of the vreset period
+     - at most 5 mV
+     - 
+     - 0.114 mV
+     - 
+     - fast
+     - met on the schematic
+   * - first coarse up share against Cc/(Cc+Ch) (vdda - vctrl), with Cc 360 fF and Ch 20 pF
+     - at most 10 %
+     - 
+     - 2.718 %
+     - 
+     - fast
+     - met on the schematic
+   * - coarse down share forced by vref lowered to 0.4 V, against Cc/(Cc+Ch) vctrl
+     - at most 10 %
+     - 
+     - 1.785 %
+     - 
+     - fast
+     - met on the schematic
+   * - INL of the core's ramp node, control voltage trimmed for a 1 V span, end-point fit over the middle 90% of the span
+     - at most 250 uV
+     - 
+     - 21.56 uV
+     - 
+     - fast
+     - met
+   * - farthest point of N+ active outside NWell from a substrate tie (LU.b)
+     - at most 20 um
+     - 
+     - 9.45 um
+     - 
+     - tt
+     - met
+   * - places where the space beside a wide Metal1 to Metal5 or TopMetal2 line is short of the kit's rule
+     - at most 0
+     - 
+     - 0
+     - 
+     - tt
+     - met
+
+The logic rows run the sequencer in Icarus Verilog and through the stock OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 12 26
+
+   * - Row
+     - Limit
+     - Figure
+     - Status
+   * - self-checking sequencer bench around the model
+     - at most 0
+     - none
+     - not measured
+   * - outputs that are unknown after reset
+     - at most 0
+     - none
+     - not measured
+   * - routing violations of the sequencer after the stock flow
+     - at most 0
+     - none
+     - not measured
+   * - worst setup slack at the slow and fast corners with a 5% derate
+     - at least 0 ns
+     - none
+     - not measured
+   * - worst hold slack at the slow and fast corners with a 5% derate
+     - at least 0 ns
+     - none
+     - not measured
+
+.. end generated: results
+
+Calibration
+-----------
+
+From reset, the coarse walk raises vctrl from vinit by one coarse up share per period until the end
+point first exceeds vref, after which the decisions alternate and vctrl dithers around its settled
+value with coarse steps. The gear rule then hands over to fine gear, and the end point enters the
+specification's windows shortly after the handover. The sequencer counts periods from 0, while the
+tables and plots below count them from 1. The figures below come from the model,
+which runs the sequencer's rules with the parameters that the model bench measured at tt. The charging
+current is scaled 35% up and 35% down, and the comparator noise is drawn with a fixed seed. The
+transistor run from reset at tt (``make calibrate``, doc/calibrate.md) names its own run.
+
+.. begin generated: calibration
+
+.. generated by python3 -m pendant_ramp.plots from the sign-off run named below; do not edit by hand
+
+Entry into the windows from reset. Source: model bench at tt (Python model with parameters from block simulations at the corner), signoff run signoff/pendant_ramp.toml of 2026-12-24 04:34 UTC, a development copy, commit not recorded, spec/model/tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charging current
+     - First fine share (period)
+     - Last period outside 15 mV
+     - Last period outside 8 mV
+   * - 35% high
+     - 66
+     - 64
+     - 65
+   * - 35% low
+     - 65
+     - 64
+     - 64
+
+.. figure:: calibration.png
+
+   vctrl (top) and end-point error (bottom) from reset with the charging current 35% high and 35% low, with the windows dashed. Source: model bench at tt (Python model with parameters from block simulations at the corner), signoff run signoff/pendant_ramp.toml of 2026-12-24 04:34 UTC, a development copy, commit not recorded, spec/model/tt.
+
+.. end generated: calibration
+
+The model's parameters come from block simulations of the extracted core, the bridge and the comparator
+at the corner. The comparator noise (noise_sigma) is an estimate from .noise of the preamplifier, with
+the StrongARM pair's part taken from a biased replica and referred to the input through the
+preamplifier's gain, because ngspice has no periodic noise analysis and its devices are silent in
+transient.
+
+.. begin generated: parameters
+
+.. generated by python3 -m pendant_ramp.plots from the sign-off run named below; do not edit by hand
+
+Parameters printed by the model bench. Source: model bench at tt (Python model with parameters from block simulations at the corner), signoff run signoff/pendant_ramp.toml of 2026-12-24 04:34 UTC, a development copy, commit not recorded, spec/model/tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 8 56
+
+   * - Parameter
+     - Value
+     - Unit
+     - Meaning
+   * - vdd
+     - 3.3
+     - V
+     - analog rail, the up precharge level
+   * - vinit
+     - 0.25
+     - V
+     - ramp start and reset value of vctrl
+   * - vref
+     - 1.25
+     - V
+     - end-point reference
+   * - period
+     - 9.994e-05
+     - s
+     - ramp period
+   * - init_time
+     - 7.6e-07
+     - s
+     - init phase at the start of a period
+   * - ramp_time
+     - 9.728e-05
+     - s
+     - step phase, the charging time
+   * - slope
+     - 1.33896
+     - V/V
+     - a, end-point span per volt of vctrl above v0
+   * - zero
+     - 0.0041937
+     - V
+     - v0, vctrl at which the span vanishes
+   * - curvature
+     - 0.00464454
+     - 1/V
+     - b, quadratic term of the span
+   * - buffer_offset
+     - -1.33046e-05
+     - V
+     - Vos,buf, buffer output against the ramp node at the end point
+   * - output_conductance
+     - 1.77395e-12
+     - S
+     - g, the mirror's output conductance on the ramp node
+   * - ramp_capacitance
+     - 1.0083e-11
+     - F
+     - Cr, total capacitance on the ramp node
+   * - hold_capacitance
+     - 2.01268e-11
+     - F
+     - Ch, total capacitance on vctrl
+   * - comparator_offset
+     - 0.000507548
+     - V
+     - Vos,comp, strobed trip point of out against vref
+   * - noise_sigma
+     - 0.000253921
+     - V
+     - comparator input noise, rms, an estimate from .noise
+   * - fine_up_ratio
+     - 0.000591152
+     - 1
+     - r of a fine up share
+   * - fine_up_charge
+     - 1.03777e-15
+     - C
+     - q of a fine up share
+   * - fine_down_ratio
+     - 0.000591142
+     - 1
+     - r of a fine down share
+   * - fine_down_charge
+     - -2.07723e-17
+     - C
+     - q of a fine down share
+   * - coarse_up_ratio
+     - 0.018105
+     - 1
+     - r of a coarse up share
+   * - coarse_up_charge
+     - 1.12407e-15
+     - C
+     - q of a coarse up share
+   * - coarse_down_ratio
+     - 0.0181059
+     - 1
+     - r of a coarse down share
+   * - coarse_down_charge
+     - 3.67101e-15
+     - C
+     - q of a coarse down share
+   * - leak_up_current
+     - 2.72515e-12
+     - A
+     - Ileak, current leaving vctrl while it is held after an up share
+   * - leak_down_current
+     - 4.21102e-12
+     - A
+     - Ileak, current leaving vctrl while it is held after a down share
+
+.. end generated: parameters
+
+Plots
+-----
+
+Ramp at the buffer output
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. begin generated: ramp
+
+.. generated by python3 -m pendant_ramp.plots from the sign-off run named below; do not edit by hand
+
+.. figure:: ramp.png
+
+   Buffer output over the last of six periods with a static 1 pF load (top), and its distance from vref before the strobe (bottom), where the end point reads +1.47 mV. Source: endpoint bench at tt (whole circuit with the extracted core), signoff run signoff/pendant_ramp.toml of 2026-12-24 04:34 UTC, a development copy, commit not recorded, spec/endpoint/tt.
+
+.. end generated: ramp
+
+Linearity
+~~~~~~~~~
+
+The INL is read from the buffer output at the end of each track phase of the ADC's sampling switch, and
+fitted with the end-point line over the middle 90% of the span. The plot uses the same samples and fit
+as the inl bench, and fails if its figure differs from the one the bench printed.
+
+.. begin generated: inl
+
+.. generated by python3 -m pendant_ramp.plots from the sign-off run named below; do not edit by hand
+
+.. figure:: inl.png
+
+   INL of 86 of the 96 track-phase samples within the middle 90% of the span, against their end-point line, with the ADC's 1 pF sampling capacitor switched at 1 MHz, 17.8 uV at worst. Source: inl bench at tt (whole circuit with the extracted core), signoff run signoff/pendant_ramp.toml of 2026-12-24 04:34 UTC, a development copy, commit not recorded, spec/inl/tt.
+
+.. end generated: inl
+
+Loop stability
+~~~~~~~~~~~~~~
+
+The buffer's loop is broken at the inverting input at three input levels, with the sampling switch open
+and closed. The converter's loop is broken between the follower's source and the op-amp's feedback
+input at three control voltages. The plots read the margin against -180 degrees. The converter_loop
+bench reads it against the phase at its lowest frequency (0.1 Hz), which already holds a fraction of a
+degree of the dominant pole's lag, so its printed margin can be that much higher than the plot's.
+
+.. begin generated: loops
+
+.. generated by python3 -m pendant_ramp.plots from the sign-off run named below; do not edit by hand
+
+.. figure:: buffer_loop.png
+
+   Buffer loop gain at inputs of 0.25, 0.75 and 1.25 V, sampling switch open (solid) and closed (dashed). The smallest margin is 68.1 degrees, at 0.25 V with the switch closed. Source: buffer_loop bench at tt (schematic with estimated wire loads), signoff run signoff/pendant_ramp.toml of 2026-12-24 04:34 UTC, a development copy, commit not recorded, spec/buffer_loop/tt_sampling_0.0 and tt_sampling_1.0.
+
+.. figure:: converter_loop.png
+
+   Voltage-to-current converter loop gain at three control voltages. The smallest margin is 61.8 degrees, at vctrl 1.45 V. Source: converter_loop bench at tt (schematic with estimated wire loads), signoff run signoff/pendant_ramp.toml of 2026-12-24 04:34 UTC, a development copy, commit not recorded, spec/converter_loop/tt.
+
+.. end generated: loops
+
+Histogram DNL
+~~~~~~~~~~~~~
+
+The settled model drives an ideal 10-bit ADC, and the histogram test's clock is set so that the record
+holds a whole number of periods. The DNL is a model figure and a stretch row.
+
+.. begin generated: dnl
+
+.. generated by python3 -m pendant_ramp.plots from the sign-off run named below; do not edit by hand
+
+.. figure:: dnl.png
+
+   Histogram DNL of 64261 samples at 1 MHz over 643 settled periods into an ideal 10-bit ADC over 0.30 to 1.20 V, end codes left out, 0.311 LSB at worst, with the stretch limit dashed. Source: model bench at tt (Python model with parameters from block simulations at the corner), signoff run signoff/pendant_ramp.toml of 2026-12-24 04:34 UTC, a development copy, commit not recorded, spec/model/tt.
+
+.. end generated: dnl
+
+Layout
+------
+
+The core is drawn by layout/core.tcl in Magic from the kit's device generators. Cr and Ch are unit MIM
+arrays with their bottom plates on vssa. The mirror and its cascodes are two 3 by 3 common centroids
+with the output unit in the middle, in one N-well inside a ring of dummy units. The op-amp's input pair
+and load are interdigitated, and the 20 rppd segments form one serpentine with a dummy strip on each
+side. Cf and Cc sit at the left edge below the ports, which keeps the wiring on the fine node near
+1 fF. Every port is labelled on metal at the left edge, where the bridge, buffer and level shifters
+join the core. The comparator, bridge, buffer, level shifters and sequencer are not drawn.
+
+.. begin generated: layout
+
+.. generated by python3 -m pendant_ramp.plots from the sign-off run named below; do not edit by hand
+
+The drawn core covers 60,817 um2 (core.area_um2 of signoff run signoff/core.toml of 2026-12-24 04:08 UTC, a development copy, commit not recorded).
+
+.. figure:: core_layout.png
+
+   The core's layout, drawn by layout/core.tcl and rendered by layout/render.py from the GDS that make layout builds.
+
+.. end generated: layout
+
+Not covered
+-----------
+
+* The blocks outside the core are judged on their schematics with estimated wire loads. Only the core
+  is drawn, checked by DRC and LVS, and simulated as its extraction.
+* The stretch rows (INL within 120 uV and histogram DNL within 0.15 LSB) gate nothing. The histogram DNL
+  is a model figure, and no transistor run covers it.
+* Calibration from reset with the charging current 35% off is run on the model only. The transistor
+  calibration from reset was run at tt alone, with the nominal current (doc/calibrate.md).
+* Every noise figure is an estimate from .noise. Transient runs are noiseless.
+* The end-point rows start two fine up steps above the trip point and run six periods with a static 1 pF
+  load. The switched ADC load is simulated by the inl bench and by ``make switched-load``, whose results
+  are recorded where that target writes them.
+* Corners beyond the three sign-off corners (slow MOS at 3.6 V and -20 C, fast MOS at 3.0 V and 85 C,
+  and MOS against the opposite passive corner) were run outside CI, and doc/crossings.rst names that run.
+* The warm start is covered by the sequencer's Icarus bench, not by a transistor run.
+* A differential version for I and Q is not part of this design.
