@@ -132,6 +132,7 @@ plots and layout. Its results table, model tables and plot captions are generate
 sign-off run it came from. After `make test`, `make plots` redraws the plots in doc/ and regenerates those
 parts from build/signoff (python3 -m pendant_ramp.plots BUILD_FOLDER DOC_FOLDER), and it fails, naming the
 file, where an input or a figure is missing or a figure disagrees with what its bench printed.
+
 doc/design_review.rst holds the findings of the plan's review and the test that covers each.
 doc/design_notes.rst records the failures met during design, with cause and fix.
 doc/crossings.rst and doc/calibrate.md hold the runs made outside CI.
