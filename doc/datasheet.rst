@@ -421,11 +421,11 @@ Entry into the windows from reset. Source: model bench at tt (Python model with 
      - First fine share (period)
      - Last period outside 15 mV
      - Last period outside 8 mV
-   * - 35% high
+   * - 1.35 x nominal
      - 66
      - 64
      - 65
-   * - 35% low
+   * - 0.65 x nominal
      - 65
      - 64
      - 64

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import datetime
 import re
 import subprocess
@@ -17,7 +18,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 from pendant_ramp import bench, datasheet, measure  # noqa: E402
 from pendant_ramp.measure import MeasurementError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 WIDTH_IN = 6.4
 HEIGHT_IN = 4.0
 DPI = 100
@@ -426,27 +426,28 @@ def figure_block(name, caption):
 
 
 def parameter_table(p, source):
-    import dataclasses
-
     rows = [[item.name, f"{getattr(p, item.name):.6g}", item.metadata["unit"], item.metadata["about"]]
             for item in dataclasses.fields(p)]
     return [datasheet.GENERATED, "", f"Parameters printed by the model bench. {source.caption()}.", "",
             *datasheet.list_table(["Parameter", "Value", "Unit", "Meaning"], rows, [22, 14, 8, 56])]
 
 
-def calibration_table(entries, windows):
+def calibration_table(entries, currents, windows):
     rows = []
-    for name in ("high", "low"):
-        rows.append([f"35% {name}", str(entries[(name, "fine")]),
+    for name, factor in currents.items():
+        rows.append([f"{factor:g} x nominal", str(entries[(name, "fine")]),
                      *[str(entries[(name, window)]) for window in windows]])
     return datasheet.list_table(["Charging current", "First fine share (period)",
                                  *[f"Last period outside {window} mV" for window in windows]], rows)
 
 
 def sources(build, runs):
-    def source(bench_name, netlist, folder=None, sampling=False):
+    _, benches, drawn = datasheet.configuration("pendant_ramp")
+
+    def source(bench_name, folder=None, sampling=False):
         folder = folder or bench_folder(build, "pendant_ramp", bench_name, CORNER)
-        return Source("pendant_ramp", bench_name, CORNER, netlist, folder, runs["pendant_ramp"], sampling)
+        kind = datasheet.netlist_kind(bench_name, benches, drawn)
+        return Source("pendant_ramp", bench_name, CORNER, kind, folder, runs["pendant_ramp"], sampling)
 
     loop = Path(build) / "pendant_ramp" / "spec" / "buffer_loop"
     states = {}
@@ -459,11 +460,11 @@ def sources(build, runs):
         raise MeasurementError(f"{loop} must hold the buffer loop at {CORNER} with the switch open (0) and closed"
                                f" (1), found {sorted(states)}")
     return {
-        "endpoint": source("endpoint", "extracted"),
-        "inl": source("inl", "extracted"),
-        "buffer_loop": [source("buffer_loop", "schematic", states[state], bool(state)) for state in (0.0, 1.0)],
-        "converter_loop": source("converter_loop", "schematic"),
-        "model": source("model", "model"),
+        "endpoint": source("endpoint"),
+        "inl": source("inl"),
+        "buffer_loop": [source("buffer_loop", states[state], bool(state)) for state in (0.0, 1.0)],
+        "converter_loop": source("converter_loop"),
+        "model": source("model"),
     }
 
 
@@ -501,7 +502,7 @@ def generate(build, doc, source_text=None):
         "calibration": [
             datasheet.GENERATED, "",
             f"Entry into the windows from reset. {found['model'].caption()}.", "",
-            *calibration_table(entries, model_bench.WINDOWS_MV), "",
+            *calibration_table(entries, model_bench.CURRENTS, model_bench.WINDOWS_MV), "",
             *figure_block("calibration.png",
                           "vctrl (top) and end-point error (bottom) from reset with the charging current 35% high"
                           " and 35% low, with the windows dashed. " + found["model"].caption() + "."),

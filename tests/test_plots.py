@@ -275,8 +275,8 @@ def results_project(tmp_path, values, table_rows, core_values="core_inl,tt,20.1,
     (root / "signoff" / "core.toml").write_text('include = "signoff/core.limits.toml"\n[library]\n'
                                                 'cells = ["core"]\nlayout = "build/layout/{cell}.gds"\n')
     build = tmp_path / "build"
-    for name, csv_text, table in (("pendant_ramp", values, table_rows),
-                                  ("core", core_values, "| core INL | at most 250 | 20.1 | uV | tt | 20.1 | 20.1 | met |\n")):
+    core_table = "| core INL | at most 250 | 20.1 | uV | tt | 20.1 | 20.1 | met |\n"
+    for name, csv_text, table in (("pendant_ramp", values, table_rows), ("core", core_values, core_table)):
         spec = build / name / "spec"
         spec.mkdir(parents=True)
         (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + csv_text)
