@@ -665,8 +665,8 @@ Not covered
   calibration from reset was run at tt alone, with the nominal current (doc/calibrate.md).
 * Every noise figure is an estimate from .noise. Transient runs are noiseless.
 * The end-point rows start two fine up steps above the trip point and run six periods with a static 1 pF
-  load. The switched ADC load is simulated by the inl bench and by ``make switched-load``, whose results
-  are recorded where that target writes them.
+  load. The switched ADC load is simulated by the inl bench, and the end point with that load by
+  ``make switched-load`` outside CI, which records its run in doc/switched_load.rst.
 * Corners beyond the three sign-off corners (slow MOS at 3.6 V and -20 C, fast MOS at 3.0 V and 85 C,
   and MOS against the opposite passive corner) were run outside CI, and doc/crossings.rst names that run.
 * The warm start is covered by the sequencer's Icarus bench, not by a transistor run.
