@@ -205,7 +205,7 @@ def ramp_figure(source, path):
     whole.plot((time[inside] - start) * 1e6, columns["v(vref)"][inside], color="C3", ls="--", label="vref")
     whole.axvline((strobes[-1] - start) * 1e6, color="0.5", lw=0.8)
     whole.set_ylabel("V")
-    whole.legend(loc="lower right", fontsize=8)
+    whole.legend(loc="lower center", fontsize=8)
     end.plot((time[zoom] - start) * 1e6, (columns["v(out)"][zoom] - columns["v(vref)"][zoom]) * 1e3, color="C0")
     end.axvline((strobes[-1] - start) * 1e6, color="0.5", lw=0.8, label="strobe")
     end.plot([(strobes[-1] - bench.BEFORE_STROBE_S - start) * 1e6], [last_error_mv], "o", color="C3", ms=4,
