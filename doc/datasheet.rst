@@ -8,8 +8,8 @@ Once per period a clocked comparator checks the buffer output against vref at th
 decision precharges a small capacitor to vdda (end point low) or to vssa (end point high), and that
 capacitor then shares its charge with the 20 pF hold capacitor Ch that holds vctrl. The loop starts in
 coarse gear (Cc, 360 fF) and ends in fine gear (Cf, 12 fF), where each share moves the end point by a few
-millivolts at most. A SystemVerilog sequencer on the 1.2 V logic rail runs the phases and raises ready once
-the end point is calibrated.
+millivolts at most. A SystemVerilog sequencer on the 1.2 V logic rail runs the phases and asserts ready
+after a fixed number of calibration periods.
 
 .. list-table::
    :header-rows: 1
