@@ -5,7 +5,8 @@ BEFORE_HOLD_S = 2e-9
 
 
 def inl(corner):
-    settled, probes = bench.trim(corner, bench.VREF, sampling=True)
+    # trim probes with the static load, which is cheaper; the span moves by a few mV at most
+    settled, probes = bench.trim(corner, bench.VREF)
 
     path = bench.run(corner, Run("period", settled, periods=1, sampling=True, extra=("v(track)", "v(seq_step)")))
     columns = measure.read_wrdata(path, bench.WAVES + ["v(track)", "v(seq_step)"])

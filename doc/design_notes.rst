@@ -176,7 +176,7 @@ Runs that stall
    stalled runs used to be repeated with other options. Nothing is repeated any more. A run that
    stalls, reports an event out of time order or falls back to a transient operating point fails its
    bench, and every whole-circuit run uses one set of options (gear, reltol 1e-4, 10 Tohm shunt, 400
-   operating-point iterations and a 20 ns step limit).
+   operating-point iterations and a step limit, 20 ns then, now 100 ns).
 
    The stall is repeatable for a given deck but moves with any small change to it. The node named is
    usually the first in the netlist's order (ibias, then vref), which points to a failure of the whole
@@ -224,9 +224,24 @@ Trim probes past the precharge
 
 Trip sweep strobe
    The trip sweep drove the strobe from an ideal 1 ns pulse straight onto the buffer, unlike the loop
-   runs. It now uses the loop's 20 ns edge and source impedance. Its strobes come 2 us apart, and the
-   coarse sweep has 20 strobes over 40 mV, so both sweeps together take about 70 s of CPU against
-   about 95 s before.
+   runs. It now uses the loop's 20 ns edge and source impedance.
+
+Trip search in place of two sweeps
+   The coarse and fine trip sweeps (20 and 30 strobes) took about 90 s of CPU in every endpoint run,
+   more than the six periods. Nearly all of it went into the strobes, about 500 time points each, as
+   the logic buffer, level shifter, StrongARM and latch switch one after the other within 5 ns. A
+   sweep of 24 strobes saved little, so the trip point is now found by one halving search of nine
+   strobes in one deck. After each decision the bench's search source moves vinit by 10 mV, 5 mV and
+   so on (up after a low decision), so the last two levels bracket the trip point within 0.08 mV. At
+   tt the search gave 0.492 mV against 0.530 and 0.582 mV from the two sweeps of earlier runs, and the
+   end-point error moved from 4.599 to 4.561 mV. The search takes 25 to 40 s of CPU.
+
+Step limit
+   The 20 ns step limit held the ramp phase to 5,000 time points a period, and CI's CPU time went over
+   its budget. Once no run stalled any more at 20 ns, the limit was raised to 100 ns for every run,
+   which leaves the logic edges (about 160 points each) as the main cost. At tt the endpoint run gave 4.5605 mV at 20 ns and 4.5606 mV at 100 ns, and inl gave
+   17.784, 17.872, 17.959 and 18.009 uV at 20, 40, 50 and 100 ns (extracted core, static-load trim).
+   A six-period run took 88 s of CPU against about 145 s at 20 ns.
 
 vreset release in the cold start
    The sequencer releases vreset at the strobe edge of the first period, not before it, so vctrl read
@@ -236,7 +251,8 @@ vreset release in the cold start
 INL floor
    The inl bench at tt on the schematic core gave 5.871 uV with the decks' 20 ns step limit and
    6.110 uV with 10 ns, so the measurement floor is repeatable within 0.3 uV. Before, trapezoidal
-   repeats had given 6 to 27 uV.
+   repeats had given 6 to 27 uV. On the extracted core, with the 100 ns step limit and half of it,
+   it gave 18.009 and 17.959 uV.
 
 Bridge nodes at the operating point
    Three fast mismatch samples still fell back to a transient operating point with the 1 Tohm shunt.
