@@ -1,0 +1,288 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from pendant_ramp import model, parameters
+from pendant_ramp.measure import MeasurementError
+
+BASE = dict(
+    vdd=3.3, vinit=0.25, vref=1.25, period=99.94e-6, init_time=0.76e-6, ramp_time=97.28e-6,
+    slope=1.35, zero=0.0, curvature=0.0, buffer_offset=0.0, output_conductance=0.0, ramp_capacitance=10e-12,
+    hold_capacitance=20e-12, comparator_offset=0.0, noise_sigma=0.0,
+    fine_up_ratio=600e-6, fine_up_charge=0.0, fine_down_ratio=500e-6, fine_down_charge=0.0,
+    coarse_up_ratio=18e-3, coarse_up_charge=0.0, coarse_down_ratio=15e-3, coarse_down_charge=0.0,
+    leak_up_current=0.0, leak_down_current=0.0)
+
+
+def loop(**changes):
+    return model.Parameters(**(BASE | changes))
+
+
+# shares and holds
+
+def test_fine_steps_known_amounts():
+    p = loop()
+    assert model.share(p, 0.74, up=True, coarse=False) - 0.74 == pytest.approx(600e-6 * 2.56)
+    assert model.share(p, 0.74, up=False, coarse=False) - 0.74 == pytest.approx(-500e-6 * 0.74)
+
+
+def test_coarse_steps_known_amounts():
+    p = loop()
+    assert model.share(p, 0.5, up=True, coarse=True) - 0.5 == pytest.approx(18e-3 * 2.8)
+    assert model.share(p, 0.5, up=False, coarse=True) - 0.5 == pytest.approx(-15e-3 * 0.5)
+
+
+def test_injection_adds_its_charge_over_ch():
+    p = loop(fine_up_charge=2e-15, fine_down_charge=-4e-15)
+    assert model.share(p, 0.74, True, False) - 0.74 == pytest.approx(600e-6 * 2.56 + 1e-4)
+    assert model.share(p, 0.74, False, False) - 0.74 == pytest.approx(-500e-6 * 0.74 - 2e-4)
+
+
+def test_hold_leak_follows_the_share_direction():
+    p = loop(leak_up_current=1e-12, leak_down_current=4e-12)
+    assert model.hold(p, 0.74, True) - 0.74 == pytest.approx(-1e-12 * 99.94e-6 / 20e-12)
+    assert model.hold(p, 0.74, False) - 0.74 == pytest.approx(-4e-12 * 99.94e-6 / 20e-12)
+
+
+@pytest.mark.parametrize("start, up", [(0.5, True), (1.0, False)])
+def test_warm_loop_steps_by_the_known_amount(start, up):
+    p = loop()
+    record = model.warm(p, start, 5, seed=1)
+    assert np.all(record.low == up)
+    moves = np.diff(record.vctrl)
+    expected = 600e-6 * (3.3 - record.vctrl[:-1]) if up else -500e-6 * record.vctrl[:-1]
+    assert moves == pytest.approx(expected, rel=1e-9)
+
+
+def test_end_point_equation():
+    p = loop(zero=0.05, curvature=0.1, buffer_offset=2e-3, output_conductance=2e-12)
+    u = 0.70
+    bow = 1 - 2e-12 * 97.28e-6 / 20e-12
+    assert model.end_point(p, 0.75) == pytest.approx(0.25 + (1.35 * u - 0.1 * u * u) * bow + 2e-3)
+    assert model.end_point(p, p.settled_vctrl()) == pytest.approx(1.25)
+
+
+def test_decision_against_offset():
+    p = loop(comparator_offset=1e-3)
+    assert model.decides_low(p, 1.2505, 0.0)
+    assert not model.decides_low(p, 1.2515, 0.0)
+    assert not model.decides_low(p, 1.2505, 1e-3)
+
+
+# the sequencer's gear rule
+
+def gear_change(decisions):
+    coarse = True
+    for period, low in enumerate(decisions):
+        coarse = model.stays_coarse(coarse, period, low)
+        if not coarse:
+            return period
+    return None
+
+
+def test_gear_waits_for_a_low_decision_from_64():
+    decisions = [period % 2 == 0 for period in range(64)] + [False, False, True] + [False] * 10
+    assert gear_change(decisions) == 66
+
+
+def test_gear_changes_at_64_when_it_is_low():
+    decisions = [period % 2 == 1 for period in range(64)] + [True, False, False] + [True] * 10
+    assert gear_change(decisions) == 64
+
+
+def test_gear_forced_at_72():
+    assert gear_change([True] * 64 + [False] * 20) == 72
+
+
+def test_reset_run_keeps_coarse_until_the_rule():
+    p = loop(vref=1.2)
+    record = model.from_reset(p, 200, seed=1)
+    assert record.vctrl[0] == p.vinit
+    assert record.coarse[:64].all()
+    change = int(np.nonzero(~record.coarse)[0][0])
+    assert change >= 64 and record.low[change]
+    assert not record.low[64:change].any()
+
+
+def test_reset_run_settles_in_the_window():
+    record = model.from_reset(loop(), 1024, seed=1)
+    assert model.last_outside(record.end_points, 1.25, 8e-3) < 128
+
+
+def test_last_outside_known_answer():
+    ends = 1.25 + np.array([0.1, -0.02, 0.009, 0.001, -0.0081, 0.002, 0.0])
+    assert model.last_outside(ends, 1.25, 8e-3) == 5
+    assert model.last_outside(ends[::-1], 1.25, 8e-3) == 7
+    assert model.last_outside(ends[3:4], 1.25, 8e-3) == 0
+
+
+def test_current_error_scales_the_span():
+    p = loop(zero=0.02, curvature=0.05)
+    high = p.with_current(1.35)
+    assert model.span(high, 0.8) == pytest.approx(1.35 * model.span(p, 0.8))
+    assert high.zero == p.zero
+
+
+def test_noise_is_seeded():
+    p = loop(noise_sigma=1e-3)
+    first = model.warm(p, 0.74, 50, seed=3)
+    second = model.warm(p, 0.74, 50, seed=3)
+    assert np.array_equal(first.low, second.low)
+
+
+# histogram dnl
+
+def dense_ramp(p, count=2_000_000):
+    record = model.warm(p, p.settled_vctrl(), 1, seed=1)
+    times = p.init_time + np.linspace(0, p.ramp_time, count)
+    return model.output_wave(p, record, times)
+
+
+def test_dnl_of_a_straight_ramp_is_near_zero():
+    dnl, first, last = model.histogram_dnl(dense_ramp(loop()), 0.30, 1.20, 10)
+    assert (first, last) == (1, 1022)
+    assert np.max(np.abs(dnl)) < 0.005
+
+
+def test_dnl_of_a_bowed_ramp_known_answer():
+    # bow g T / Cr = 0.4: the slope falls as exp(-0.4 t / T), so codes near the top are wider
+    bow = 0.4
+    p = loop(output_conductance=bow * 10e-12 / 97.28e-6)
+    ramp = dense_ramp(p)
+    dnl, _, _ = model.histogram_dnl(ramp, 0.30, 1.20, 10)
+    span = ramp.max() - 0.25
+    c = -math.expm1(-bow) / span
+    lsb = 0.9 / 1024
+    low, high = 0.30 + lsb - 0.25, 0.30 + 1023 * lsb - 0.25
+    mean = -math.log((1 - c * high) / (1 - c * low)) / (c * (high - low))
+    assert dnl[0] == pytest.approx(1 / (1 - c * (low + lsb / 2)) / mean - 1, abs=0.01)
+    assert dnl[-1] == pytest.approx(1 / (1 - c * (high - lsb / 2)) / mean - 1, abs=0.01)
+    assert dnl[0] < -0.1 and dnl[-1] > 0.15
+
+
+def test_dnl_missing_codes_fail():
+    with pytest.raises(MeasurementError):
+        model.histogram_dnl(np.full(1000, 0.7), 0.30, 1.20, 10)
+
+
+def test_dnl_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        model.histogram_dnl([0.5, np.nan], 0.30, 1.20, 10)
+
+
+# parameter text
+
+def test_parameter_text_round_trip():
+    p = loop(zero=0.0123456, noise_sigma=2.5e-4)
+    assert model.Parameters.from_text(p.to_text()) == p
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("slope: 1.35 V/V\n", ""),
+    lambda text: text.replace("slope: 1.35 V/V", "slope: 1.35 mV/V"),
+    lambda text: text.replace("slope: 1.35 V/V", "slope: 1,35 V/V"),
+    lambda text: text.replace("slope: 1.35 V/V", "slope: nan V/V"),
+    lambda text: text.replace("slope: 1.35 V/V", "slope 1.35 V/V"),
+    lambda text: text + "slope: 1.35 V/V\n",
+    lambda text: text + "gain: 2 V/V\n",
+    lambda text: text.replace("fine_up_ratio: 0.0006 1", "fine_up_ratio: 1.6 1"),
+    lambda text: "",
+])
+def test_garbled_parameters_fail(edit):
+    with pytest.raises(MeasurementError):
+        model.Parameters.from_text(edit(loop().to_text()))
+
+
+def test_parameter_out_of_range_fails():
+    with pytest.raises(MeasurementError):
+        dataclasses.replace(loop(), hold_capacitance=0.0)
+
+
+# extraction from probe results
+
+def test_span_fit_three_points_known_answer():
+    levels = [0.52, 0.74, 1.04]
+    spans = [1.3 * (v - 0.03) - 0.08 * (v - 0.03) ** 2 for v in levels]
+    slope, zero, curvature = parameters.fit_span(levels, spans)
+    assert (slope, zero, curvature) == pytest.approx((1.3, 0.03, 0.08), abs=1e-9)
+
+
+def test_span_fit_two_points_known_answer():
+    slope, zero, curvature = parameters.fit_span([0.6, 0.9], [1.3 * 0.58, 1.3 * 0.88])
+    assert (slope, zero, curvature) == pytest.approx((1.3, 0.02, 0.0))
+
+
+@pytest.mark.parametrize("levels, spans", [([0.7, 0.7], [0.9, 1.0]), ([0.5, 0.9], [1.0, 0.8]),
+                                           ([0.5, 0.7, 0.9], [0.6, np.nan, 1.1]), ([0.5], [0.6])])
+def test_span_fit_bad_points_fail(levels, spans):
+    with pytest.raises(MeasurementError):
+        parameters.fit_span(levels, spans)
+
+
+@pytest.mark.parametrize("precharge, ratio, offset", [(3.3, 600e-6, 20e-6), (0.0, 18e-3, -150e-6)])
+def test_share_fit_known_answer(precharge, ratio, offset):
+    before = np.array([0.4, 1.2])
+    after = before + ratio * (precharge - before) + offset
+    assert parameters.fit_share(before, after, precharge) == pytest.approx((ratio, offset), rel=1e-6, abs=1e-12)
+
+
+def test_share_fit_close_levels_fail():
+    with pytest.raises(MeasurementError):
+        parameters.fit_share([0.74, 0.75], [0.741, 0.751], 3.3)
+
+
+def test_echoed_values(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("noise\npreamp_gain = 5.87\n  pair_current = 1.2e-4\n")
+    assert parameters.echoed(log, ["preamp_gain", "pair_current"]) == {"preamp_gain": 5.87, "pair_current": 1.2e-4}
+
+
+@pytest.mark.parametrize("text", ["preamp_gain =\n", "other = 1\n", "preamp_gain = 1\npreamp_gain = 2\n",
+                                  "preamp_gain = nan\n"])
+def test_echoed_missing_or_garbled_fails(tmp_path, text):
+    log = tmp_path / "deck.log"
+    log.write_text(text)
+    with pytest.raises(MeasurementError):
+        parameters.echoed(log, ["preamp_gain"])
+
+
+# the bridge is taken from the top level as wired there
+
+TOP = """.subckt pendant_ramp out vref
++ seq_gear vdda vssa
+xls_gear gear_d gear gearb dvdd vdda vssa level_shifter
+* the bridge
+xbridge vctrl fine coarse vinit pre_up pre_upb pre_dn share gear gearb
++ vreset vdda vssa bridge
+.ends
+"""
+
+
+def test_slice_keeps_the_top_level_wiring(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text(TOP)
+    text = parameters.slice_subckt("bridge_slice", ["vctrl", "gear_d"], ["xls_gear", "xbridge"], path)
+    assert "xbridge vctrl fine coarse vinit pre_up pre_upb pre_dn share gear gearb vreset vdda vssa bridge" in text
+    assert text.startswith(".subckt bridge_slice vctrl gear_d\n")
+
+
+def test_slice_of_the_product_has_the_bridge():
+    text = parameters.slice_subckt(*parameters.BRIDGE_SLICE)
+    assert " share gear vreset vdda vssa bridge" in text
+
+
+@pytest.mark.parametrize("names, ports", [(["xbridge", "xcomparator"], ["vctrl"]), (["xbridge"], ["nonet"])])
+def test_slice_missing_instance_or_net_fails(tmp_path, names, ports):
+    path = tmp_path / "top.sp"
+    path.write_text(TOP)
+    with pytest.raises(MeasurementError):
+        parameters.slice_subckt("bad", ports, names, path)
+
+
+def test_slice_without_top_level_fails(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(MeasurementError):
+        parameters.top_instances(path)
