@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout_png sim calibrate test pytest signoff crossings clean
+.PHONY: all rtl layout layout_png sim calibrate model-sweep test pytest signoff crossings clean
 
 all: rtl
 
@@ -34,6 +34,10 @@ sim: rtl
 # outside CI: 130 periods from reset on transistors, about 40 minutes on one thread
 calibrate: rtl layout
 	signoff sim sweeps/calibrate.toml calibrate --corner tt --samples 0
+
+# outside CI: the model over current error, coarse ratio and offset, and beside make calibrate's run
+model-sweep: rtl layout
+	signoff sim sweeps/model_sweep.toml model_sweep --corner tt --samples 0 --out build/signoff/model_sweep
 
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
