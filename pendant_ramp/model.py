@@ -118,7 +118,9 @@ class Parameters:
 
 @dataclass
 class Trajectory:
-    """One record per period: vctrl during the ramp, the end point, the decision and the share's gear."""
+    """One entry per period: vctrl during the ramp, the end point, the decision (low is True) and whether
+    the period's share was coarse. ready is the first period, counted from 0, that starts with ready high,
+    or -1 if none in the record."""
     vctrl: np.ndarray
     end_points: np.ndarray
     low: np.ndarray

@@ -43,6 +43,8 @@ SWEEP_RESISTANCE = 1e3
 # the StrongARM pair integrates from vdda until its drains are a threshold lower; the replica's drains
 # are held half way, with an assumed threshold of 0.7 V
 INTEGRATION_SWING_V = 0.7
+
+# from the length of a 1024-period run to far beyond the preamplifier's bandwidth
 NOISE_FROM_HZ = 10
 NOISE_TO_HZ = 10e9
 

@@ -116,8 +116,8 @@ def compare(p):
 def table(header, rows):
     widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
     rule = "   " + "  ".join("=" * width for width in widths)
-    lines = [rule, "   " + "  ".join(str(item).ljust(width) for item, width in zip(header, widths)), rule]
-    lines += ["   " + "  ".join(str(item).ljust(width) for item, width in zip(row, widths)) for row in rows]
+    lines = [rule, "   " + "  ".join(str(item).ljust(width) for item, width in zip(header, widths)).rstrip(), rule]
+    lines += ["   " + "  ".join(str(item).ljust(width) for item, width in zip(row, widths)).rstrip() for row in rows]
     return lines + [rule]
 
 
@@ -129,6 +129,7 @@ def write(corner, source, revision, started, cpu, p, rows, comparison):
         mine = [row for row in rows if row[0] == current]
         by_current.append((f"{current:+d}", f"{mine[0][3]:.3f}", max(row[4] for row in mine),
                            max(row[5] for row in mine)))
+    late = [f"{row[0]:+d}%, {row[1]:+d}%, {row[2]:+g} mV" for row in rows if row[5] > READY_PERIOD]
     parameter_rows = [(item.name, f"{getattr(p, item.name):.6g}", item.metadata["unit"])
                       for item in dataclasses.fields(p)]
     c = comparison
@@ -154,7 +155,10 @@ def write(corner, source, revision, started, cpu, p, rows, comparison):
         "",
         f"The worst entry into 15 mV is period {worst15[4]}, at a current error of {worst15[0]:+d}%, a coarse ratio"
         f" error of {worst15[1]:+d}% and an added offset of {worst15[2]:+g} mV. The worst entry into 8 mV is period"
-        f" {worst8[5]}, at {worst8[0]:+d}%, {worst8[1]:+d}% and {worst8[2]:+g} mV.",
+        f" {worst8[5]}, at {worst8[0]:+d}%, {worst8[1]:+d}% and {worst8[2]:+g} mV. Of the {len(rows)} combinations,"
+        f" {sum(row[4] > READY_PERIOD for row in rows)} leave the 15 mV window and"
+        f" {sum(row[5] > READY_PERIOD for row in rows)} the 8 mV window after period {READY_PERIOD}"
+        f" ({', '.join(late) if late else 'none'}).",
         "",
         "Against the transistors",
         "-----------------------",
