@@ -286,3 +286,13 @@ def test_slice_without_top_level_fails(tmp_path):
     path.write_text(".subckt other a b\n.ends\n")
     with pytest.raises(MeasurementError):
         parameters.top_instances(path)
+
+
+def test_coherent_record_of_a_fixed_ramp():
+    p = model.coherent(loop(), 643, 64261, 1e6)
+    assert p.period * 643 == pytest.approx(64261e-6)
+    assert p.ramp_time / p.period == pytest.approx(97.28 / 99.94)
+    record = model.warm(p, p.settled_vctrl(), 644, seed=1)
+    record.end_points[:] = record.end_points[0]
+    dnl, _, _ = model.histogram_dnl(model.adc_record(p, record, 64261, 1e6), 0.30, 1.20, 10)
+    assert np.max(np.abs(dnl)) < 0.05
