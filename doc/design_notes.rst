@@ -293,6 +293,27 @@ Unit of a small figure
    The sign-off tool refused comparator_trip's shift of 0.011 mV as probably lacking a unit prefix. The
    bench lists it under ``as_printed``.
 
+Model
+-----
+
+Histogram sampling
+   With the sequencer's own 99.94 us period, 64261 samples at 1 MHz fall on only 4997 distinct phases of
+   the ramp, four or five in a code, and the model's histogram DNL of a ramp with a fixed end point was
+   0.18 LSB. The model bench now scales the clock so that 643 periods fill the record exactly
+   (189.9988 ns), as a histogram test sets it, which leaves 0.017 LSB with the end point fixed.
+
+Calibration steps in the histogram
+   With the loop running, the fine shares move the end point over about 3.5 mV from period to period.
+   That scatters the sample phases within a code, and the model's histogram DNL is 0.31 LSB at tt,
+   0.40 LSB at slow and 0.35 LSB at fast, against the stretch limit of 0.15 LSB. Four other noise seeds
+   at tt gave 0.28 to 0.38 LSB. This is not fixed.
+
+Hold after a down share
+   In fine gear the coarse capacitor is precharged and shared with the series node every period while
+   the gear switch is off. After a down share both sit near vssa and the gear switch leaks vctrl down by
+   about 21 uV over the rest of the period at tt, against 13 uV after an up share, so the model carries a
+   hold current for each direction instead of one.
+
 Layout rules
 ------------
 
