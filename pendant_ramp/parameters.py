@@ -255,6 +255,8 @@ def ramp_probes(corner, levels):
             raise MeasurementError(f"probe {index}: vctrl moved from {level:.4f} V to {vctrl:.4f} V")
         if abs(start - vinit) > 1e-3 or not ramp > vinit + 0.1:
             raise MeasurementError(f"probe {index}: the ramp ran from {start:.4f} V to {ramp:.4f} V")
+        if abs(out - ramp) > 0.05:
+            raise MeasurementError(f"probe {index}: the buffer output is {(out - ramp) * 1e3:.1f} mV off the ramp")
         spans.append(ramp - vinit)
         offsets.append(out - ramp)
         print(f"probe {index}: vctrl {level:.5f} V, ramp span {ramp - vinit:.6f} V, buffer offset"
@@ -409,6 +411,8 @@ def bridge_hold(corner, level):
                                   window[1] + 20e-9)
         columns = measure.read_wrdata(bench.run(corner, deck), waves)
         values = measure.value_at(columns["time"], columns[waves[0]], window)
+        if abs(values[1] - values[0]) > 1e-3:
+            raise MeasurementError(f"vctrl moved {(values[1] - values[0]) * 1e3:.3f} mV while it was held")
         results[direction] = (values[0] - values[1]) / (window[1] - window[0])
         print(f"hold after a fine {direction} share at {values[0]:.5f} V: {(values[1] - values[0]) * 1e6:+.3f} uV"
               f" over {(window[1] - window[0]) * 1e6:.2f} us")
