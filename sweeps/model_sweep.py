@@ -3,6 +3,7 @@ import dataclasses
 import datetime
 import itertools
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -77,6 +78,20 @@ def read_transistor_run():
     return gears, vctrl, ends, refs
 
 
+def transistor_run():
+    """How calibrate.md names the transistor run."""
+    try:
+        text = (bench.ROOT / TRANSISTOR_SUMMARY).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {TRANSISTOR_SUMMARY}: {error}") from error
+    found = re.search(r"The run of (.+?) UTC simulated the whole circuit at the (\S+) corner .*? on (.+?), at commit"
+                      r" (\S+),", text, flags=re.S)
+    if not found:
+        raise MeasurementError(f"{TRANSISTOR_SUMMARY} does not name its run")
+    date, corner, core, revision = found.groups()
+    return f"made on {date} UTC at the {corner} corner on {core} at commit {revision}"
+
+
 def compare(p):
     """The model from reset against the transistor run from reset with Ch at vdda, period by period."""
     gears, vctrl, ends, refs = read_transistor_run()
@@ -129,7 +144,7 @@ def write(corner, source, revision, started, cpu, p, rows, comparison):
         mine = [row for row in rows if row[0] == current]
         by_current.append((f"{current:+d}", f"{mine[0][3]:.3f}", max(row[4] for row in mine),
                            max(row[5] for row in mine)))
-    late = [f"{row[0]:+d}%, {row[1]:+d}%, {row[2]:+g} mV" for row in rows if row[5] > READY_PERIOD]
+    late = [(f"{row[0]:+d}", f"{row[1]:+d}", f"{row[2]:+g}", row[5]) for row in rows if row[5] > READY_PERIOD]
     parameter_rows = [(item.name, f"{getattr(p, item.name):.6g}", item.metadata["unit"])
                       for item in dataclasses.fields(p)]
     c = comparison
@@ -156,15 +171,17 @@ def write(corner, source, revision, started, cpu, p, rows, comparison):
         f"The worst entry into 15 mV is period {worst15[4]}, at a current error of {worst15[0]:+d}%, a coarse ratio"
         f" error of {worst15[1]:+d}% and an added offset of {worst15[2]:+g} mV. The worst entry into 8 mV is period"
         f" {worst8[5]}, at {worst8[0]:+d}%, {worst8[1]:+d}% and {worst8[2]:+g} mV. Of the {len(rows)} combinations,"
-        f" {sum(row[4] > READY_PERIOD for row in rows)} leave the 15 mV window and"
-        f" {sum(row[5] > READY_PERIOD for row in rows)} the 8 mV window after period {READY_PERIOD}"
-        f" ({', '.join(late) if late else 'none'}).",
+        f" {sum(row[4] > READY_PERIOD for row in rows)} leave the 15 mV window and {len(late)} the 8 mV window"
+        f" after period {READY_PERIOD}{', listed below' if late else ''}.",
+        "",
+        *(table(["current error (%)", "coarse ratio error (%)", "added offset (mV)", "last outside 8 mV"], late)
+          if late else []),
         "",
         "Against the transistors",
         "-----------------------",
         "",
-        f"The model without noise runs from reset beside ``make calibrate``'s {c['periods']}-period transistor run"
-        f" ({TRANSISTOR_SUMMARY} names its run). calibrate_model.csv holds both per period. The model's first"
+        f"The model without noise runs from reset beside ``make calibrate``'s {c['periods']}-period transistor run,"
+        f" {transistor_run()}. calibrate_model.csv holds both per period. The model's first"
         f" end point lies {c['first_difference_mv']:+.1f} mV from the transistors' because the transistor run"
         f" starts with Ch at vdda and charges its first ramp while vreset pulls vctrl down, where the model holds"
         f" vinit from the start.",
