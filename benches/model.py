@@ -36,7 +36,7 @@ def calibration(p):
 def histogram(p):
     # the sequencer's clock is set so that the record holds exactly ADC_PERIODS periods
     p = model.coherent(p, ADC_PERIODS, ADC_SAMPLES, ADC_RATE)
-    print(f"histogram clock period {p.period / 526 * 1e9:.6f} ns, ramp period {p.period * 1e6:.6f} us")
+    print(f"histogram clock period {p.period / bench.PERIOD_CLOCKS * 1e9:.6f} ns, ramp period {p.period * 1e6:.6f} us")
     record = model.from_reset(p, PERIODS + ADC_PERIODS + 1, SEED)
     settled = model.Trajectory(*(getattr(record, name)[PERIODS:] for name in ("vctrl", "end_points", "low", "coarse")),
                                -1)
