@@ -119,8 +119,8 @@ class Parameters:
 @dataclass
 class Trajectory:
     """One entry per period: vctrl during the ramp, the end point, the decision (low is True) and whether
-    the period's share was coarse. ready is the first period, counted from 0, that starts with ready high,
-    or -1 if none in the record."""
+    the period's share was coarse. ready is the first period, counted from 0, that starts with ready high
+    after reset, or -1 if none in the record; the warm start's ready rule is not modelled."""
     vctrl: np.ndarray
     end_points: np.ndarray
     low: np.ndarray

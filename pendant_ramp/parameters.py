@@ -283,7 +283,8 @@ def core_ac_deck(corner, vctrl):
               f"vinit_b vinit_b 0 {bench.VINIT}",
               "xcore_b vctrl_b fine_b coarse_b ramp_b vinit_b vdda 0 vdda ib_conv_b ib_mirror_b vdda 0 core",
               "",
-              ".option rshunt=1e13 itl1=400",
+              "* the bridge nodes have no other dc path; no global shunt, which would add to the conductance",
+              *(f"r{node} {node} 0 1g" for node in ("fine_a", "coarse_a", "fine_b", "coarse_b")),
               ".control"]
     for index, level in enumerate(CONDUCTANCE_LEVELS):
         lines += [f"alter vramp dc = {level}",
