@@ -314,6 +314,13 @@ Hold after a down share
    about 21 uV over the rest of the period at tt, against 13 uV after an up share, so the model carries a
    hold current for each direction instead of one.
 
+Global shunt on the mirror
+   The first conductance probe of the core carried the whole-circuit decks' 10 Tohm shunt
+   (``rshunt``), which ngspice puts on every node, the cascode's inner nodes included. The mirror's
+   output resistance then read about 560 Gohm at tt, against more than 27,000 Gohm without the shunt.
+   The model's probe now ties only the bridge nodes through 1 Gohm. The whole-circuit decks keep the
+   shunt, which there bows the ramp by about 2 uV of INL.
+
 Layout rules
 ------------
 
