@@ -304,9 +304,9 @@ Histogram sampling
 
 Calibration steps in the histogram
    With the loop running, the fine shares move the end point over about 3.5 mV from period to period.
-   That scatters the sample phases within a code, and the model's histogram DNL is 0.31 LSB at tt,
-   0.40 LSB at slow and 0.35 LSB at fast, against the stretch limit of 0.15 LSB. Four other noise seeds
-   at tt gave 0.28 to 0.38 LSB. This is not fixed.
+   That scatters the sample phases within a code, and the model's histogram DNL is 0.29 LSB at tt,
+   0.38 LSB at slow and 0.35 LSB at fast, against the stretch limit of 0.15 LSB. Four other noise seeds
+   at tt gave 0.29 to 0.38 LSB. This is not fixed.
 
 Hold after a down share
    In fine gear the coarse capacitor is precharged and shared with the series node every period while

@@ -1,7 +1,7 @@
 Model sweep
 ===========
 
-This file and calibrate_model.csv are written by ``make model-sweep`` (sweeps/model_sweep.py). The run of 2026-12-24 06:10 UTC took the model's parameters from the block simulations at the tt corner (3.3 V, dvdd 1.2 V) with the extracted core, at commit 23eee88, in 123 s of CPU. Every figure below comes from the model.
+This file and calibrate_model.csv are written by ``make model-sweep`` (sweeps/model_sweep.py). The run of 2026-12-24 06:16 UTC took the model's parameters from the block simulations at the tt corner (3.3 V, dvdd 1.2 V) with the extracted core, at commit 4bf34b1, in 122 s of CPU. Every figure below comes from the model.
 
 Calibration from reset
 ----------------------
@@ -75,11 +75,11 @@ Parameters
    period              9.994e-05     s
    init_time           7.6e-07       s
    ramp_time           9.728e-05     s
-   slope               1.33896       V/V
+   slope               1.33895       V/V
    zero                0.0041937     V
-   curvature           0.00464454    1/V
+   curvature           0.0046445     1/V
    buffer_offset       -1.33046e-05  V
-   output_conductance  1.77395e-12   S
+   output_conductance  1.59247e-14   S
    ramp_capacitance    1.0083e-11    F
    hold_capacitance    2.01268e-11   F
    comparator_offset   0.000507548   V
