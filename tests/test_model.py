@@ -273,6 +273,18 @@ def test_slice_of_the_product_has_the_bridge():
     assert " share gear vreset vdda vssa bridge" in text
 
 
+@pytest.mark.parametrize("piece", [parameters.RAMP_SLICE, parameters.COMPARE_SLICE])
+def test_other_slices_of_the_product(piece):
+    text = parameters.slice_subckt(*piece)
+    assert text.count("\n") == len(piece[2]) + 1
+
+
+def test_replica_from_the_comparator():
+    lines = parameters.replica_lines("rn", 2.95, 1.4, False)
+    assert lines[1].startswith("xnsa_p_rn rn_drain_p rn_gate_p rn_common 0 sg13_hv_nmos w=4u l=1u ")
+    assert lines[0].startswith("xntail_rn rn_common vdda 0 0 sg13_hv_nmos ")
+
+
 @pytest.mark.parametrize("names, ports", [(["xbridge", "xcomparator"], ["vctrl"]), (["xbridge"], ["nonet"])])
 def test_slice_missing_instance_or_net_fails(tmp_path, names, ports):
     path = tmp_path / "top.sp"
