@@ -111,10 +111,13 @@ in Icarus Verilog. `make test` is what CI runs: it builds the sequencer and the 
 unit tests of the project's measurements and runs `signoff run` on every configuration in signoff/,
 printing each one's wall and CPU time.
 
-Two targets are run outside CI, and their results are committed. `make calibrate` simulates the whole
+Three targets are run outside CI, and their results are committed. `make calibrate` simulates the whole
 circuit from reset for 130 periods at the typical corner (about 40 minutes on one thread) and writes
 doc/calibrate.csv and doc/calibrate.md. `make crossings` runs each block's shortest bench and the
 endpoint bench at five corners that cross the specification's ranges and writes doc/crossings.rst.
+`make model-sweep` takes the model's parameters from the block simulations at the typical corner (about
+2 minutes), sweeps the current error, the coarse ratio and the comparator offset, runs the model beside
+the transistor calibration and writes doc/model_sweep.rst and doc/calibrate_model.csv.
 
 The project needs the sign-off command `signoff`, installed on the machine, with ngspice (with
 XSPICE and the Icarus co-simulation library), Icarus Verilog, Magic, Netgen, KLayout with its Python
@@ -129,4 +132,4 @@ signoff/pending, with its reason.
 
 doc/design_review.rst holds the findings of the plan's review and the test that covers each.
 doc/design_notes.rst records the failures met during design, with cause and fix.
-doc/crossings.rst and doc/calibrate.md hold the runs made outside CI.
+doc/crossings.rst, doc/calibrate.md and doc/model_sweep.rst hold the runs made outside CI.
