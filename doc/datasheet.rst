@@ -436,8 +436,9 @@ Entry into the windows from reset. Source: model bench at tt (Python model with 
 
 .. end generated: calibration
 
-The model's parameters come from block simulations of the extracted core, the bridge and the comparator
-at the corner. The comparator noise (noise_sigma) is an estimate from .noise of the preamplifier, with
+The model's parameters come from block simulations at the corner: one-period probes of the core and
+buffer, with the core as its extraction where the configuration gives one, shares and hold periods of
+the bridge, and a trip search of the comparator. The comparator noise (noise_sigma) is an estimate from .noise of the preamplifier, with
 the StrongARM pair's part taken from a biased replica and referred to the input through the
 preamplifier's gain, because ngspice has no periodic noise analysis and its devices are silent in
 transient.

@@ -463,3 +463,60 @@ def test_garbled_model_parameters_fail(tmp_path, edit):
     path.write_text(edit(path.read_text()))
     with pytest.raises(MeasurementError):
         plots.model_parameters(source.folder)
+
+
+def test_histogram_dnl_from_the_printed_parameters(tmp_path):
+    source = model_log(tmp_path / "tt")
+    path = source.folder / "command.log"
+    path.write_text(path.read_text() + "dnl_lsb = 9.9999\n")
+    with pytest.raises(MeasurementError, match="printed") as error:
+        plots.dnl_figure(source, tmp_path / "dnl.png", 0.15)
+    worst = float(str(error.value).split("gives ")[1].split(" LSB")[0])
+    assert 0 < worst < 1
+    path.write_text(path.read_text().replace("dnl_lsb = 9.9999", f"dnl_lsb = {worst:.4f}"))
+    _, found = plots.dnl_figure(source, tmp_path / "dnl.png", 0.15)
+    assert found["dnl_lsb"] == pytest.approx(worst, abs=1e-4)
+
+
+# the loop benches' folders
+
+def buffer_folder(folder, margins_printed):
+    frequency = np.logspace(-2, 9, 441)
+    vectors = []
+    for second in (1e6, 2e6, 4e6):
+        inn = np.ones_like(frequency, dtype=complex)
+        vectors += [-two_pole(frequency, second=second) * inn, inn]
+    folder.mkdir(parents=True)
+    write_ac(folder / "loop_gain.txt", frequency, vectors)
+    (folder / "run.sp").write_text("title\nvin_low in_low 0 0.25\nvin_mid in_mid 0 0.75\nvin_high in_high 0 1.25\n")
+    (folder / "run.log").write_text("".join(f"point {point}: gain 80 dB unity gain 1e6 Hz margin {margin} deg\n"
+                                            for point, margin in zip(("low", "mid", "high"), margins_printed)))
+    return folder
+
+
+def test_buffer_margins_read_off_the_loop_gain(tmp_path):
+    expected = [exact_two_pole_margin(second=second)[1] for second in (1e6, 2e6, 4e6)]
+    sources = [plots.Source("pendant_ramp", "buffer_loop", "tt", "schematic",
+                            buffer_folder(tmp_path / f"tt_sampling_{state}", expected), "a test run", bool(state))
+               for state in (0, 1)]
+    _, margins = plots.buffer_figure(sources, tmp_path / "buffer.png")
+    assert margins[("open", 0.25)] == pytest.approx(expected[0], abs=0.2)
+    assert margins[("closed", 1.25)] == pytest.approx(expected[2], abs=0.2)
+    assert margins[("open", 0.25)] < margins[("open", 0.75)] < margins[("open", 1.25)]
+
+
+def test_buffer_margins_must_agree_with_the_deck(tmp_path):
+    expected = [exact_two_pole_margin(second=second)[1] for second in (1e6, 2e6, 4e6)]
+    expected[1] += 2
+    source = plots.Source("pendant_ramp", "buffer_loop", "tt", "schematic",
+                          buffer_folder(tmp_path / "tt_sampling_0", expected), "a test run")
+    with pytest.raises(MeasurementError, match="printed"):
+        plots.buffer_figure([source], tmp_path / "buffer.png")
+
+
+@pytest.mark.parametrize("names", [["tt_sampling_0"], ["tt_sampling_0", "tt_sampling_x"], []])
+def test_both_buffer_load_states_are_needed(tmp_path, names):
+    for name in names:
+        (tmp_path / "pendant_ramp" / "spec" / "buffer_loop" / name).mkdir(parents=True)
+    with pytest.raises(MeasurementError):
+        plots.sources(tmp_path, {"pendant_ramp": "a test run"})
