@@ -197,7 +197,8 @@ spec/table.md. Each figure is placed in the column of the netlist that produced 
 * Schematic means a block bench on the block's schematic with its estimated wire loads.
 * Extracted core means the whole circuit on transistors with the core as its capacitance-only
   extraction and every other block as its schematic. signoff marks these rows as met on the schematic,
-  because the other blocks are not drawn.
+  because the other blocks are not drawn. The rows of the core's own run simulate the extracted core
+  alone or measure its GDS.
 * Model means the Python model (pendant_ramp/model.py), with parameters that the same bench measured in
   block simulations at the corner. The agreement row compares the model with the whole circuit from the
   same preset.
@@ -403,10 +404,12 @@ From reset, the coarse walk raises vctrl from vinit by one coarse up share per p
 point first exceeds vref, after which the decisions alternate and vctrl dithers around its settled
 value with coarse steps. The gear rule then hands over to fine gear, and the end point enters the
 specification's windows shortly after the handover. The sequencer counts periods from 0, while the
-tables and plots below count them from 1. The figures below come from the model,
-which runs the sequencer's rules with the parameters that the model bench measured at tt. The charging
-current is scaled 35% up and 35% down, and the comparator noise is drawn with a fixed seed. The
-transistor run from reset at tt (``make calibrate``, doc/calibrate.md) names its own run.
+tables and plots below count them from 1.
+
+The figures below come from the model, which runs the sequencer's rules with the parameters that the
+model bench measured at tt. The charging current is scaled 35% up and 35% down, and the comparator
+noise is drawn with a fixed seed. The transistor run from reset at tt (``make calibrate``,
+doc/calibrate.md) names its own run.
 
 .. begin generated: calibration
 
