@@ -140,17 +140,28 @@ def phase_margin(frequency, loop_gain):
     return float(crossover), float(180 + phase[k] + x * (phase[k + 1] - phase[k]))
 
 
+def git(folder, *arguments):
+    try:
+        return subprocess.run(["git", "-C", str(folder), *arguments], capture_output=True, text=True,
+                              check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasurementError(f"cannot name the commit of {folder}: give --source") from error
+
+
+def checkout_commit(build, doc):
+    """Commit of the checkout that holds the build folder, and whether files outside doc differ from it."""
+    top = Path(git(build, "rev-parse", "--show-toplevel").strip())
+    commit = git(top, "rev-parse", "--short=7", "HEAD").strip()
+    doc = Path(doc).resolve()
+    changed = [line[3:] for line in git(top, "status", "--porcelain", "--untracked-files=no").splitlines()]
+    changed = [name for name in changed if not (top / name).resolve().is_relative_to(doc)]
+    return f"commit {commit}" + (" with local changes" if changed else "")
+
+
 def run_name(build, configuration, source_text):
-    """The sign-off run that wrote a configuration's folder: its time, and the commit of its checkout."""
+    """The sign-off run that wrote a configuration's folder, by the time of its table and its commit."""
     table = required(Path(build) / configuration / "spec" / "table.md")
     stamp = datetime.datetime.fromtimestamp(table.stat().st_mtime, datetime.timezone.utc)
-    if source_text is None:
-        try:
-            commit = subprocess.run(["git", "-C", str(build), "describe", "--always", "--dirty", "--abbrev=7"],
-                                    capture_output=True, text=True, check=True).stdout.strip()
-        except (OSError, subprocess.CalledProcessError) as error:
-            raise MeasurementError(f"cannot name the commit of {build}: give --source") from error
-        source_text = f"commit {commit}"
     return f"signoff run signoff/{configuration}.toml of {stamp:%Y-%m-%d %H:%M} UTC, {source_text}"
 
 
@@ -483,6 +494,7 @@ def generate(build, doc, source_text=None):
     if not build.is_dir():
         raise MeasurementError(f"{build} is not a folder")
     sheet = required(doc / "datasheet.rst")
+    source_text = source_text or checkout_commit(build, doc)
     runs = {name: run_name(build, name, source_text) for name in datasheet.CONFIGURATIONS}
     found = sources(build, runs)
 

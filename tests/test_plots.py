@@ -520,3 +520,30 @@ def test_both_buffer_load_states_are_needed(tmp_path, names):
         (tmp_path / "pendant_ramp" / "spec" / "buffer_loop" / name).mkdir(parents=True)
     with pytest.raises(MeasurementError):
         plots.sources(tmp_path, {"pendant_ramp": "a test run"})
+
+
+def test_commit_outside_a_checkout_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="--source"):
+        plots.checkout_commit(tmp_path, tmp_path / "doc")
+
+
+def test_commit_ignores_changes_in_the_doc_folder(tmp_path):
+    import subprocess
+
+    def git(*arguments):
+        subprocess.run(["git", "-C", str(tmp_path), "-c", "user.name=test", "-c", "user.email=test@localhost",
+                        *arguments], check=True, capture_output=True)
+
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "build" / "signoff").mkdir(parents=True)
+    (tmp_path / "doc" / "datasheet.rst").write_text("a\n")
+    (tmp_path / "Makefile").write_text("a\n")
+    git("init", "-q")
+    git("add", "doc", "Makefile")
+    git("commit", "-q", "-m", "first")
+    build = tmp_path / "build" / "signoff"
+    assert plots.checkout_commit(build, tmp_path / "doc").startswith("commit ")
+    (tmp_path / "doc" / "datasheet.rst").write_text("b\n")
+    assert "local changes" not in plots.checkout_commit(build, tmp_path / "doc")
+    (tmp_path / "Makefile").write_text("b\n")
+    assert plots.checkout_commit(build, tmp_path / "doc").endswith("with local changes")
