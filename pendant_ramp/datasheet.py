@@ -180,11 +180,12 @@ def results(build, runs, root=ROOT):
             cells = ["", "", ""]
             if figure:
                 cells[["schematic", "extracted", "model"].index(kind)] = figure
-            analog.append([about, row.limit(), *cells, where, status])
+            analog.append([about, row.limit(), *cells, f"{row.bench}, {where}" if where else row.bench, status])
 
     lines = [GENERATED, ""]
     lines += [f"The figures come from {runs['pendant_ramp']} and {runs['core']}. Each is the worst over the"
-              " corners and mismatch samples that the row covers, and Where names the corner or sample.", ""]
+              " corners and mismatch samples that the row covers, and Where names its bench and the corner or sample.",
+              ""]
     lines += list_table(["Row", "Limit", "Schematic", "Extracted core", "Model", "Where", "Status"], analog,
                         [34, 10, 9, 9, 9, 12, 17])
     lines += ["", "The logic rows run the sequencer in Icarus Verilog and through the stock OpenROAD flow.", ""]

@@ -310,10 +310,10 @@ def test_results_pick_the_worst_in_either_order(tmp_path, order):
     core = text.split("* - core INL")[1].split("* -")[0].split("\n")
 
     # columns: limit, schematic, extracted, model, where, status
-    assert [cell.strip(" -") for cell in error[1:6]] == ["at most 15 mV", "", "6.3 mV", "", "fast"]
-    assert [cell.strip(" -") for cell in margin[1:6]] == ["at least 55 deg", "64.9 deg", "", "", "fast"]
-    assert [cell.strip(" -") for cell in entry[1:6]] == ["at most 128 periods", "", "", "66 periods", "tt"]
-    assert [cell.strip(" -") for cell in core[1:6]] == ["at most 250 uV", "", "20.1 uV", "", "tt"]
+    assert [cell.strip(" -") for cell in error[1:6]] == ["at most 15 mV", "", "6.3 mV", "", "endpoint, fast"]
+    assert [cell.strip(" -") for cell in margin[1:6]] == ["at least 55 deg", "64.9 deg", "", "", "buffer_loop, fast"]
+    assert [cell.strip(" -") for cell in entry[1:6]] == ["at most 128 periods", "", "", "66 periods", "model, tt"]
+    assert [cell.strip(" -") for cell in core[1:6]] == ["at most 250 uV", "", "20.1 uV", "", "core_ramp, tt"]
     assert "* - setup slack" in text.split("The logic rows")[1]
     assert "run A" in text and "run B" in text
 
