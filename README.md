@@ -117,12 +117,14 @@ doc/calibrate.csv and doc/calibrate.md. `make crossings` runs each block's short
 endpoint bench at five corners that cross the specification's ranges and writes doc/crossings.rst.
 `make model-sweep` takes the model's parameters from the block simulations at the typical corner (about
 2 minutes), sweeps the current error, the coarse ratio and the comparator offset, runs the model beside
-the transistor calibration and writes doc/model_sweep.rst and doc/calibrate_model.csv.
+the transistor calibration and writes doc/model_sweep.rst and doc/calibrate_model.csv. `make
+switched-load` repeats the endpoint procedure at the typical corner with the ADC's sampling capacitor
+switched at 1 MHz, at four phases of the sampling clock, and writes doc/switched_load.rst.
 
 The project needs the sign-off command `signoff`, installed on the machine, with ngspice (with
 XSPICE and the Icarus co-simulation library), Icarus Verilog, Magic, Netgen, KLayout with its Python
-module under `$PYTHON_EXE`, Python 3 with NumPy, pytest and klayout, and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Every whole-circuit run uses one set of solver settings, and a run
+module under `$PYTHON_EXE`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
+with NumPy, pytest and klayout, and the IHP SG13G2 PDK under `$PDK_ROOT`. Every whole-circuit run uses one set of solver settings, and a run
 that stalls on its step size or loses its operating point fails its bench (doc/design_notes.rst). The
 last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
@@ -132,4 +134,5 @@ signoff/pending, with its reason.
 
 doc/design_review.rst holds the findings of the plan's review and the test that covers each.
 doc/design_notes.rst records the failures met during design, with cause and fix.
-doc/crossings.rst, doc/calibrate.md and doc/model_sweep.rst hold the runs made outside CI.
+doc/crossings.rst, doc/calibrate.md, doc/model_sweep.rst and doc/switched_load.rst hold the runs made
+outside CI.
