@@ -329,7 +329,14 @@ Calibration steps in the histogram
    With the loop running, the fine shares move the end point over about 3.5 mV from period to period.
    That scatters the sample phases within a code, and the model's histogram DNL is 0.29 LSB at tt,
    0.38 LSB at slow and 0.35 LSB at fast, against the stretch limit of 0.15 LSB. Four other noise seeds
-   at tt gave 0.29 to 0.38 LSB. This is not fixed.
+   at tt gave 0.29 to 0.38 LSB. This is not fixed. A code of 0.88 mV is crossed in about 0.085 us of
+   every 1 us, so each code collects about 57 of the samples. With the end point fixed, the coherent
+   clock spreads the sample phases evenly and every code gets its count within one sample. A period
+   whose end point differs by more than 1/643 of a code (1.4 uV) already breaks that pattern, so with
+   the loop running the counts scatter like independent draws, about 7 samples rms, and the worst of
+   1022 codes lies 0.3 to 0.45 LSB out. Any loop that shares every period leaves the end point moving by
+   far more than 1.4 uV, so the stretch limit of 0.15 LSB is out of reach for this loop with 64261
+   samples. The figure is printed and gates nothing.
 
 Hold after a down share
    In fine gear the coarse capacitor is precharged and shared with the series node every period while
