@@ -664,7 +664,9 @@ Not covered
 * The blocks outside the core are judged on their schematics with estimated wire loads. Only the core
   is drawn, checked by DRC and LVS, and simulated as its extraction.
 * The stretch rows (INL within 120 uV and histogram DNL within 0.15 LSB) gate nothing. The histogram DNL
-  is a model figure, and no transistor run covers it.
+  is a model figure, and no transistor run covers it. With the loop sharing every period, the end point
+  moves from period to period by far more than the histogram's coherent sampling tolerates, so the DNL
+  stays near 0.3 LSB (doc/design_notes.rst, Calibration steps in the histogram).
 * Calibration from reset with the charging current 35% off is run on the model only. The transistor
   calibration from reset was run at tt alone, with the nominal current (doc/calibrate.md).
 * Every noise figure is an estimate from .noise. Transient runs are noiseless.
