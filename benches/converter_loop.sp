@@ -34,7 +34,7 @@ foreach point 0.25 0.74 1.45
   set opamp_$point = $&opamp
   set headroom_$point = $&headroom
   set current_$point = $&current
-  ac dec 40 0.1 1g
+  ac dec 40 1m 1g
   wrdata loop_gain_{$point}.txt v(src) v(fb)
   let mag = vdb(src) - vdb(fb)
   let phase = 180/pi*cph(v(src)/v(fb))
@@ -42,6 +42,7 @@ foreach point 0.25 0.74 1.45
   meas ac ugf_hz when mag=0
   let phase_ugf = -1000
   meas ac phase_ugf find phase at=ugf_hz
+  * the dominant pole lags 0.2 to 0.35 degrees at 0.1 Hz already, so the reference is taken at 1 mHz
   let pm = 180 - (phase[0] - phase_ugf)
   if (ugf_hz = 0) | (phase_ugf = -1000)
     let pm = -1

@@ -309,6 +309,12 @@ Unit of a small figure
    The sign-off tool refused comparator_trip's shift of 0.011 mV as probably lacking a unit prefix. The
    bench lists it under ``as_printed``.
 
+Converter margin reference
+   converter_loop took its margin as 180 degrees less the phase drop from 0.1 Hz to the crossover. The
+   dominant pole already lags 0.2 to 0.35 degrees at 0.1 Hz, so the margin read that much high (62.12
+   against 61.79 degrees at tt, vctrl 1.45 V, read off the same AC data against -180 degrees). The sweep
+   now starts at 1 mHz, and the bench gives 61.79 degrees.
+
 Kit cell models in Icarus
    Icarus 13 stops on the kit's Verilog cell models ("ifnone with an edge-sensitive path is not
    supported"), so the routed sequencer could not be simulated. The flow script writes a copy into its
