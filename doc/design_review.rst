@@ -7,7 +7,8 @@ the plan and the specification added findings 8 to 11. Findings 12 to 19 came fr
 first built circuit and its CI run, and of the plan's Verification, Layout, Model, Logic and Planted
 faults sections. Findings 20 to 24 came from a review of two later changes by a reader who had no part
 in them: thick-oxide buffers in place of the kit's buffer cells on the sequencer outputs, and Cf and
-Cc moved from beside Ch to the core's left edge. Each row gives the fix that was built, or the reason why none was, and the test or
+Cc moved from beside Ch to the core's left edge. Findings 25 to 27 came from the model's block
+simulations and its recorded sweep (doc/model_sweep.rst), not from a reviewer. Each row gives the fix that was built, or the reason why none was, and the test or
 run that covers it.
 
 .. list-table::
@@ -197,3 +198,28 @@ run that covers it.
      - Not changed. The review measured buffer plus shifter at 7.7 to 10.3 ns at slow against the
        190 ns slots, and non-overlap gaps of at least 187 ns.
      - level_shifter at every corner, for the shifter alone.
+   * - 25
+     - The plan holds that offsets up to 4.5 mV leave the 8 mV window by period 80. In the model sweep
+       at tt (extracted core), an added comparator offset of +4.5 mV with the charging current 20 to
+       35% high keeps the end point outside 8 mV until periods 925 to 1018 in 12 of 135 combinations,
+       because the larger fine up step, the offset and the noise add up past 8 mV.
+     - Outside the rows. The 8 mV limit holds at typical without mismatch, where the comparator's
+       offset is 0.5 mV, and under mismatch the limit is 15 mV, which every combination enters by
+       period 71.
+     - None. The plan's sentence is outside the project and keeps its wording.
+     - make model-sweep, recorded in doc/model_sweep.rst.
+   * - 26
+     - The endpoint bench presets two fine up steps with the planned 600 ppm, while the model bench
+       measures 584 to 600 ppm in the loop's own wiring, so the preset can lie up to 2.7% beyond two
+       real steps.
+     - Makes the rows slightly harder, never easier
+     - Not changed.
+     - model bench at every corner, which prints both fine ratios.
+   * - 27
+     - With the loop running, the histogram DNL of 64261 samples scatters like independent draws
+       (about 0.13 LSB rms a code), so its worst code lies near 0.3 to 0.45 LSB against the stretch
+       limit of 0.15 LSB.
+     - Stretch row, gates nothing
+     - None for a loop that shares every period (doc/design_notes.rst, Calibration steps in the
+       histogram).
+     - model bench at every corner, which prints dnl_lsb.
