@@ -53,6 +53,11 @@ signoff: rtl layout
 			'BEGIN { printf "%s: wall time %.0f s, CPU time %.1f min\n", c, w, (u + s) / 60 }'; \
 		[ $$status -eq 0 ] || exit $$status; \
 	 done; \
+	for config in $(CONFIGS); do tail -n 1 build/$$(basename $$config .toml).time; done | \
+		awk '{ total += $$2 + $$3 } END { printf "sign-off CPU time of every configuration: %.1f min\n", total / 60 }'; \
+	[ -f signoff/pending ] || { echo "signoff/pending is missing"; exit 1; }; \
+	echo "open items in signoff/pending:"; \
+	if [ -s signoff/pending ]; then sed 's/^/  /' signoff/pending; else echo "  none"; fi; \
 	for config in $(CONFIGS); do tail -n 1 build/$$(basename $$config .toml).signoff.log; done
 
 test: rtl pytest signoff

@@ -25,8 +25,10 @@ def table_of(name):
     return path.read_text().strip(), stamp.strftime("%Y-%m-%d %H:%M UTC")
 
 
-def section():
+def section(source=None):
     lines = [START]
+    if source:
+        lines += ["", f"Both tables come from {source}."]
     for name, about in CONFIGURATIONS:
         table, stamp = table_of(name)
         lines += [
@@ -39,12 +41,16 @@ def section():
     return "\n".join(lines)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        sys.exit("usage: python3 -m pendant_ramp.readme [text naming the run]")
     readme = ROOT / "README.md"
     text = readme.read_text()
     if START not in text:
         sys.exit("README.md has no results section")
-    text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: section(), text, flags=re.S)
+    source = argv[0] if argv else None
+    text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: section(source), text, flags=re.S)
     readme.write_text(text)
 
 

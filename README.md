@@ -66,34 +66,36 @@ which keeps the wiring on fine near 1 fF. `make layout` builds build/layout/core
 
 <!-- results: written by python3 -m pendant_ramp.readme, do not edit by hand -->
 
-`signoff run signoff/pendant_ramp.toml` of 2026-12-24 04:34 UTC, its specification table copied unchanged. The whole circuit, with the core simulated as its capacitance-only extraction and the other blocks as schematics with their estimated wire loads. signoff marks these figures as met on the schematic because those other blocks have no layout.
+Both tables come from the CI run of .ci/run on a fresh clone of commit f275ef1.
+
+`signoff run signoff/pendant_ramp.toml` of 2026-12-24 06:52 UTC, its specification table copied unchanged. The whole circuit, with the core simulated as its capacitance-only extraction and the other blocks as schematics with their estimated wire loads. signoff marks these figures as met on the schematic because those other blocks have no layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| calibrated INL at the buffer output, end-point fit over the middle 90% of the span, extracted core | at most 250 | 18.768 | uV | fast | 14.943 | 18.768 | met on the schematic |
-| calibrated INL, stretch limit | at most 120 | 18.768 | uV | fast | 14.943 | 18.768 | met on the schematic (stretch) |
-| end-point error under mismatch, comparator and buffer offsets untrimmed | at most 15 | 8.679 | mV | fast sample 7 | 3.223 | 8.679 | met on the schematic |
-| end-point error at every corner, the main function on transistors | at most 15 | 6.3223 | mV | fast | 3.3235 | 6.3223 | met on the schematic |
-| end-point error at typical, the main function on transistors | at most 8 | 4.6002 | mV | tt | 4.6002 | 4.6002 | met on the schematic |
+| calibrated INL at the buffer output, end-point fit over the middle 90% of the span, extracted core | at most 250 | 20.227 | uV | fast | 15.524 | 20.227 | met on the schematic |
+| calibrated INL, stretch limit | at most 120 | 20.227 | uV | fast | 15.524 | 20.227 | met on the schematic (stretch) |
+| end-point error under mismatch, comparator and buffer offsets untrimmed | at most 15 | 8.7438 | mV | fast sample 7 | 3.204 | 8.7438 | met on the schematic |
+| end-point error at every corner, the main function on transistors | at most 15 | 6.2775 | mV | fast | 3.2896 | 6.2775 | met on the schematic |
+| end-point error at typical, the main function on transistors | at most 8 | 4.5606 | mV | tt | 4.5606 | 4.5606 | met on the schematic |
 | average current from the 3.3 V rail over one calibrated period | at most 40 | 18.935 | uA | tt | 18.935 | 18.935 | met on the schematic |
 | buffer loop phase margin, sampling switch open (0) and closed (1), schematic | at least 55 | 64.957 | deg | fast sampling=1 | 64.957 | 81.532 | met on the schematic |
-| voltage-to-current converter loop phase margin | at least 55 | 61.535 | deg | slow | 61.535 | 62.179 | met on the schematic |
-| model, charging current 35% high and 35% low: last period outside the 15 mV window, the worse of the two | at most 128 |  | periods |  |  |  | not measured |
-| model, charging current 35% high and 35% low: last period outside the 8 mV window, the worse of the two | at most 128 |  | periods |  |  |  | not measured |
-| model against transistors, end point averaged over the last four of six periods | at most 3 |  | mV |  |  |  | not measured |
-| model into an ideal 10-bit ADC over 0.30 to 1.20 V, 64261 samples at 1 MHz over 643 coherent periods | at most 0.15 |  | LSB |  |  |  | not measured (stretch) |
-| self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| routing violations of the sequencer after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| voltage-to-current converter loop phase margin | at least 55 | 61.316 | deg | slow | 61.316 | 61.849 | met on the schematic |
+| model, charging current 35% high and 35% low: last period outside the 15 mV window, the worse of the two | at most 128 | 68 | periods | fast | 64 | 68 | met on the schematic |
+| model, charging current 35% high and 35% low: last period outside the 8 mV window, the worse of the two | at most 128 | 65 | periods | tt | 65 | 65 | met on the schematic |
+| model against transistors, end point averaged over the last four of six periods | at most 3 | 0.4646 | mV | slow | 0.0389 | 0.4646 | met on the schematic |
+| model into an ideal 10-bit ADC over 0.30 to 1.20 V, 64261 samples at 1 MHz over 643 coherent periods | at most 0.15 | 0.3809 | LSB | slow | 0.2931 | 0.3809 | missed on the schematic (stretch) |
+| self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing violations of the sequencer after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 150.95 | ns | tt | 150.95 | 150.95 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.17 | ns | tt | 0.17 | 0.17 | met |
 | comparator's strobed trip point with the buffer and vref's source impedance as neighbours, against its static offset | at most 0.5 | 0.013163 | mV | slow | 0.007898 | 0.013163 | met on the schematic |
 | op-amp output's distance to vdda at vctrl 0.25, 0.74 and 1.45 V, the smallest | at least 0.15 | 0.53114 | V | slow | 0.53114 | 1.3149 | met on the schematic |
-| from reset with Ch at vdda, vctrl against vinit at the end of the vreset period | at most 5 | 0.114 | mV | fast | 0.0658 | 0.114 | met on the schematic |
+| from reset with Ch at vdda, vctrl against vinit at the end of the vreset period | at most 5 | 0.1139 | mV | fast | 0.0657 | 0.1139 | met on the schematic |
 | first coarse up share against Cc/(Cc+Ch) (vdda - vctrl), with Cc 360 fF and Ch 20 pF | at most 10 | 2.718 | % | fast | 2.308 | 2.718 | met on the schematic |
-| coarse down share forced by vref lowered to 0.4 V, against Cc/(Cc+Ch) vctrl | at most 10 | 1.785 | % | fast | 0.382 | 1.785 | met on the schematic |
+| coarse down share forced by vref lowered to 0.4 V, against Cc/(Cc+Ch) vctrl | at most 10 | 1.785 | % | fast | 0.381 | 1.785 | met on the schematic |
 
-`signoff run signoff/core.toml` of 2026-12-24 04:08 UTC, its specification table copied unchanged. The drawn core alone, after DRC and LVS, with its ramp's INL simulated on the extraction and the project's own layout-rule measurement on its GDS.
+`signoff run signoff/core.toml` of 2026-12-24 06:38 UTC, its specification table copied unchanged. The drawn core alone, after DRC and LVS, with its ramp's INL simulated on the extraction and the project's own layout-rule measurement on its GDS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
