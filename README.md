@@ -66,9 +66,9 @@ which keeps the wiring on fine near 1 fF. `make layout` builds build/layout/core
 
 <!-- results: written by python3 -m pendant_ramp.readme, do not edit by hand -->
 
-Both tables come from the CI run of .ci/run on a fresh clone of commit f275ef1.
+Both tables come from the CI run of .ci/run on a fresh clone of commit 6aa53c9.
 
-`signoff run signoff/pendant_ramp.toml` of 2026-12-24 06:52 UTC, its specification table copied unchanged. The whole circuit, with the core simulated as its capacitance-only extraction and the other blocks as schematics with their estimated wire loads. signoff marks these figures as met on the schematic because those other blocks have no layout.
+`signoff run signoff/pendant_ramp.toml` of 2026-12-24 07:11 UTC, its specification table copied unchanged. The whole circuit, with the core simulated as its capacitance-only extraction and the other blocks as schematics with their estimated wire loads. signoff marks these figures as met on the schematic because those other blocks have no layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Both tables come from the CI run of .ci/run on a fresh clone of commit f275ef1.
 | first coarse up share against Cc/(Cc+Ch) (vdda - vctrl), with Cc 360 fF and Ch 20 pF | at most 10 | 2.718 | % | fast | 2.308 | 2.718 | met on the schematic |
 | coarse down share forced by vref lowered to 0.4 V, against Cc/(Cc+Ch) vctrl | at most 10 | 1.785 | % | fast | 0.381 | 1.785 | met on the schematic |
 
-`signoff run signoff/core.toml` of 2026-12-24 06:38 UTC, its specification table copied unchanged. The drawn core alone, after DRC and LVS, with its ramp's INL simulated on the extraction and the project's own layout-rule measurement on its GDS.
+`signoff run signoff/core.toml` of 2026-12-24 06:58 UTC, its specification table copied unchanged. The drawn core alone, after DRC and LVS, with its ramp's INL simulated on the extraction and the project's own layout-rule measurement on its GDS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
