@@ -602,8 +602,8 @@ Loop stability
 The buffer's loop is broken at the inverting input at three input levels, with the sampling switch open
 and closed. The converter's loop is broken between the follower's source and the op-amp's feedback
 input at three control voltages. The plots read the margin against -180 degrees. The converter_loop
-bench reads it against the phase at its lowest frequency (0.1 Hz), which already holds a fraction of a
-degree of the dominant pole's lag, so its printed margin can be that much higher than the plot's.
+bench reads it against the phase at its lowest frequency (1 mHz), where the dominant pole's lag is
+below 0.01 degrees, so the two agree within the plot script's tolerance of 0.5 degrees.
 
 .. begin generated: loops
 

@@ -315,6 +315,12 @@ Converter margin reference
    against 61.79 degrees at tt, vctrl 1.45 V, read off the same AC data against -180 degrees). The sweep
    now starts at 1 mHz, and the bench gives 61.79 degrees.
 
+Open items not printed by CI
+   The first whole CI run on a fresh clone ended with both verdicts but never printed signoff/pending,
+   so the project's own open rows (those without a colon) stayed out of the CI log. The Makefile's
+   signoff target now prints the sign-off CPU time of every configuration and the pending list, and
+   fails if the list is missing, before the verdicts.
+
 Kit cell models in Icarus
    Icarus 13 stops on the kit's Verilog cell models ("ifnone with an edge-sensitive path is not
    supported"), so the routed sequencer could not be simulated. The flow script writes a copy into its
