@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout_png sim calibrate model-sweep test pytest signoff crossings switched-load plots clean
+.PHONY: all rtl layout layout_png sim calibrate model-sweep test pytest signoff crossings switched-load montecarlo plots clean
 
 all: rtl
 
@@ -16,19 +16,30 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
-layout: build/layout/core.gds
+DRAWN := core comparator bridge level_shifter
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-build/layout/core.gds: layout/core.tcl layout/extblock.py
-	rm -rf build/layout
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
+
+# each cell in its own folder, so that layouts can be drawn side by side
+build/layout/%.gds: layout/%.tcl layout/place.tcl
+	rm -rf build/layout/$* $@
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
-	grep -q '^core outline' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	grep -q '^$* outline' build/layout/$*.log || { tail -n 20 build/layout/$*.log; exit 1; }
+
+# Magic writes rppd without its EXTBlock layer
+build/layout/core.gds: layout/core.tcl layout/place.tcl layout/extblock.py
+	rm -rf build/layout/core $@
+	mkdir -p build/layout
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || { tail -n 20 build/layout/core.log; exit 1; }
+	grep -q '^core outline' build/layout/core.log || { tail -n 20 build/layout/core.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
 
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0
 
 # outside CI: 130 periods from reset on transistors, about 40 minutes on one thread
@@ -64,11 +75,15 @@ test: rtl pytest signoff
 
 # outside CI
 crossings: rtl layout
-	$(PYTHON) sweeps/crossings.py 4
+	PYTHONPATH=. $(PYTHON) sweeps/crossings.py 4
 
 # outside CI: the endpoint procedure with the switched adc load at four sampling phases
 switched-load: rtl layout
-	$(PYTHON) sweeps/switched_load.py 4
+	PYTHONPATH=. $(PYTHON) sweeps/switched_load.py 4
+
+# outside CI: the endpoint bench on 32 mismatch samples at fast, about 130 CPU-minutes
+montecarlo: rtl layout
+	PYTHONPATH=. $(PYTHON) sweeps/montecarlo.py 8
 
 # the datasheet's plots and tables, from the last sign-off run
 plots:

@@ -15,6 +15,11 @@ xcore_coarse coarse 0 cparasitic c=4f
 xcore_pair fine coarse cparasitic c=0.26f
 xcore_vctrl vctrl 0 cparasitic c=130f
 
+* the top's runs between the bridge and the core
+xrun_fine fine 0 cparasitic c=0.5f
+xrun_coarse coarse 0 cparasitic c=0.5f
+xrun_vctrl vctrl 0 cparasitic c=0.5f
+
 vinit_source vinit_drive 0 0.25
 rinit vinit_drive vinit 5k
 

@@ -1,6 +1,5 @@
 import csv
 import datetime
-import subprocess
 
 import numpy as np
 
@@ -14,15 +13,6 @@ TABLE = bench.ROOT / "doc" / "calibrate.csv"
 SUMMARY = bench.ROOT / "doc" / "calibrate.md"
 
 
-def commit():
-    try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=bench.ROOT, capture_output=True,
-                                text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=bench.ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise measure.MeasurementError(f"cannot read the commit: {error}") from error
-    return result.stdout.strip() + (" with local changes" if dirty else "")
 
 
 def core_netlist(corner):
@@ -40,7 +30,7 @@ def core_netlist(corner):
 
 def calibrate(corner):
     started = datetime.datetime.now(datetime.timezone.utc)
-    revision = commit()
+    revision = bench.describe_commit()
     # a hang still fails, but a loaded machine must not
     path = bench.run(corner, Run("calibrate", corner.vdd, periods=PERIODS, warm=False, extra=WAVES),
                      timeout_s=PERIODS * 120)

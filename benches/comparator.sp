@@ -81,6 +81,7 @@ meas tran diff_edge find diff at=$&t_edge
 meas tran diff_before find diff at=$&t_before
 let offset_mv = (diff_edge + diff_before)/2*1e3
 let step_mv = (diff_edge - diff_before)*1e3
+let trip_mv = abs(offset_mv)
 
 * delay at the flip, the smallest overdrive
 let strobe_number = flip_index + 1
@@ -100,7 +101,7 @@ let t_high = t_edge - 100n
 meas tran decision_high_v find v(decision) at=$&t_high
 meas tran decision_low_v find v(decision) at=120u
 
-print offset_mv step_mv delay_ns delay_rise_ns delay_fall_ns supply_ua decision_high_v decision_low_v
+print offset_mv trip_mv step_mv delay_ns delay_rise_ns delay_fall_ns supply_ua decision_high_v decision_low_v
 .endc
 
 .end

@@ -34,9 +34,10 @@ vramp ramp_drive 0 pwl(0 {vref_level + loaded_start} {sweep_time} {vref_level + 
 rramp ramp_drive ramp 1k
 xbuffer ramp inp_loaded ib_buffer vdda vssa buffer
 cout inp_loaded vssa 1p
+xwire_out inp_loaded vssa cparasitic c=40f
 vvref vref 0 {vref_level}
 rvref vref inn_loaded 5k
-cvref inn_loaded vssa 1p
+xwire_vref inn_loaded vssa cparasitic c=30f
 iib_loaded ib_loaded 0 1u
 rstrobe_loaded strobe_drive strobe_loaded 2k
 xloaded inp_loaded inn_loaded strobe_loaded decision_loaded ib_loaded dvdd vdda vssa comparator

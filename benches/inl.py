@@ -1,7 +1,6 @@
 from pendant_ramp import bench, measure
 from pendant_ramp.bench import Run
 
-BEFORE_HOLD_S = 2e-9
 
 
 def inl(corner):
@@ -17,7 +16,7 @@ def inl(corner):
     step_off = measure.rising_edges(time, -columns["v(seq_step)"], -0.5 * corner.dvdd)
     if len(step_on) < 1 or len(step_off) < 1:
         raise measure.MeasurementError("no ramp phase in the record")
-    holds = measure.rising_edges(time, -columns["v(track)"], -0.5 * corner.vdd) - BEFORE_HOLD_S
+    holds = measure.rising_edges(time, -columns["v(track)"], -0.5 * corner.vdd) - bench.BEFORE_HOLD_S
     holds = holds[(holds > step_on[0] + 1e-6) & (holds < step_off[0])]
     values = measure.value_at(time, columns["v(out)"], holds)
 

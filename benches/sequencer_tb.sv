@@ -45,10 +45,16 @@ module sequencer_tb;
     endtask
 
     // clock and period count of the bench, restarted by every reset
+    logic armed_expected = 1'b0;
+
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             slot   <= 0;
             period <= 0;
+            armed_expected <= 1'b0;
+        end else if (!armed_expected) begin
+            armed_expected <= 1'b1;
+            slot <= slot + 1;
         end else if (slot == PeriodClocks - 1) begin
             slot   <= 0;
             period <= period + 1;
@@ -67,6 +73,15 @@ module sequencer_tb;
     int  vref_low_first = -1;
     int  vref_low_last = -1;
     real vref_low = 0.0;
+
+    // share as the level shifter gives it, with a slow falling edge
+    // A gear edge in that tail joins the precharged coarse capacitor to vctrl.
+    localparam real ShareFallTail = 10.0;
+    wire share_slow;
+    assign #(0, ShareFallTail) share_slow = share;
+
+    always @(posedge gear)
+        if (share_slow === 1'b1) fail("gear rose while share was high");
 
     // comparator latch, which holds the last result until it sets again after the strobe
     always @(posedge strobe) decision <= #(LatchDelay) (end_point < vref);
@@ -150,7 +165,7 @@ module sequencer_tb;
         // period table
         low = end_point < vref;
         expected = {slot <= 3, slot >= 4 && slot <= 515, slot == 521, slot == 522 && low,
-                    slot == 522 && !low, slot == 524, coarse_expected,
+                    slot == 522 && !low, slot == 524, coarse_expected && armed_expected,
                     !case_warm && period == 0 && slot >= 1 && slot <= 520};
         actual = {init, step, strobe, pre_up, pre_dn, share, gear, vreset};
         if (actual !== expected)
@@ -220,7 +235,7 @@ module sequencer_tb;
         expect_output("pre_up in reset", pre_up, 1'b0);
         expect_output("pre_dn in reset", pre_dn, 1'b0);
         expect_output("share in reset", share, 1'b0);
-        expect_output("gear in reset", gear, 1'b1);
+        expect_output("gear in reset", gear, 1'b0);
         expect_output("vreset in reset", vreset, 1'b0);
         expect_output("ready in reset", ready, 1'b0);
         warm      = warm_strap;
@@ -281,6 +296,14 @@ module sequencer_tb;
         wait_until(135, 522);
         apply_reset(1'b0);
         wait_until(3, 0);
+
+        // reset in the share slot after a coarse precharge, in fine gear
+        start_case("reset_in_share", 1'b1, 1.0, vctrl_for(VrefNominal + 0.1, 1.0));
+        wait_until(3, 523);
+        if (share !== 1'b1 || gear !== 1'b0) fail("not in a fine share");
+        apply_reset(1'b0);
+        wait_until(1, 0);
+        if (gear !== 1'b1) fail("gear did not rise after a cold reset");
 
         // charging current 35% off
         start_case("cold_current_high", 1'b0, 1.35, Vdda);

@@ -24,9 +24,4 @@ xgear middle gear vctrl vssa sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.
 * long l for low leakage, still settles 20 pF from 3.6 V within 3 us at slow
 xreset vctrl vreset vinit vssa sg13_hv_nmos w=0.3u l=1u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 
-* wiring
-xwire_fine fine vssa cparasitic c=1f
-xwire_coarse coarse vssa cparasitic c=3f
-xwire_middle middle vssa cparasitic c=1f
-xwire_vctrl vctrl vssa cparasitic c=5f
 .ends bridge

@@ -53,19 +53,8 @@ xnnor_qb2 holdb hold vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.24p ad=0.24
 xpout decision holdb dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xnout decision holdb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
-* wire loads
-xcw_ib ib vssa cparasitic c=5f
-xcw_tail tail vssa cparasitic c=3f
-xcw_prep prep vssa cparasitic c=3f
-xcw_pren pren vssa cparasitic c=3f
-xcw_common common vssa cparasitic c=1f
-xcw_drain_p drain_p vssa cparasitic c=1f
-xcw_drain_n drain_n vssa cparasitic c=1f
-xcw_latp latp vssa cparasitic c=2f
-xcw_latn latn vssa cparasitic c=2f
-xcw_setp setp vssa cparasitic c=1f
-xcw_setn setn vssa cparasitic c=1f
-xcw_hold hold vssa cparasitic c=2f
-xcw_holdb holdb vssa cparasitic c=2f
+* vref decoupling beside the input pair
+* The strobe kicks both inputs alike, so vref gets about the 1 pF that out carries.
+xcvref inn vssa cap_cmim w=25.8u l=25.8u
 
 .ends

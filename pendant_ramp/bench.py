@@ -22,6 +22,8 @@ MAX_STEP_NS = 100
 FINE_RATIO = 12e-15 / (12e-15 + 20e-12)
 COARSE_RATIO = 360e-15 / (360e-15 + 20e-12)
 SETTLED_GUESS = {"tt": 0.74, "slow": 0.90, "fast": 0.60}
+# inl reads the ramp this long before each hold edge of its track switch
+BEFORE_HOLD_S = 2e-9
 
 
 @dataclass
@@ -378,3 +380,15 @@ def main(body, name):
     except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def describe_commit(root=ROOT):
+    """Short hash of the checkout, marked where tracked files differ from it."""
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasurementError(f"cannot read the commit: {error}") from error
+    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")

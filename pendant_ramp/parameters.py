@@ -99,8 +99,8 @@ def slice_subckt(name, ports, names, path=TOP):
 
 
 def drivers(signals):
-    """Top level's buffer and level shifter for each sequencer output."""
-    return [f"xbuf_{signal}" for signal in signals] + [f"xls_{signal}" for signal in signals]
+    """Top level's level shifter, with its input buffer, for each sequencer output."""
+    return [f"xls_{signal}" for signal in signals]
 
 
 RAMP_SLICE = ("ramp_slice", ("out", "vinit", "ibias", "seq_init", "seq_step", "dvdd", "vdda", "vssa"),
@@ -108,7 +108,7 @@ RAMP_SLICE = ("ramp_slice", ("out", "vinit", "ibias", "seq_init", "seq_step", "d
 BRIDGE_SLICE = ("bridge_slice", ("vinit", "ibias", "seq_init", "seq_step", "seq_pre_up", "seq_pre_dn", "seq_share",
                                  "seq_gear", "seq_vreset", "dvdd", "vdda", "vssa"),
                 drivers(("init", "step", "pre_up", "pre_dn", "share", "gear", "vreset"))
-                + ["xbias", "xcore", "xbridge", "xwire_ramp", "xwire_vinit"])
+                + ["xbias", "xcore", "xbridge", "xwire_ramp", "xwire_vinit", "xwire_fine", "xwire_coarse", "xwire_vctrl"])
 COMPARE_SLICE = ("compare_slice", ("ramp", "out", "vref", "ibias", "seq_strobe", "decision", "dvdd", "vdda", "vssa"),
                  drivers(("strobe",)) + ["xbias", "xbuffer", "xcomparator", "xwire_ramp", "xwire_out", "xwire_vref",
                                          "xwire_decision"])

@@ -231,7 +231,6 @@ def ramp_figure(source, path):
 
 def inl_samples(folder, levels):
     """Buffer output at the end of every track phase inside the ramp, as the inl bench samples it."""
-    from benches.inl import BEFORE_HOLD_S
 
     columns = measure.read_wrdata(required(folder / "period.txt"), ["v(out)", "v(track)", "v(seq_step)"])
     time = columns["time"]
@@ -239,7 +238,7 @@ def inl_samples(folder, levels):
     step_off = measure.rising_edges(time, -columns["v(seq_step)"], -0.5 * levels.dvdd)
     if len(step_on) < 1 or len(step_off) < 1:
         raise MeasurementError(f"{folder / 'period.txt'} holds no ramp phase")
-    holds = measure.rising_edges(time, -columns["v(track)"], -0.5 * levels.vdd) - BEFORE_HOLD_S
+    holds = measure.rising_edges(time, -columns["v(track)"], -0.5 * levels.vdd) - bench.BEFORE_HOLD_S
     holds = holds[(holds > step_on[0] + 1e-6) & (holds < step_off[0])]
     return holds, measure.value_at(time, columns["v(out)"], holds)
 

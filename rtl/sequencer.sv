@@ -77,15 +77,20 @@ module sequencer (
 
     // coarse until the first low decision from period 64, fine by period 72 at the latest
     // the decision is read at the end of the strobe slot, so that period's share is already fine
+    logic coarse_next;
+
+    always_comb begin
+        coarse_next = coarse;
+        if (!armed && warm)
+            coarse_next = 1'b0;
+        else if (compare && coarse && period >= GearEarliest
+                 && (decision || period >= GearLatest))
+            coarse_next = 1'b0;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            coarse <= 1'b1;
-        end else if (!armed && warm) begin
-            coarse <= 1'b0;
-        end else if (compare && coarse && period >= GearEarliest
-                     && (decision || period >= GearLatest)) begin
-            coarse <= 1'b0;
-        end
+        if (!rst_n) coarse <= 1'b1;
+        else        coarse <= coarse_next;
     end
 
     // reversals in fine gear, for the warm ready rule
@@ -102,9 +107,9 @@ module sequencer (
         end
     end
 
-    assign gear = coarse;
-
     // phase outputs, registered so that every edge follows the clock
+    // gear is low in reset, because a reset in the share slot would otherwise raise gear while
+    // share is still falling and join the precharged coarse capacitor to vctrl
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             init   <= 1'b1;
@@ -113,6 +118,7 @@ module sequencer (
             pre_up <= 1'b0;
             pre_dn <= 1'b0;
             share  <= 1'b0;
+            gear   <= 1'b0;
             vreset <= 1'b0;
             ready  <= 1'b0;
         end else begin
@@ -122,6 +128,7 @@ module sequencer (
             pre_up <= compare && decision;
             pre_dn <= compare && !decision;
             share  <= (slot == ShareSlot - 10'd1);
+            gear   <= coarse_next;
             vreset <= !warm_mode && first_period && (slot < StrobeSlot - 10'd1);
             if (warm_mode)
                 ready <= ready || (reversals == WarmReversals && period >= WarmPeriods);

@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from pendant_ramp.bench import describe_commit
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/crossings.toml"
 OUT = ROOT / "build" / "crossings"
@@ -23,11 +25,6 @@ def corners():
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def simulate(label, benches, extra, names, cores):
@@ -56,7 +53,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     names = corners()
     started = datetime.datetime.now(datetime.timezone.utc)
-    revision = commit()
+    revision = describe_commit()
     results = [simulate(label, benches, extra, names, cores) for label, benches, extra in RUNS]
 
     lines = [

@@ -4,7 +4,6 @@ import datetime
 import itertools
 import os
 import re
-import subprocess
 
 import numpy as np
 
@@ -25,15 +24,6 @@ SWEEP_DOC = bench.ROOT / "doc" / "model_sweep.rst"
 COMPARISON = bench.ROOT / "doc" / "calibrate_model.csv"
 
 
-def commit():
-    try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=bench.ROOT, capture_output=True,
-                                text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=bench.ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise MeasurementError(f"cannot read the commit: {error}") from error
-    return result.stdout.strip() + (" with local changes" if dirty else "")
 
 
 def varied(p, current, coarse, offset):
@@ -207,7 +197,7 @@ def write(corner, source, revision, started, cpu, p, rows, comparison):
 
 def model_sweep(corner):
     started = datetime.datetime.now(datetime.timezone.utc)
-    revision = commit()
+    revision = bench.describe_commit()
     source = parameters.core_source(corner)
     before = os.times()
     p = parameters.extract(corner)

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from pendant_ramp.bench import describe_commit
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/switched_load.toml"
 OUT = ROOT / "build" / "switched_load"
@@ -12,11 +14,6 @@ PHASES_NS = [0, 250, 500, 750]
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def read_run(log):
@@ -33,7 +30,7 @@ def read_run(log):
 def main():
     cores = int(sys.argv[1]) if len(sys.argv) > 1 else 4
     started = datetime.datetime.now(datetime.timezone.utc)
-    revision = commit()
+    revision = describe_commit()
     command = ["signoff", "sim", CONFIG, "switched_load", "--corner", "tt", "--samples", "0", "-j", str(cores),
                "--out", str(OUT), "--at", "phase_ns=" + ",".join(str(phase) for phase in PHASES_NS)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
