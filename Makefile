@@ -38,6 +38,8 @@ build/layout/core.gds: layout/core.tcl layout/place.tcl layout/extblock.py
 
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/comparator.gds build/layout/bridge.gds \
+		build/layout/level_shifter.gds doc/blocks_layout.png
 
 sim: rtl layout
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0

@@ -42,7 +42,8 @@ def agreement(corner):
     moves = measure.share_moves(columns["time"], columns["v(xdut.vctrl)"], columns["v(seq_pre_up)"],
                                 columns["v(seq_pre_dn)"], strobes, 0.5 * corner.dvdd, PRECHARGE_AFTER_S,
                                 START_AFTER_S, SETTLED_AFTER_S)
-    predicted = model.warm(p, preset, PERIODS, SEED)
+    # the transient's ramp is silent, so the model's end points carry no ramp noise here
+    predicted = model.warm(dataclasses.replace(p, ramp_noise_sigma=0.0), preset, PERIODS, SEED)
 
     for number, (end, ref, (kind, start, stop)) in enumerate(zip(ends, refs, moves), start=1):
         guess = predicted.end_points[number - 1]

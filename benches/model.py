@@ -61,6 +61,8 @@ def model_bench(corner):
     for line in p.to_text().splitlines():
         print(f"model parameter {line}")
     print(f"model settled vctrl {p.settled_vctrl():.5f} V")
+    print(f"model noise, estimates from .noise: comparator {p.noise_sigma * 1e3:.4f} mV rms at its input, charging"
+          f" current {p.ramp_noise_sigma * 1e3:.4f} mV rms on the end point, independent every period")
 
     print(f"figures below come from the model, with parameters from the block simulations at {corner.name}"
           f" ({source})")

@@ -5,10 +5,36 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 1200
+# space between blocks drawn side by side, in um
+GAP_UM = 10.0
 
 
-def render(gds, png):
+def side_by_side(paths):
+    """One layout with the top cell of each GDS placed left to right, bottoms aligned."""
+    layout = db.Layout()
+    top = layout.create_cell("blocks")
+    x = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(path)
+        if source.top_cell() is None:
+            raise SystemExit(f"{path}: no top cell")
+        layout.dbu = source.dbu
+        cell = layout.create_cell(source.top_cell().name)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP_UM
+    return layout
+
+
+def render(paths, png):
     layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if len(paths) == 1:
+        gds = paths[0]
+    else:
+        gds = png + ".gds"
+        side_by_side(paths).write(gds)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -21,10 +47,12 @@ def render(gds, png):
     box = view.active_cellview().cell.dbbox()
     height = int(WIDTH * box.height() / box.width())
     view.save_image_with_options(png, WIDTH, height, 0, 0, 0, db.DBox(), False)
-    print(f"generated {png} from {gds}")
+    if gds != paths[0]:
+        os.remove(gds)
+    print(f"generated {png} from {', '.join(paths)}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: render.py GDS PNG")
-    render(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: render.py GDS [GDS ...] PNG")
+    render(sys.argv[1:-1], sys.argv[-1])

@@ -34,6 +34,7 @@ class Parameters:
     hold_capacitance: float = quantity("F", "Ch, total capacitance on vctrl")
     comparator_offset: float = quantity("V", "Vos,comp, strobed trip point of out against vref")
     noise_sigma: float = quantity("V", "comparator input noise, rms, an estimate from .noise")
+    ramp_noise_sigma: float = quantity("V", "charging current's noise on the end point, rms, an estimate from .noise")
     fine_up_ratio: float = quantity("1", "r of a fine up share")
     fine_up_charge: float = quantity("C", "q of a fine up share")
     fine_down_ratio: float = quantity("1", "r of a fine down share")
@@ -53,8 +54,9 @@ class Parameters:
         for name in ("period", "init_time", "ramp_time", "ramp_capacitance", "hold_capacitance", "vdd"):
             if not getattr(self, name) > 0:
                 raise MeasurementError(f"parameter {name} must be positive")
-        if self.noise_sigma < 0:
-            raise MeasurementError("parameter noise_sigma must not be negative")
+        for name in ("noise_sigma", "ramp_noise_sigma"):
+            if getattr(self, name) < 0:
+                raise MeasurementError(f"parameter {name} must not be negative")
         if self.init_time + self.ramp_time >= self.period:
             raise MeasurementError("init and ramp do not fit in the period")
         for name in ("fine_up_ratio", "fine_down_ratio", "coarse_up_ratio", "coarse_down_ratio"):
@@ -118,9 +120,9 @@ class Parameters:
 
 @dataclass
 class Trajectory:
-    """One entry per period: vctrl during the ramp, the end point, the decision (low is True) and whether
-    the period's share was coarse. ready is the first period, counted from 0, that starts with ready high
-    after reset, or -1 if none in the record; the warm start's ready rule is not modelled."""
+    """One entry per period: vctrl during the ramp, the end point with its ramp noise, the decision (low is
+    True) and whether the period's share was coarse. ready is the first period, counted from 0, that starts
+    with ready high after reset, or -1 if none in the record; the warm start's ready rule is not modelled."""
     vctrl: np.ndarray
     end_points: np.ndarray
     low: np.ndarray
@@ -166,15 +168,17 @@ def run(p, vctrl, periods, seed, reset):
     """Step the loop period by period; from reset, vreset holds vctrl on vinit through the first strobe."""
     if periods < 1:
         raise MeasurementError("the model needs at least one period")
-    noise = np.random.default_rng(seed).normal(0.0, p.noise_sigma, periods) if p.noise_sigma > 0 \
-        else np.zeros(periods)
+    # comparator draws first, so that a seed gives the same comparator noise with or without the ramp's
+    draws = np.random.default_rng(seed)
+    noise = draws.normal(0.0, p.noise_sigma, periods)
+    ramp_noise = draws.normal(0.0, p.ramp_noise_sigma, periods)
     coarse = reset
     record = Trajectory(np.empty(periods), np.empty(periods), np.empty(periods, dtype=bool),
                         np.empty(periods, dtype=bool), -1)
     for period in range(periods):
         if reset and period == 0:
             vctrl = p.vinit
-        end = end_point(p, vctrl)
+        end = end_point(p, vctrl) + ramp_noise[period]
         low = decides_low(p, end, noise[period])
         if reset:
             coarse = stays_coarse(coarse, period, low)

@@ -48,6 +48,23 @@ INTEGRATION_SWING_V = 0.7
 NOISE_FROM_HZ = 10
 NOISE_TO_HZ = 10e9
 
+# charging current noise over the ramp, the ramp node held at mid-ramp
+RAMP_NOISE_LEVEL = 0.75
+RAMP_NOISE_FROM_HZ = 1
+RAMP_NOISE_TO_HZ = 1e9
+RAMP_NOISE_POINTS = 30
+# the window's ripples are integrated exactly up to this many times 1/T and by their average above
+RAMP_RIPPLES = 64
+# interpolation steps in ln f, fine enough for ten points a ripple at the highest exact one
+RAMP_STEPS_PER_NEPER = 1024
+# the spectrum must reach this far below and above 1/T
+RAMP_SPECTRUM_BELOW = 0.01
+RAMP_SPECTRUM_ABOVE = 1e4
+CHARGING_CURRENT_A = (10e-9, 1e-6)
+# against the shot noise of the charging current, sqrt(q I T)/Cr
+SHOT_NOISE_RANGE = (0.1, 30)
+ELEMENTARY_CHARGE = 1.602176634e-19
+
 
 def logical_lines(path):
     """Lines of a SPICE file with continuations joined and comments dropped."""
@@ -574,6 +591,107 @@ def comparator_noise(corner):
     return math.hypot(preamp, pair), preamp, pair
 
 
+# charging current noise, an estimate from .noise
+
+def ramp_noise_deck(corner, vctrl):
+    lines = head("charging current noise estimate", corner)
+    lines += ["* step on, init off, the ramp held at mid-ramp: noise of the mirror's output current",
+              "iref vdda ibias 1u",
+              "xbias ibias ib_conv ib_mirror ib_comp ib_buf vdda 0 bias",
+              "* vctrl is the noise input, which ngspice refuses without an ac value",
+              f"vctrl vctrl 0 dc {vctrl:.6f} ac 1",
+              f"vinit vinit 0 {bench.VINIT}",
+              f"vramp ramp 0 dc {RAMP_NOISE_LEVEL} ac 0",
+              "hsense sense 0 vramp 1",
+              "xcore vctrl fine coarse ramp vinit 0 vdda 0 ib_conv ib_mirror vdda 0 core",
+              "",
+              "* the bridge nodes have no other dc path",
+              "rfine fine 0 1g",
+              "rcoarse coarse 0 1g",
+              "",
+              "* no option klu: ngspice refuses .noise with it and writes no spectrum",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=12",
+              "op",
+              "let current = i(vramp)",
+              "echo charging_current = $&current",
+              f"noise v(sense) vctrl dec {RAMP_NOISE_POINTS} {RAMP_NOISE_FROM_HZ:g} {RAMP_NOISE_TO_HZ:g}",
+              "setplot noise1",
+              "wrdata ramp_noise.txt onoise_spectrum",
+              ".endc", ".end"]
+    return Deck("ramp_noise", "\n".join(lines) + "\n")
+
+
+def read_spectrum(path):
+    """Frequency and one-sided density in A^2/Hz; ngspice writes the root of the density, in V/rtHz over 1 ohm."""
+    columns = measure.read_wrdata(path, ["onoise_spectrum"])
+    frequency = columns["time"]
+    density = columns["onoise_spectrum"] ** 2
+    if frequency.size < 2 or not np.all(frequency > 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"{path}: the frequencies are not positive and rising")
+    if not np.all(columns["onoise_spectrum"] > 0):
+        raise MeasurementError(f"{path}: the noise density is not positive")
+    return frequency, density
+
+
+def end_point_variance(frequency, density, ramp_time, capacitance):
+    """Variance of the charge integrated over the ramp, in V^2 on the capacitance.
+
+    The charge's transfer is sin(pi f T)/(pi f); the density is interpolated in log-log onto a grid that
+    follows its ripples up to RAMP_RIPPLES/T, and above that the ripples are replaced by their average
+    1/(2 pi^2 f^2).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 2 or not ramp_time > 0 or not capacitance > 0:
+        raise MeasurementError("the noise integral needs a spectrum, a ramp time and a capacitance")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(density)) or not np.all(frequency > 0) \
+            or not np.all(density > 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the noise spectrum is not positive and finite on rising frequencies")
+    if frequency[0] > RAMP_SPECTRUM_BELOW / ramp_time or frequency[-1] < RAMP_SPECTRUM_ABOVE / ramp_time:
+        raise MeasurementError(f"the noise spectrum from {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not cover"
+                               f" the ramp of {ramp_time * 1e6:.3g} us")
+
+    log_frequency = np.log(frequency)
+    steps = max(2, int(math.ceil((log_frequency[-1] - log_frequency[0]) * RAMP_STEPS_PER_NEPER)) + 1)
+    grid = np.linspace(log_frequency[0], log_frequency[-1], steps)
+    f = np.exp(grid)
+    s = np.exp(np.interp(grid, log_frequency, np.log(density)))
+    window = np.where(f * ramp_time <= RAMP_RIPPLES, (ramp_time * np.sinc(f * ramp_time)) ** 2,
+                      1 / (2 * math.pi ** 2 * f * f))
+    integrand = s * window * f
+    integral = float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid)))
+    return integral / capacitance ** 2
+
+
+def ramp_noise(corner, vctrl, ramp_capacitance, ramp_time):
+    """End-point noise from the charging current over one ramp, rms."""
+    spectrum = corner.folder / "ramp_noise.txt"
+    # a spectrum left by an earlier run must not stand in for a run that wrote none
+    spectrum.unlink(missing_ok=True)
+    bench.run(corner, ramp_noise_deck(corner, vctrl))
+    current = echoed(corner.folder / "ramp_noise.log", ["charging_current"])["charging_current"]
+    if not CHARGING_CURRENT_A[0] < current < CHARGING_CURRENT_A[1]:
+        raise MeasurementError(f"implausible charging current {current * 1e9:.3g} nA in the noise deck")
+    frequency, density = read_spectrum(spectrum)
+    sigma = math.sqrt(end_point_variance(frequency, density, ramp_time, ramp_capacitance))
+    shot = math.sqrt(ELEMENTARY_CHARGE * current * ramp_time) / ramp_capacitance
+    floor = density.min()
+    floor_sigma = math.sqrt(floor * ramp_time / 2) / ramp_capacitance
+    print(f"ramp noise estimate: charging current {sigma * 1e3:.4f} mV rms on the end point, from .noise of the"
+          f" mirror's output current over {ramp_time * 1e6:.1f} us, Cr {ramp_capacitance * 1e12:.2f} pF")
+    print(f"ramp noise estimate: {current * 1e9:.1f} nA with the ramp at {RAMP_NOISE_LEVEL:g} V, floor"
+          f" {math.sqrt(floor) * 1e15:.1f} fA/rtHz against {math.sqrt(2 * ELEMENTARY_CHARGE * current) * 1e15:.1f}"
+          f" fA/rtHz of shot noise, {floor_sigma * 1e3:.4f} mV rms from the floor alone and"
+          f" {shot * 1e3:.4f} mV rms from shot noise")
+    if not math.isfinite(sigma) or not SHOT_NOISE_RANGE[0] * shot < sigma < SHOT_NOISE_RANGE[1] * shot:
+        raise MeasurementError(f"implausible end-point noise {sigma * 1e3:.4g} mV rms against"
+                               f" {shot * 1e3:.4g} mV rms of shot noise")
+    return sigma
+
+
 def core_source(corner):
     """Which core the sign-off netlist holds."""
     try:
@@ -605,13 +723,14 @@ def extract(corner):
     leaks = bridge_hold(corner, settled)
     offset = comparator_offset(corner)
     noise, _, _ = comparator_noise(corner)
+    ramp_noise_sigma = ramp_noise(corner, settled, ramp_capacitance, ramp_time)
 
     values = dict(
         vdd=corner.vdd, vinit=bench.VINIT, vref=bench.VREF, period=bench.PERIOD_S, init_time=INIT_CLOCKS * CLOCK_S,
         ramp_time=ramp_time, slope=slope, zero=zero, curvature=curvature, buffer_offset=float(offsets[1]),
         output_conductance=conductance, ramp_capacitance=ramp_capacitance, hold_capacitance=hold_capacitance,
-        comparator_offset=offset, noise_sigma=noise, leak_up_current=leaks["up"] * hold_capacitance,
-        leak_down_current=leaks["down"] * hold_capacitance)
+        comparator_offset=offset, noise_sigma=noise, ramp_noise_sigma=ramp_noise_sigma,
+        leak_up_current=leaks["up"] * hold_capacitance, leak_down_current=leaks["down"] * hold_capacitance)
     for kind, (ratio, step) in shares.items():
         values[f"{kind}_ratio"] = ratio
         values[f"{kind}_charge"] = step * hold_capacitance

@@ -10,7 +10,7 @@ from pendant_ramp.measure import MeasurementError
 BASE = dict(
     vdd=3.3, vinit=0.25, vref=1.25, period=99.94e-6, init_time=0.76e-6, ramp_time=97.28e-6,
     slope=1.35, zero=0.0, curvature=0.0, buffer_offset=0.0, output_conductance=0.0, ramp_capacitance=10e-12,
-    hold_capacitance=20e-12, comparator_offset=0.0, noise_sigma=0.0,
+    hold_capacitance=20e-12, comparator_offset=0.0, noise_sigma=0.0, ramp_noise_sigma=0.0,
     fine_up_ratio=600e-6, fine_up_charge=0.0, fine_down_ratio=500e-6, fine_down_charge=0.0,
     coarse_up_ratio=18e-3, coarse_up_charge=0.0, coarse_down_ratio=15e-3, coarse_down_charge=0.0,
     leak_up_current=0.0, leak_down_current=0.0)
@@ -126,10 +126,34 @@ def test_current_error_scales_the_span():
 
 
 def test_noise_is_seeded():
-    p = loop(noise_sigma=1e-3)
+    p = loop(noise_sigma=1e-3, ramp_noise_sigma=2e-4)
     first = model.warm(p, 0.74, 50, seed=3)
     second = model.warm(p, 0.74, 50, seed=3)
-    assert np.array_equal(first.low, second.low)
+    for name in ("vctrl", "end_points", "low", "coarse"):
+        assert np.array_equal(getattr(first, name), getattr(second, name))
+
+
+def test_comparator_noise_keeps_its_sequence():
+    p = loop(noise_sigma=1e-3, ramp_noise_sigma=2e-4)
+    record = model.warm(p, p.settled_vctrl(), 50, seed=3)
+    noise = np.random.default_rng(3).normal(0.0, 1e-3, 50)
+    assert np.array_equal(record.low, record.end_points + noise < p.vref)
+    assert 5 < np.count_nonzero(record.low) < 45
+
+
+def test_ramp_noise_scatters_the_end_points():
+    p = loop(ramp_noise_sigma=1e-3)
+    record = model.warm(p, p.settled_vctrl(), 4000, seed=5)
+    scatter = record.end_points - model.end_point(p, record.vctrl)
+    assert np.std(scatter) == pytest.approx(1e-3, rel=0.05)
+    assert abs(np.mean(scatter)) < 1e-4
+    assert np.array_equal(record.low, record.end_points < p.vref)
+
+
+def test_without_ramp_noise_the_end_points_are_exact():
+    p = loop(noise_sigma=1e-3)
+    record = model.warm(p, 0.74, 50, seed=3)
+    assert np.array_equal(record.end_points, model.end_point(p, record.vctrl))
 
 
 # histogram dnl
@@ -175,7 +199,7 @@ def test_dnl_garbled_input_fails():
 # parameter text
 
 def test_parameter_text_round_trip():
-    p = loop(zero=0.0123456, noise_sigma=2.5e-4)
+    p = loop(zero=0.0123456, noise_sigma=2.5e-4, ramp_noise_sigma=1.3e-4)
     assert model.Parameters.from_text(p.to_text()) == p
 
 
@@ -195,9 +219,11 @@ def test_garbled_parameters_fail(edit):
         model.Parameters.from_text(edit(loop().to_text()))
 
 
-def test_parameter_out_of_range_fails():
+@pytest.mark.parametrize("change", [dict(hold_capacitance=0.0), dict(noise_sigma=-1e-6),
+                                    dict(ramp_noise_sigma=-1e-6)])
+def test_parameter_out_of_range_fails(change):
     with pytest.raises(MeasurementError):
-        dataclasses.replace(loop(), hold_capacitance=0.0)
+        dataclasses.replace(loop(), **change)
 
 
 # extraction from probe results
@@ -246,6 +272,128 @@ def test_echoed_missing_or_garbled_fails(tmp_path, text):
     log.write_text(text)
     with pytest.raises(MeasurementError):
         parameters.echoed(log, ["preamp_gain"])
+
+
+# charging current noise over the ramp
+
+RAMP_TIME = 97.28e-6
+CR = 10e-12
+SHOT = 2 * 1.602176634e-19 * 103e-9
+SPECTRUM = np.logspace(0, 9, 271)
+
+
+def test_ramp_noise_of_a_white_spectrum():
+    variance = parameters.end_point_variance(SPECTRUM, np.full(SPECTRUM.size, SHOT), RAMP_TIME, CR)
+    assert variance == pytest.approx(SHOT * RAMP_TIME / (2 * CR ** 2), rel=0.01)
+    assert math.sqrt(variance) == pytest.approx(math.sqrt(1.602176634e-19 * 103e-9 * RAMP_TIME) / CR, rel=0.01)
+
+
+def test_ramp_noise_of_a_rising_spectrum():
+    # above a few times 1/T the window averages to 1/(2 pi^2 f^2), so a density in f^2 integrates to a line
+    density = SHOT * (SPECTRUM / 1e6) ** 2
+    variance = parameters.end_point_variance(SPECTRUM, density, RAMP_TIME, CR)
+    assert variance == pytest.approx(SHOT / 1e12 * (SPECTRUM[-1] - SPECTRUM[0]) / (2 * math.pi ** 2 * CR ** 2),
+                                     rel=0.01)
+
+
+def flicker_reference(corner, low):
+    """The 1/f part by a dense sum in x = pi f T, with the window's average beyond the last point."""
+    x = np.geomspace(math.pi * low * RAMP_TIME, 1e5, 2_000_000)
+    integrand = np.sin(x) ** 2 / x ** 3
+    integral = np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(x)) + 1 / (4 * x[-1] ** 2)
+    return SHOT * corner * RAMP_TIME ** 2 * integral / CR ** 2
+
+
+def test_ramp_noise_of_a_flicker_spectrum():
+    corner = 2e3
+    white = SHOT * RAMP_TIME / (2 * CR ** 2)
+    variance = parameters.end_point_variance(SPECTRUM, SHOT * (1 + corner / SPECTRUM), RAMP_TIME, CR)
+    assert math.isfinite(variance) and variance > 1.5 * white
+    assert variance == pytest.approx(white + flicker_reference(corner, SPECTRUM[0]), rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (SPECTRUM, np.full(SPECTRUM.size, -SHOT)),
+    (SPECTRUM, np.where(SPECTRUM > 1e3, SHOT, np.nan)),
+    (SPECTRUM[::-1], np.full(SPECTRUM.size, SHOT)),
+    (SPECTRUM[70:], np.full(SPECTRUM.size - 70, SHOT)),
+    (SPECTRUM[:200], np.full(200, SHOT)),
+    (SPECTRUM, np.full(SPECTRUM.size - 1, SHOT)),
+])
+def test_ramp_noise_bad_spectrum_fails(frequency, density):
+    with pytest.raises(MeasurementError):
+        parameters.end_point_variance(frequency, density, RAMP_TIME, CR)
+
+
+def write_spectrum(path, amplitude):
+    rows = "".join(f" {f:.12e}  {a:.12e}\n" for f, a in zip(SPECTRUM, amplitude))
+    path.write_text(" frequency  onoise_spectrum\n" + rows)
+
+
+def test_spectrum_file_is_the_root_of_the_density(tmp_path):
+    path = tmp_path / "ramp_noise.txt"
+    write_spectrum(path, np.full(SPECTRUM.size, math.sqrt(SHOT)))
+    frequency, density = parameters.read_spectrum(path)
+    assert frequency == pytest.approx(SPECTRUM, rel=1e-11)
+    assert density == pytest.approx(np.full(SPECTRUM.size, SHOT), rel=1e-9)
+
+
+@pytest.mark.parametrize("content", [
+    None,
+    "",
+    " frequency  onoise_spectrum\n 1.0  1e-13\n 10.0  garbled\n",
+    " frequency  onoise_spectrum\n 1.0  1e-13\n 10.0\n",
+    " frequency  inoise_spectrum\n 1.0  1e-13\n 10.0  1e-13\n",
+    " frequency  onoise_spectrum\n 1.0  1e-13\n 10.0  0\n",
+    " frequency  onoise_spectrum\n 0.0  1e-13\n 10.0  1e-13\n",
+])
+def test_missing_or_garbled_spectrum_file_fails(tmp_path, content):
+    path = tmp_path / "ramp_noise.txt"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(MeasurementError):
+        parameters.read_spectrum(path)
+
+
+def noise_corner(tmp_path):
+    return parameters.bench.Corner("tt", 3.3, 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def fake_run(current, amplitude):
+    def run(corner, deck):
+        (corner.folder / f"{deck.name}.log").write_text(f"charging_current = {current:.6e}\n")
+        if amplitude is not None:
+            write_spectrum(corner.folder / "ramp_noise.txt", amplitude)
+        return corner.folder / f"{deck.name}.txt"
+    return run
+
+
+def test_ramp_noise_from_a_white_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(parameters.bench, "run", fake_run(103e-9, np.full(SPECTRUM.size, math.sqrt(SHOT))))
+    sigma = parameters.ramp_noise(noise_corner(tmp_path), 0.74, CR, RAMP_TIME)
+    assert sigma == pytest.approx(math.sqrt(SHOT * RAMP_TIME / 2) / CR, rel=0.01)
+
+
+@pytest.mark.parametrize("current, amplitude", [
+    (103e-9, None),
+    (103e-9, np.full(SPECTRUM.size, 1e3 * math.sqrt(SHOT))),
+    (103e-9, np.full(SPECTRUM.size, SHOT)),
+    (-103e-9, np.full(SPECTRUM.size, math.sqrt(SHOT))),
+])
+def test_ramp_noise_implausible_run_fails(tmp_path, monkeypatch, current, amplitude):
+    # a spectrum from an earlier run is in the folder and must not be read
+    write_spectrum(tmp_path / "ramp_noise.txt", np.full(SPECTRUM.size, math.sqrt(SHOT)))
+    monkeypatch.setattr(parameters.bench, "run", fake_run(current, amplitude))
+    with pytest.raises(MeasurementError):
+        parameters.ramp_noise(noise_corner(tmp_path), 0.74, CR, RAMP_TIME)
+
+
+def test_ramp_noise_deck_leaves_klu_out(tmp_path):
+    text = parameters.ramp_noise_deck(noise_corner(tmp_path), 0.74).deck(None)
+    lines = [line.lower() for line in text.splitlines() if not line.startswith("*")]
+    assert not any("klu" in line for line in lines)
+    assert "noise v(sense) vctrl dec 30 1 1e+09" in lines
+    assert "hsense sense 0 vramp 1" in lines
 
 
 # the bridge is taken from the top level as wired there
