@@ -55,17 +55,30 @@ model-sweep: rtl layout
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations are short and run side by side, then the whole circuit's.
+BLOCK_CONFIGS := $(filter-out signoff/pendant_ramp.toml,$(CONFIGS))
+TOP_CONFIGS := $(filter signoff/pendant_ramp.toml,$(CONFIGS))
+
 signoff: rtl layout
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		/usr/bin/time -f "%e %U %S" -o build/$$name.time signoff run $$config | tee build/$$name.signoff.log; \
-		status=$${PIPESTATUS[0]}; \
+	@run() { \
+		name=$$(basename $$1 .toml); \
+		/usr/bin/time -f "%e %U %S" -o build/$$name.time signoff run $$1 > build/$$name.signoff.log 2>&1; \
+		echo $$? > build/$$name.status; \
+	}; \
+	report() { \
+		name=$$(basename $$1 .toml); \
+		cat build/$$name.signoff.log; \
 		read wall user system < <(tail -n 1 build/$$name.time); \
-		awk -v c=$$config -v w=$$wall -v u=$$user -v s=$$system \
+		awk -v c=$$1 -v w=$$wall -v u=$$user -v s=$$system \
 			'BEGIN { printf "%s: wall time %.0f s, CPU time %.1f min\n", c, w, (u + s) / 60 }'; \
-		[ $$status -eq 0 ] || exit $$status; \
-	 done; \
+		[ "$$(cat build/$$name.status)" = 0 ]; \
+	}; \
+	for config in $(BLOCK_CONFIGS); do run $$config & done; wait; \
+	failed=0; \
+	for config in $(BLOCK_CONFIGS); do report $$config || failed=1; done; \
+	[ $$failed -eq 0 ] || exit 1; \
+	for config in $(TOP_CONFIGS); do run $$config; report $$config || exit 1; done; \
 	for config in $(CONFIGS); do tail -n 1 build/$$(basename $$config .toml).time; done | \
 		awk '{ total += $$2 + $$3 } END { printf "sign-off CPU time of every configuration: %.1f min\n", total / 60 }'; \
 	[ -f signoff/pending ] || { echo "signoff/pending is missing"; exit 1; }; \

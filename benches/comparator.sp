@@ -13,15 +13,20 @@ comparator trip point, delay and supply current
 vdvdd dvdd 0 {dvdd}
 vvdda vdda 0 {vdd}
 vvssa vssa 0 0
-iib ib 0 1u
+* bias current from the top level's bias block
+iref vdda ibias 1u
+xbias ibias ib_conv ib_mirror ib ib_buf vdda vssa bias
 
 * slow ramp through the reference
 vinn inn 0 {vref_level}
 vinp inp 0 pwl(0 {vref_level + sweep_start} {sweep_time} {vref_level + sweep_start + sweep_span})
 
-* strobe as from a level shifter
-vstrobe strobe_drive 0 pulse(0 {vdd} {strobe_delay} 2n 2n 186n {strobe_period})
-rstrobe strobe_drive strobe 2k
+* strobe from the sequencer through the top level's level shifter, whose edge sets the
+* dynamic part of the offset
+vstrobe strobe_drive 0 pulse(0 {dvdd} {strobe_delay} 20n 20n 170n {strobe_period})
+rstrobe strobe_drive strobe_logic 2k
+cstrobe strobe_logic vssa 50f
+xshift strobe_logic strobe strobeb dvdd vdda vssa level_shifter
 
 xdut inp inn strobe decision ib dvdd vdda vssa comparator
 

@@ -16,20 +16,24 @@ vdvdd dvdd 0 {dvdd}
 vvdda vdda 0 {vdd}
 vvssa vssa 0 0
 
-* strobe as from a level shifter, one resistor per comparator
-vstrobe strobe_drive 0 pulse(0 {vdd} {strobe_delay} 2n 2n 186n {strobe_period})
+* strobe from the sequencer, one level shifter per comparator as in the top level
+vstrobe strobe_drive 0 pulse(0 {dvdd} {strobe_delay} 20n 20n 170n {strobe_period})
 
 * ideal inputs
-iib_static ib_static 0 1u
+iref_static vdda ibias_static 1u
+xbias_static ibias_static ib_conv_static ib_mirror_static ib_static ib_buf_static vdda vssa bias
 vinn_static inn_static 0 {vref_level}
 vinp_static inp_static 0 pwl(0 {vref_level + static_start} {sweep_time} {vref_level + static_start + sweep_span})
-rstrobe_static strobe_drive strobe_static 2k
+rstrobe_static strobe_drive strobe_logic_static 2k
+cstrobe_static strobe_logic_static vssa 50f
+xshift_static strobe_logic_static strobe_static strobeb_static dvdd vdda vssa level_shifter
 xstatic inp_static inn_static strobe_static decision_static ib_static dvdd vdda vssa comparator
 xlogic_static logic_static decision_static dvdd vssa sg13g2_buf_1
 cwire_static decision_static vssa 5f
 
 * buffer output on inp, vref through its source resistance on inn
-iib_buffer ib_buffer 0 1u
+iref_loaded vdda ibias_loaded 1u
+xbias_loaded ibias_loaded ib_conv_loaded ib_mirror_loaded ib_loaded ib_buffer vdda vssa bias
 vramp ramp_drive 0 pwl(0 {vref_level + loaded_start} {sweep_time} {vref_level + loaded_start + sweep_span})
 rramp ramp_drive ramp 1k
 xbuffer ramp inp_loaded ib_buffer vdda vssa buffer
@@ -38,8 +42,9 @@ xwire_out inp_loaded vssa cparasitic c=40f
 vvref vref 0 {vref_level}
 rvref vref inn_loaded 5k
 xwire_vref inn_loaded vssa cparasitic c=30f
-iib_loaded ib_loaded 0 1u
-rstrobe_loaded strobe_drive strobe_loaded 2k
+rstrobe_loaded strobe_drive strobe_logic_loaded 2k
+cstrobe_loaded strobe_logic_loaded vssa 50f
+xshift_loaded strobe_logic_loaded strobe_loaded strobeb_loaded dvdd vdda vssa level_shifter
 xloaded inp_loaded inn_loaded strobe_loaded decision_loaded ib_loaded dvdd vdda vssa comparator
 xlogic_loaded logic_loaded decision_loaded dvdd vssa sg13g2_buf_1
 cwire_loaded decision_loaded vssa 5f

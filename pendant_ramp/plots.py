@@ -548,10 +548,16 @@ def generate(build, doc, source_text=None):
             f" {model_bench.ADC_LOW:.2f} to {model_bench.ADC_HIGH:.2f} V, end codes left out, {dnl['dnl_lsb']:.3f}"
             " LSB at worst, with the stretch limit dashed. " + found["model"].caption() + ".")],
         "layout": [datasheet.GENERATED, "",
-                   f"The drawn core covers {datasheet.core_area(build):,.0f} um2 (core.area_um2 of"
-                   f" {runs['core']}).", "",
+                   *datasheet.list_table(
+                       ["Block", "Area (um2)", "Layout script", "Run"],
+                       [[name, f"{datasheet.cell_area(build, name):,.0f}", f"layout/{name}.tcl",
+                         f"{name}.area_um2 of {runs[name]}"] for name in datasheet.DRAWN], [14, 12, 22, 52]),
+                   "",
                    *figure_block("core_layout.png", "The core's layout, drawn by layout/core.tcl and rendered by"
-                                                    " layout/render.py from the GDS that make layout builds.")],
+                                                    " layout/render.py from the GDS that make layout builds."),
+                   "",
+                   *figure_block("blocks_layout.png", "The comparator, the bridge and one level shifter tile, left to"
+                                                      " right at one scale, rendered by layout/render.py.")],
     }
     text = datasheet.replace_sections(sheet.read_text(), sections)
     datasheet.check_figures(text, doc)

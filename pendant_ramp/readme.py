@@ -9,11 +9,19 @@ START = "<!-- results: written by python3 -m pendant_ramp.readme, do not edit by
 END = "<!-- end of results -->"
 
 CONFIGURATIONS = [
-    ("pendant_ramp", "The whole circuit, with the core simulated as its capacitance-only extraction and "
-                     "the other blocks as schematics with their estimated wire loads. signoff marks these "
-                     "figures as met on the schematic because those other blocks have no layout."),
+    ("pendant_ramp", "The whole circuit, with the core, comparator, bridge and level shifters simulated as their "
+                     "capacitance-only extractions and the buffer and bias as schematics with their estimated "
+                     "wire loads. signoff marks these figures as met on the schematic because the buffer and "
+                     "the bias have no layout."),
     ("core", "The drawn core alone, after DRC and LVS, with its ramp's INL simulated on the extraction and "
              "the project's own layout-rule measurement on its GDS."),
+    ("comparator", "The drawn comparator alone, after DRC and LVS, with its static trip point simulated on the "
+                   "extraction, its strobe from the extracted level shifter and its current from the bias "
+                   "block's schematic."),
+    ("bridge", "The drawn bridge alone, after DRC and LVS, with its fine ratio simulated on the extraction, "
+               "the core's extracted loads and the top level's estimate of the runs between the blocks."),
+    ("level_shifter", "The drawn level shifter alone, after DRC and LVS, with its delay simulated on the "
+                      "extraction into the extracted bridge and the core's init switch."),
 ]
 
 
@@ -28,7 +36,7 @@ def table_of(name):
 def section(source=None):
     lines = [START]
     if source:
-        lines += ["", f"Both tables come from {source}."]
+        lines += ["", f"Every table comes from {source}."]
     for name, about in CONFIGURATIONS:
         table, stamp = table_of(name)
         lines += [

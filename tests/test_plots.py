@@ -548,3 +548,23 @@ def test_commit_ignores_changes_in_the_doc_folder(tmp_path):
     assert "local changes" not in plots.checkout_commit(build, tmp_path / "doc")
     (tmp_path / "Makefile").write_text("b\n")
     assert plots.checkout_commit(build, tmp_path / "doc").endswith("with local changes")
+
+
+def test_cell_area_reads_its_own_run(tmp_path):
+    (tmp_path / "bridge").mkdir()
+    (tmp_path / "bridge" / "report.json").write_text('{"figures": {"bridge.area_um2": 177.81, "core.area_um2": 1}}')
+    assert datasheet.cell_area(tmp_path, "bridge") == pytest.approx(177.81)
+
+
+@pytest.mark.parametrize("text", ['{"figures": {"core.area_um2": 1}}', '{"figures": {"bridge.area_um2": "wide"}}',
+                                  "not json"])
+def test_cell_area_without_its_figure_fails(tmp_path, text):
+    (tmp_path / "bridge").mkdir()
+    (tmp_path / "bridge" / "report.json").write_text(text)
+    with pytest.raises(MeasurementError):
+        datasheet.cell_area(tmp_path, "bridge")
+
+
+def test_cell_area_of_a_run_not_made_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        datasheet.cell_area(tmp_path, "comparator")
