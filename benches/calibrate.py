@@ -15,19 +15,6 @@ SUMMARY = bench.ROOT / "doc" / "calibrate.md"
 
 
 
-def core_netlist(corner):
-    """Which core the run simulated, as the sign-off netlist labels it."""
-    try:
-        text = corner.netlist.read_text()
-    except OSError as error:
-        raise measure.MeasurementError(f"cannot read {corner.netlist}: {error}") from error
-    if "* core, extracted by Magic" in text:
-        return "the core's capacitance-only extraction"
-    if ".subckt core " in text:
-        return "the schematic core"
-    raise measure.MeasurementError(f"{corner.netlist} holds no core")
-
-
 def calibrate(corner):
     started = datetime.datetime.now(datetime.timezone.utc)
     revision = bench.describe_commit()
@@ -66,7 +53,7 @@ def report(corner, path, started, revision):
         "",
         f"This file and calibrate.csv are written by `make calibrate` (benches/calibrate.py). The run of"
         f" {started:%Y-%m-%d %H:%M} UTC simulated the whole circuit at the {corner.name} corner"
-        f" ({corner.vdd} V, dvdd {corner.dvdd} V) on {core_netlist(corner)}, at commit {revision}, from reset"
+        f" ({corner.vdd} V, dvdd {corner.dvdd} V) on {bench.netlist_source(corner.netlist)}, at commit {revision}, from reset"
         f" with Ch preset to vdda, for {PERIODS} periods with the sequencer in Icarus Verilog.",
         "",
         "| result | value |",

@@ -13,9 +13,10 @@ comparator trip point, delay and supply current
 vdvdd dvdd 0 {dvdd}
 vvdda vdda 0 {vdd}
 vvssa vssa 0 0
-* bias current from the top level's bias block
-iref vdda ibias 1u
-xbias ibias ib_conv ib_mirror ib ib_buf vdda vssa bias
+* bias current as the bias block's copy gives it, with that block's wire to the comparator
+* The bias block has no layout, and the drawn comparator's row is judged on extractions alone.
+iib ib 0 1u
+xwire_ib ib vssa cparasitic c=15f
 
 * slow ramp through the reference
 vinn inn 0 {vref_level}
@@ -23,7 +24,13 @@ vinp inp 0 pwl(0 {vref_level + sweep_start} {sweep_time} {vref_level + sweep_sta
 
 * strobe from the sequencer through the top level's level shifter, whose edge sets the
 * dynamic part of the offset
-vstrobe strobe_drive 0 pulse(0 {dvdd} {strobe_delay} 20n 20n 170n {strobe_period})
+* The sequencer's output comes through an XSPICE bridge pair, as in the whole circuit, because an
+* analog pulse edge at a logic input stalled the solver where a bridge edge does not.
+vstrobe strobe_timing 0 pulse(0 {dvdd} {strobe_delay} 1n 1n 188n {strobe_period})
+astrobe_logic [strobe_timing] [strobe_digital] to_logic
+astrobe_drive [strobe_digital] [strobe_drive] to_analog
+.model to_logic adc_bridge in_low={0.35*dvdd} in_high={0.65*dvdd}
+.model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef=0 t_rise=20n t_fall=20n
 rstrobe strobe_drive strobe_logic 2k
 cstrobe strobe_logic vssa 50f
 xshift strobe_logic strobe strobeb dvdd vdda vssa level_shifter
@@ -46,7 +53,7 @@ alterparam sweep_start=-10m
 alterparam sweep_span=20m
 alterparam strobe_count=40
 reset
-tran 5n 81u
+tran 5n 81u 0 100n
 let decision_half = v(dvdd)[0]/2
 let strobe_half = v(vdda)[0]/2
 let t_flip = -1
@@ -69,7 +76,7 @@ alterparam sweep_start=$&fine_start
 alterparam sweep_span=1.5m
 alterparam strobe_count=60
 reset
-tran 5n 121u
+tran 5n 121u 0 100n
 let decision_half = v(dvdd)[0]/2
 let strobe_half = v(vdda)[0]/2
 let t_flip = -1

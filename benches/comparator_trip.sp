@@ -17,11 +17,19 @@ vvdda vdda 0 {vdd}
 vvssa vssa 0 0
 
 * strobe from the sequencer, one level shifter per comparator as in the top level
-vstrobe strobe_drive 0 pulse(0 {dvdd} {strobe_delay} 20n 20n 170n {strobe_period})
+* The sequencer's output comes through an XSPICE bridge pair, as in the whole circuit, because an
+* analog pulse edge at a logic input stalled the solver where a bridge edge does not.
+vstrobe strobe_timing 0 pulse(0 {dvdd} {strobe_delay} 1n 1n 188n {strobe_period})
+astrobe_logic [strobe_timing] [strobe_digital] to_logic
+astrobe_drive [strobe_digital] [strobe_drive] to_analog
+.model to_logic adc_bridge in_low={0.35*dvdd} in_high={0.65*dvdd}
+.model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef=0 t_rise=20n t_fall=20n
 
 * ideal inputs
+* Bias copies that feed other blocks in the top level end on vdda, because a floating copy stalls the
+* solver.
 iref_static vdda ibias_static 1u
-xbias_static ibias_static ib_conv_static ib_mirror_static ib_static ib_buf_static vdda vssa bias
+xbias_static ibias_static vdda vdda ib_static vdda vdda vssa bias
 vinn_static inn_static 0 {vref_level}
 vinp_static inp_static 0 pwl(0 {vref_level + static_start} {sweep_time} {vref_level + static_start + sweep_span})
 rstrobe_static strobe_drive strobe_logic_static 2k
@@ -33,7 +41,7 @@ cwire_static decision_static vssa 5f
 
 * buffer output on inp, vref through its source resistance on inn
 iref_loaded vdda ibias_loaded 1u
-xbias_loaded ibias_loaded ib_conv_loaded ib_mirror_loaded ib_loaded ib_buffer vdda vssa bias
+xbias_loaded ibias_loaded vdda vdda ib_loaded ib_buffer vdda vssa bias
 vramp ramp_drive 0 pwl(0 {vref_level + loaded_start} {sweep_time} {vref_level + loaded_start + sweep_span})
 rramp ramp_drive ramp 1k
 xbuffer ramp inp_loaded ib_buffer vdda vssa buffer

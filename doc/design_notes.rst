@@ -126,7 +126,20 @@ StrongARM pair
 
 Bias node at the strobe edge
    The comparator_trip bench stopped at slow with "timestep too small" on the comparator's bias node at
-   a strobe edge. A 5 fF wire load on ``ib`` inside the comparator fixed it.
+   a strobe edge. A 5 fF wire load on ``ib`` inside the comparator fixed it. Once the comparator was
+   drawn, the wire loads left its schematic, and the bare schematic stopped again at ``ib``. Only the
+   extraction is simulated now, where the node carries its drawn wiring.
+
+Strobe of the comparator benches
+   Strobed through the level shifter from an analog pulse, the comparator benches stopped with
+   "timestep too small" at a strobe edge, at ``ib``, ``ibias`` or ``ibias_static`` and at a different
+   strobe with every small change to the deck, with the bias block or an ideal source on ``ib``, with or
+   without the step limit and with the global shunt. This is the stall that the whole circuit's trip
+   sweep showed before its strobe came through a bridge (Runs that stall). The benches now take the
+   strobe from an adc_bridge and dac_bridge pair with 20 ns edges, as the whole circuit takes it from the
+   sequencer, and every run completes. In comparator_trip, which runs in the whole circuit's
+   configuration, the bias block feeds both comparators and the buffer, and its copies for the other
+   blocks end on vdda, because an open copy's drain is held only by leakage.
 
 Size reasons on the device line
    A size reason written after a device's parameters was read as extra nodes. Reasons go on the line
@@ -350,6 +363,18 @@ Calibration steps in the histogram
    far more than 1.4 uV, so the stretch limit of 0.15 LSB is out of reach for this loop with 64261
    samples. The figure is printed and gates nothing.
 
+Histogram floor
+   The charging current's noise now rides on every end point of the model, an estimate from .noise of
+   the mirror's output current over the 97.3 us ramp on Cr. At tt on schematics it is 0.173 mV rms:
+   0.105 mV from the white floor of 151 fA/rtHz (shot noise of 103 nA would give 0.127 mV) and the rest
+   from 1/f noise below 1/T, which the model draws afresh every period, so the figure leans to the
+   pessimistic side. With the model's own histogram code on 64261 samples over 643 coherent periods at
+   tt, seeds 1 to 4, the DNL is 0.018 LSB with the end point fixed, 0.072 to 0.091 LSB with 30 uV rms of
+   ramp noise alone, 0.128 to 0.163 LSB with 130 uV and 0.145 to 0.219 LSB with 173 uV. The running loop,
+   with its shares and 0.256 mV of comparator noise, gives 0.147 to 0.165 LSB without ramp noise and
+   0.165 to 0.235 LSB with it. The ramp's own noise alone therefore puts the floor of this record near the
+   stretch limit of 0.15 LSB, whatever the loop does.
+
 Hold after a down share
    In fine gear the coarse capacitor is precharged and shared with the series node every period while
    the gear switch is off. After a down share both sit near vssa and the gear switch leaks vctrl down by
@@ -362,6 +387,70 @@ Global shunt on the mirror
    output resistance then read about 560 Gohm at tt, against more than 27,000 Gohm without the shunt.
    The model's probe now ties only the bridge nodes through 1 Gohm. The whole-circuit decks keep the
    shunt, which there bows the ramp by about 2 uV of INL.
+
+Drawn blocks
+------------
+
+``make sim`` on a fresh clone
+   The sim target built the sequencer but not the layout, so on a fresh clone ``make sim`` stopped at
+   the missing build/layout/core.gds. Every target that runs signoff now depends on the layout target,
+   which builds the GDS of every drawn block.
+
+Shared layout procedures
+   The placement and geometry procedures moved from layout/core.tcl into layout/place.tcl, which every
+   layout script sources. Each script draws in its own folder under build/layout, because the device
+   cells of two scripts share names. The core's GDS was compared with the one from before the move by
+   an XOR of every layer and of the labels, with no difference.
+
+vref decoupling
+   The whole circuit's vref carried only its 30 fF wire behind the 5 kohm source, while comparator_trip
+   loaded it with 1 pF. The strobe kicked out by about 1.6 mV and vref by 11 mV, and the nominal
+   endpoint runs tripped 0.492, 0.494 and 0.489 mV above vref at tt, slow and fast (CI run of commit
+   6aa53c9). A 1 pF MIM (25.8 um square) on inn inside the comparator takes a kick of 1.88 mV against
+   1.78 mV on out at tt (schematic), and the endpoint bench at fast on schematics then tripped 0.021 mV
+   above vref, with an end-point error of 5.88 mV against 6.28 mV before. comparator_trip now loads vref
+   as the top does, 5 kohm and 30 fF with the MIM inside the comparator.
+
+Strobe edge and the drawn comparator
+   With every block drawn, the endpoint run at tt tripped 0.446 mV below vref, while comparator_trip,
+   then strobed through 2 kohm with 2 ns edges, gave -0.154 mV static and -0.143 mV loaded on the same
+   extraction. Strobed with 0.3 ns edges through 300 ohm, the extracted comparator tripped at
+   -0.524 mV, so the rest was a dynamic offset that grows with the strobe's speed, and the level shifter
+   drives the strobe in about a nanosecond. Both comparator benches now strobe through the level
+   shifter. Averaging the extracted capacitances side against side showed latp and latn (0.55 mV) and
+   drain_p and drain_n (0.16 mV) as the causes. latp's crossing ran beside the strobe gate stub of one
+   tail half (0.029 fF more to strobe, about 8 mV per fF), and the reset drain stubs next to the axis ran
+   through the crossing. The latch tracks now sit lowest in their channel, the reset stubs end above the
+   crossing, and latn's track runs 2 um past its last tap to even out its capacitance to vssa. The
+   static trip point is now 0.006 to 0.019 mV over the corners.
+
+First cut of the comparator layout
+   The first drawn comparator tripped at 3.6 mV against 0.006 mV on its schematic. About 0.1 fF of
+   imbalance between latp and latn moves the trip point by about 0.6 mV. latp and latn now swap tracks
+   at the axis, the crossing's wire is counted when the pair's lengths are evened out, the set-reset
+   latch's PMOS are mirrored, and the input pair's halves are turned so that every drain strip has the
+   same neighbours.
+
+Small switches in the bridge
+   The kit's 0.3 um wide devices with their own guard rings break the Metal1 spacing rule, and the
+   Metal2 rule on the PMOS, by themselves. The five 0.3 um switches are drawn without a ring, with one
+   gate contact and the gate via 0.35 um out, and the substrate and wells get separate ties.
+
+Level shifter bench and its load
+   The level_shifter bench loads the shifters with the bridge, which its configuration did not list, so
+   ngspice stopped on an unknown subcircuit. signoff/level_shifter.toml now lists the bridge, and the
+   bench also drives the core's init switch, the widest gate that a shifter drives.
+
+Rings of the level shifter's output devices
+   A guard ring around each output NMOS beside the pull-downs' ring gave contact-bar errors. The output
+   NMOS sit about 0.3 um from the pull-downs' ring instead, and the latch-up rule passes.
+
+Gear in reset
+   Reset set the coarse state, and gear followed it at once. A reset in the share slot after a coarse
+   precharge raised gear while share was still falling and could join the precharged coarse capacitor
+   to vctrl. gear is now a register that is low in reset and takes the next coarse state from the first
+   clock on, so the cold start's timing is unchanged. The sequencer bench's reset_in_share case fails
+   on the previous RTL (gear in reset, and gear rising inside share's 10 ns falling tail).
 
 Layout rules
 ------------

@@ -8,8 +8,10 @@ first built circuit and its CI run, and of the plan's Verification, Layout, Mode
 faults sections. Findings 20 to 24 came from a review of two later changes by a reader who had no part
 in them: thick-oxide buffers in place of the kit's buffer cells on the sequencer outputs, and Cf and
 Cc moved from beside Ch to the core's left edge. Findings 25 to 27 came from the model's block
-simulations and its recorded sweep (doc/model_sweep.rst), not from a reviewer. Each row gives the fix that was built, or the reason why none was, and the test or
-run that covers it.
+simulations and its recorded sweep (doc/model_sweep.rst), not from a reviewer. Findings 28 to 33 came
+from the review of the signed-off design and of the plan's steps beyond the specification (every block
+drawn, power-down, the drawn top and mismatch statistics). Each row gives the fix that was built, or the
+reason why none was, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +225,87 @@ run that covers it.
      - None for a loop that shares every period (doc/design_notes.rst, Calibration steps in the
        histogram).
      - model bench at every corner, which prints dnl_lsb.
+   * - 28
+     - A layout key for the buffer in signoff/pendant_ramp.toml would move buffer_phase_margin and every
+       whole-circuit row onto the buffer's extraction, while the specification judges the margin on the
+       schematic and the core's extraction with the buffer as schematic.
+     - The specification's row would no longer be judged
+     - The buffer is not drawn, and it keeps no layout key in signoff/pendant_ramp.toml. Its own
+       configuration waits for its layout.
+     - buffer_phase_margin on the schematic in signoff/pendant_ramp.toml.
+   * - 29
+     - A power-down current row would fail by construction, because every whole-circuit deck feeds
+       ibias from vdda, and the sequencer's dvdd current is never simulated.
+     - A planned row that cannot pass
+     - Not built yet. The power-down mode is a later step of the plan, and no power-down row stands in
+       the configurations.
+     - None yet.
+   * - 30
+     - Reset sets coarse, so gear rose at once. A reset in the share slot after a coarse precharge
+       raised gear on the level shifter's fast edge while share fell on its slow one, and the coarse
+       capacitor could move vctrl by up to 46 mV, which a warm restart then carries.
+     - Breaks the warm restart
+     - gear is now a registered output that is low in reset and follows the coarse state from the first
+       clock after it (rtl/sequencer.sv). The power-down half of the finding waits for the power-down
+       mode.
+     - sequencer bench case reset_in_share, which resets in the share slot of a fine period and fails if
+       gear rises while share, with a 10 ns falling tail, is high. The previous RTL fails it. The reset
+       test and the flow ran again.
+   * - 31
+     - The bridge bench's ratio included the schematic's 1 fF wire estimate on fine, and the run between
+       the bridge and the core's fine port lay in neither block's extraction.
+     - Costs the fine step's calibration
+     - The bridge is drawn with its switches at the fine and coarse ports and 0.93 fF of extracted wire
+       on fine. The top level carries a 0.5 fF estimate for each run between the bridge and the core.
+       With the core's extracted loads the fine ratio is 597 to 613 ppm over the corners, so Cf was not
+       sized again.
+     - bridge_fine_ratio in signoff/bridge.toml, 582 to 618 ppm at every corner on the extraction.
+   * - 32
+     - A hold mode could not meet the DNL row, because of the hold currents' drift and of the charging
+       current's noise, about 130 uV rms on every end point, which the model did not hold.
+     - A planned mode that would not deliver
+     - The hold mode is not built. The model adds the charging current's noise, an estimate from .noise
+       of the mirror's output current integrated over the ramp, printed beside the comparator's noise.
+       The histogram figure carries it (doc/design_notes.rst, Histogram floor).
+     - model bench at every corner, which prints both noise estimates and dnl_lsb.
+   * - 33
+     - comparator_trip decoupled vref with 1 pF, while the top has only a 30 fF wire on vref. The nominal
+       endpoint runs tripped 0.49 mV above vref at every corner, and the kickback row read 20 times low.
+     - Half a millivolt of every end-point budget spent unseen
+     - A 1 pF MIM on inn inside the comparator, drawn beside its input pair, takes a kick of 1.62 mV
+       against 1.58 mV on out at tt. comparator_trip loads vref exactly as the top does (5 kohm and the
+       30 fF wire), and both comparator benches strobe through the top's level shifter. The trip offset
+       before and after is in doc/design_notes.rst (vref decoupling).
+     - comparator_kickback, comparator_static_trip and the endpoint runs' trip_offset_mv.
+
+Planted faults
+--------------
+
+Each planted fault was applied to a copy of the project after the blocks were drawn, and its target row
+was checked to fail while DRC and LVS were run on the patched layouts where the patch touches one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 24 24
+
+   * - Fault
+     - Slip
+     - Caught by
+     - DRC and LVS on the copy
+   * - buffer_miller
+     - Miller capacitor of the buffer too small
+     - buffer_phase_margin
+     - Not applicable, the buffer is not drawn.
+   * - decision_early
+     - The sequencer takes the decision as the strobe rises
+     - sequencer_bench (5596 failures in the copy)
+     - Not applicable, logic.
+   * - bridge_gearb
+     - The bridge's gear switch is driven from gearb, in ip/bridge.sp and layout/bridge.tcl alike
+     - calibration_from_reset_typical
+     - Both pass on the patched bridge, so only the row catches it.
+   * - missing_init_tie
+     - The substrate tie beside the core's init switch is left out
+     - latchup_tie_distance
+     - LVS passes. The kit's DRC fails too (LU.b at 24.59, 23.27 um), because the row measures the same
+       rule in the project's own script, as the specification asks.

@@ -10,7 +10,9 @@ set pmos sg13_hv_pmos
 set supply_nets {vssa vdda dvdd}
 
 # pairs whose total wire length, tracks and stubs, is made equal
-set balanced {{prep pren} {drain_p drain_n} {latp latn} {setp setn}}
+# The latch pair is left out, because its crossing loads the two nets unequally
+# at equal length. It is matched with a track extension instead.
+set balanced {{prep pren} {drain_p drain_n} {setp setn}}
 
 # devices
 
@@ -223,8 +225,14 @@ proc twist {channel first second} {
     dict set crossings $second [expr {$high - $low}]
 }
 
+# a track lengthened at its outer end by a fixed amount
+proc extend {channel segment length} {
+    global extensions
+    dict set extensions [list $channel $segment] $length
+}
+
 proc route {} {
-    global taps track_y risers edge_tracks balanced right_edge top_edge waypoints vias crossings
+    global taps track_y risers edge_tracks balanced right_edge top_edge waypoints vias crossings extensions
     set spans {}
     set stubs {}
     set lengths $crossings
@@ -300,6 +308,14 @@ proc route {} {
                 } else {
                     set right $right_edge
                 }
+            }
+        }
+        if {[dict exists $extensions $key]} {
+            set extra [dict get $extensions $key]
+            if {[string match *:r $segment]} {
+                set right [expr {$right + $extra}]
+            } else {
+                set left [expr {$left - $extra}]
             }
         }
         dict set extents $key [list $left $right]
@@ -385,6 +401,7 @@ proc route {} {
 set waypoints {}
 set vias {}
 set crossings {}
+set extensions {}
 
 load comparator
 
@@ -541,10 +558,15 @@ set strongarm_top [expr {$strongarm_y + 4 + 1.18}]
 # pmos row: latch, resets, buffers and nor latch in one vdda well
 # The series nor pmos sit with the hold side inward, so that the cross-coupled
 # stubs of both rows clear each other.
+# The latch tracks lie lowest, so that the reset drain stubs beside the axis
+# end above the crossing rather than passing through it.
 
-set pmos_y [channel switched $strongarm_top {{drain_p drain_n} {latp:l latn:r}
-    {latn:l latp:r} {setp common setn decision} strobe hold holdb}]
+set pmos_y [channel switched $strongarm_top {{latp:l latn:r} {latn:l latp:r}
+    {drain_p drain_n} {setp common setn decision} strobe hold holdb}]
 twist switched latp latn
+# latn runs 2 um past its last tap to match the substrate load of the latp
+# crossing, about 0.05 fF, which moves the trip point by about 0.15 mV
+extend switched latn:l 2.0
 place_outward [list \
     [list xpreset_dp $pmos 0.5 0.45 {vdda strobe drain_p vdda}] \
     [list xplatch_p $pmos 1 1 {latp latn vdda vdda}] \

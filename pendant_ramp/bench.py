@@ -392,3 +392,33 @@ def describe_commit(root=ROOT):
     except (OSError, subprocess.CalledProcessError) as error:
         raise MeasurementError(f"cannot read the commit: {error}") from error
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+BLOCKS = ("core", "comparator", "bridge", "level_shifter", "bias", "buffer")
+
+
+def netlist_source(path):
+    """Which blocks of a sign-off netlist are extractions and which are schematics, in words."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    extracted, schematic = [], []
+    for block in BLOCKS:
+        if f"* {block}, extracted by Magic" in text:
+            extracted.append(block)
+        elif f".subckt {block} " in text:
+            schematic.append(block)
+        else:
+            raise MeasurementError(f"{path} holds no {block}")
+
+    def listed(names):
+        names = [name.replace("_", " ") for name in names]
+        return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+    parts = []
+    if extracted:
+        parts.append(f"extracted {listed(extracted)}")
+    if schematic:
+        parts.append(f"schematic {listed(schematic)}")
+    return " with ".join(parts)

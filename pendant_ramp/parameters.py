@@ -693,16 +693,8 @@ def ramp_noise(corner, vctrl, ramp_capacitance, ramp_time):
 
 
 def core_source(corner):
-    """Which core the sign-off netlist holds."""
-    try:
-        text = corner.netlist.read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {corner.netlist}: {error}") from error
-    if "* core, extracted by Magic" in text:
-        return "extracted core"
-    if ".subckt core " in text:
-        return "schematic core"
-    raise MeasurementError(f"{corner.netlist} holds no core")
+    """Which blocks the sign-off netlist holds as extractions and which as schematics."""
+    return bench.netlist_source(corner.netlist)
 
 
 def extract(corner):

@@ -16,8 +16,7 @@ CONFIGURATIONS = [
     ("core", "The drawn core alone, after DRC and LVS, with its ramp's INL simulated on the extraction and "
              "the project's own layout-rule measurement on its GDS."),
     ("comparator", "The drawn comparator alone, after DRC and LVS, with its static trip point simulated on the "
-                   "extraction, its strobe from the extracted level shifter and its current from the bias "
-                   "block's schematic."),
+                   "extraction and its strobe from the extracted level shifter."),
     ("bridge", "The drawn bridge alone, after DRC and LVS, with its fine ratio simulated on the extraction, "
                "the core's extracted loads and the top level's estimate of the runs between the blocks."),
     ("level_shifter", "The drawn level shifter alone, after DRC and LVS, with its delay simulated on the "

@@ -7,8 +7,9 @@ period of 99.94 us, and once per period a comparator checks its end point agains
 precharges a small capacitor to one rail, which then shares its charge with the large capacitor that
 holds the control voltage of the charging current. The specification asks for the calibrated end
 point to stay within 15 mV of Vref over process, supply (3.0 to 3.6 V), temperature (-20 to 85 C) and
-mismatch, and within 8 mV at typical, for at most 40 uA from the 3.3 V rail. The core is drawn, and
-the whole-circuit results below simulate its extraction.
+mismatch, and within 8 mV at typical, for at most 40 uA from the 3.3 V rail. The core, the comparator,
+the bridge and the level shifter are drawn, and the whole-circuit results below simulate their
+extractions, with the buffer and the bias as schematics.
 
 The technique follows the charge-sharing calibration described in "On-chip adaptive saw-tooth
 generator for linear-histogram ADC BIST" (section 4), and the cascode-mirror ramp of "Ramp Generator
@@ -40,15 +41,19 @@ for ADC Built-In-Self Test" (section 3).
 |---|---|
 | ip/vi_conv.sp | voltage-to-current converter: PMOS-input two-stage op-amp, NMOS follower, 0.90 Mohm rppd |
 | ip/mirror.sp | wide-swing PMOS cascode mirror 8:1 with the Step steering pair |
-| ip/core.sp | converter, mirror, Cr 10 pF, Ch 20 pF, Cf, Cc and the Init switch (the drawn block) |
-| ip/comparator.sp | static preamplifier, StrongARM, set-reset latch, decision inverter on dvdd |
-| ip/bridge.sp | precharge, share and vreset switches |
-| ip/buffer.sp | two-stage Miller buffer, unity gain |
-| ip/level_shifter.sp | 1.2 V to 3.3 V level shifter |
-| ip/bias.sp | bias distribution from the 1 uA ibias pin |
-| ip/pendant_ramp.sp | the blocks wired, with a thick-oxide buffer on dvdd at each sequencer output |
+| ip/core.sp | converter, mirror, Cr 10 pF, Ch 20 pF, Cf, Cc and the Init switch (drawn) |
+| ip/comparator.sp | static preamplifier, StrongARM, set-reset latch, decision inverter on dvdd, 1 pF vref decoupling (drawn) |
+| ip/bridge.sp | precharge, share and vreset switches (drawn) |
+| ip/buffer.sp | two-stage Miller buffer, unity gain (schematic) |
+| ip/level_shifter.sp | 1.2 V to 3.3 V level shifter with its thick-oxide input buffer on dvdd (drawn) |
+| ip/bias.sp | bias distribution from the 1 uA ibias pin (schematic) |
+| ip/pendant_ramp.sp | the blocks wired, one level shifter at each sequencer output, with the top level's wire estimates |
 | rtl/sequencer.sv | period timing, gear rule, vreset, warm start, ready |
+| layout/place.tcl | placement and geometry procedures that every layout script sources |
 | layout/core.tcl | the core's layout, drawn in Magic from the kit's device generators |
+| layout/comparator.tcl | the comparator's layout |
+| layout/bridge.tcl | the bridge's layout, its fine, coarse and vctrl ports facing the core |
+| layout/level_shifter.tcl | one level shifter tile, with rails that abut when eight are placed in a row |
 
 ## Layout
 
@@ -59,8 +64,20 @@ and Ch (4 by 8 units) are unit MIM arrays with their bottom plates on vssa. The 
 cascodes are two 3 by 3 common centroids with the output unit in the middle, in one N-well inside a
 ring of dummy units. The op-amp's input pair and load are interdigitated, and the 20 rppd segments
 form one serpentine with a dummy strip on each side. Cf and Cc sit at the left edge below the ports,
-which keeps the wiring on fine near 1 fF. `make layout` builds build/layout/core.gds, and
-`make layout_png` draws the picture with layout/render.py.
+which keeps the wiring on fine near 1 fF.
+
+![comparator, bridge and level shifter](doc/blocks_layout.png)
+
+The comparator, the bridge and the level shifter (left to right above, at one scale) are drawn the
+same way, each by its own script. The comparator's input pair is drawn as ABBA halves with a dummy at
+each end in one N-well, and its StrongARM, latch and set-reset latch are mirror images about one axis,
+with the strobe and set-reset lines kept out of the input channels. The 1 pF vref decoupling MIM sits
+beside the input pair. The bridge places its switches at the fine and coarse ports, which face the
+core's Cf and Cc at the same heights, and gives vctrl only quiet neighbours. The level shifter is one
+tile whose vssa, dvdd and vdda rails run across its full width, so that eight tiles abut in a row with
+their inputs on the edge facing the sequencer. The area of each block is in the datasheet.
+`make layout` builds build/layout/CELL.gds for every drawn block, and `make layout_png` draws both
+pictures with layout/render.py.
 
 ## Results
 
@@ -109,11 +126,12 @@ Rows marked open stand in signoff/pending with their reasons.
 ## Use
 
 `make sim` runs the main bench, the end point at the typical corner on transistors with the sequencer
-in Icarus Verilog. `make test` is what CI runs: it builds the sequencer and the core's GDS, runs the
-unit tests of the project's measurements and runs `signoff run` on every configuration in signoff/,
-printing each one's wall and CPU time.
+in Icarus Verilog. `make test` is what CI runs: it builds the sequencer and the GDS of every drawn block,
+runs the unit tests of the project's measurements and runs `signoff run` on every configuration in
+signoff/, the drawn blocks' side by side and then the whole circuit's, printing each one's wall and CPU
+time. Both commands work on a fresh clone with nothing built.
 
-Three targets are run outside CI, and their results are committed. `make calibrate` simulates the whole
+Five targets are run outside CI, and their results are committed. `make calibrate` simulates the whole
 circuit from reset for 130 periods at the typical corner (about 40 minutes on one thread) and writes
 doc/calibrate.csv and doc/calibrate.md. `make crossings` runs each block's shortest bench and the
 endpoint bench at five corners that cross the specification's ranges and writes doc/crossings.rst.
@@ -121,7 +139,10 @@ endpoint bench at five corners that cross the specification's ranges and writes 
 2 minutes), sweeps the current error, the coarse ratio and the comparator offset, runs the model beside
 the transistor calibration and writes doc/model_sweep.rst and doc/calibrate_model.csv. `make
 switched-load` repeats the endpoint procedure at the typical corner with the ADC's sampling capacitor
-switched at 1 MHz, at four phases of the sampling clock, and writes doc/switched_load.rst.
+switched at 1 MHz, at four phases of the sampling clock, and writes doc/switched_load.rst. `make
+montecarlo` runs the endpoint bench on 32 mismatch samples at the fast corner with a seed of its own
+(about 130 CPU-minutes) and writes doc/montecarlo.rst with the mean and sigma of the end-point error and
+of the trip offset, and doc/montecarlo.png.
 
 The project needs the sign-off command `signoff`, installed on the machine, with ngspice (with
 XSPICE and the Icarus co-simulation library), Icarus Verilog, Magic, Netgen, KLayout with its Python
@@ -142,5 +163,5 @@ file, where an input or a figure is missing or a figure disagrees with what its 
 
 doc/design_review.rst holds the findings of the plan's review and the test that covers each.
 doc/design_notes.rst records the failures met during design, with cause and fix.
-doc/crossings.rst, doc/calibrate.md, doc/model_sweep.rst and doc/switched_load.rst hold the runs made
-outside CI.
+doc/crossings.rst, doc/calibrate.md, doc/model_sweep.rst, doc/switched_load.rst and doc/montecarlo.rst
+hold the runs made outside CI.
