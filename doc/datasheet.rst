@@ -79,13 +79,14 @@ Pins
      - Ramp start, also the reset value of vctrl
    * - vref
      - input
-     - End-point reference
+     - End-point reference, decoupled by 1 pF inside the comparator so that the strobe's kick on it
+       matches the kick on out
    * - clk
      - input
      - Sequencer clock, logic domain
    * - rst_n
      - input
-     - Asynchronous reset, active low
+     - Asynchronous reset, active low. gear is low in reset and rises at the first clock after it
    * - warm
      - input
      - Strap read at the first clock after reset. When high, the loop restarts from the held vctrl in
@@ -444,7 +445,9 @@ buffer, with the core as its extraction where the configuration gives one, share
 the bridge, and a trip search of the comparator. The comparator noise (noise_sigma) is an estimate from .noise of the preamplifier, with
 the StrongARM pair's part taken from a biased replica and referred to the input through the
 preamplifier's gain, because ngspice has no periodic noise analysis and its devices are silent in
-transient.
+transient. The charging current's noise on each end point (ramp_noise_sigma) is an estimate from .noise
+of the mirror's output current with the ramp held at 0.75 V, integrated over the ramp time on Cr with
+the sinc-squared weight of a charge integrated over a fixed time, and drawn independently every period.
 
 .. begin generated: parameters
 
@@ -563,6 +566,18 @@ Parameters printed by the model bench. Source: model bench at tt (Python model w
 
 .. end generated: parameters
 
+Mismatch statistics
+-------------------
+
+``make montecarlo`` ran the endpoint bench on 32 mismatch samples at the fast corner with a seed of its
+own (run of 2026-12-24 10:57 UTC on commit 4219850, extracted core, comparator, bridge and level
+shifters, recorded in doc/montecarlo.rst). The end-point error has a mean of 5.94 mV and a sigma of
+1.71 mV, so mean plus three sigma is 11.06 mV and stays within the 15 mV limit. The trip offset has a
+mean of 0.17 mV and the same sigma, because the comparator's trip point carries the whole spread of
+the error. Every sample completed, and the worst gave 10.80 mV.
+
+.. image:: montecarlo.png
+
 Plots
 -----
 
@@ -638,13 +653,29 @@ holds a whole number of periods. The DNL is a model figure and a stretch row.
 Layout
 ------
 
-The core is drawn by layout/core.tcl in Magic from the kit's device generators. Cr and Ch are unit MIM
-arrays with their bottom plates on vssa. The mirror and its cascodes are two 3 by 3 common centroids
-with the output unit in the middle, in one N-well inside a ring of dummy units. The op-amp's input pair
-and load are interdigitated, and the 20 rppd segments form one serpentine with a dummy strip on each
-side. Cf and Cc sit at the left edge below the ports, which keeps the wiring on the fine node near
-1 fF. Every port is labelled on metal at the left edge, where the bridge, buffer and level shifters
-join the core. The comparator, bridge, buffer, level shifters and sequencer are not drawn.
+The core, the comparator, the bridge and the level shifter are drawn in Magic from the kit's device
+generators, each by its own script under layout/, and every whole-circuit row simulates their
+capacitance-only extractions. The buffer and the bias stay schematics with estimated wire loads.
+
+In the core, Cr and Ch are unit MIM arrays with their bottom plates on vssa. The mirror and its
+cascodes are two 3 by 3 common centroids with the output unit in the middle, in one N-well inside a
+ring of dummy units. The op-amp's input pair and load are interdigitated, and the 20 rppd segments
+form one serpentine with a dummy strip on each side. Cf and Cc sit at the left edge below the ports,
+which keeps the wiring on the fine node near 1 fF.
+
+The comparator's preamplifier pair is drawn as ABBA halves with a dummy at each end, in one N-well at
+the tail. Its StrongARM, latch and set-reset latch are mirror images about one axis, and the strobe and
+set-reset lines run in a channel of their own, away from inp, inn, prep and pren. The latch tracks sit
+lowest in their channel, clear of the strobe's gate stubs, because 0.03 fF more on one latch node
+moves the trip point by about 0.2 mV. The 1 pF vref MIM sits beside the input pair.
+
+The bridge places its switches at the fine and coarse ports, which face the core's Cf and Cc at the
+same heights, so the two blocks abut with no run between them. The fine node carries 0.93 fF of
+extracted wire, and vctrl has only vssa and vdda beside it.
+
+The level shifter is one tile with its input buffer, placed once per sequencer output. Its vssa, dvdd
+and vdda rails run across the full width, so eight tiles abut in a row, with in on the edge facing the
+sequencer and out and outb on the opposite edge.
 
 .. begin generated: layout
 
@@ -661,15 +692,18 @@ The drawn core covers 60,817 um2 (core.area_um2 of signoff run signoff/core.toml
 Not covered
 -----------
 
-* The blocks outside the core are judged on their schematics with estimated wire loads. Only the core
-  is drawn, checked by DRC and LVS, and simulated as its extraction.
+* The buffer and the bias are judged on their schematics with estimated wire loads. They are not drawn,
+  and the runs between the blocks are estimates in the top level's netlist until the top is drawn.
+* Power-down is not built.
 * The stretch rows (INL within 120 uV and histogram DNL within 0.15 LSB) gate nothing. The histogram DNL
   is a model figure, and no transistor run covers it. With the loop sharing every period, the end point
   moves from period to period by far more than the histogram's coherent sampling tolerates, so the DNL
   stays near 0.3 LSB (doc/design_notes.rst, Calibration steps in the histogram).
 * Calibration from reset with the charging current 35% off is run on the model only. The transistor
   calibration from reset was run at tt alone, with the nominal current (doc/calibrate.md).
-* Every noise figure is an estimate from .noise. Transient runs are noiseless.
+* Every noise figure is an estimate from .noise. Transient runs are noiseless. The model's charging
+  current noise includes the mirror's 1/f noise below the ramp's frequency, drawn afresh every period,
+  which makes it lean to the pessimistic side.
 * The end-point rows start two fine up steps above the trip point and run six periods with a static 1 pF
   load. The switched ADC load is simulated by the inl bench, and the end point with that load by
   ``make switched-load`` outside CI, which records its run in doc/switched_load.rst.
