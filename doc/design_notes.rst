@@ -409,7 +409,12 @@ vref decoupling
    6aa53c9). A 1 pF MIM (25.8 um square) on inn inside the comparator takes a kick of 1.88 mV against
    1.78 mV on out at tt (schematic), and the endpoint bench at fast on schematics then tripped 0.021 mV
    above vref, with an end-point error of 5.88 mV against 6.28 mV before. comparator_trip now loads vref
-   as the top does, 5 kohm and 30 fF with the MIM inside the comparator.
+   as the top does, 5 kohm and 30 fF with the MIM inside the comparator. With every block drawn, the
+   nominal endpoint runs of the CI run of commit a35ce6f trip 0.101, 0.104 and 0.098 mV above vref at
+   tt, slow and fast. The comparator's own static trip point (0.006 to 0.019 mV) and the kick's shift
+   (0.008 to 0.013 mV) account for about 0.03 mV of that. The rest, about 0.07 mV, was not traced. The
+   whole circuit's trip search strobes every 2 us against vref's time constant of about 5 us, while the
+   loop strobes once a period, so a kick left on vref from the previous strobe is the first suspect.
 
 Strobe edge and the drawn comparator
    With every block drawn, the endpoint run at tt tripped 0.446 mV below vref, while comparator_trip,
