@@ -692,11 +692,14 @@ The comparator's preamplifier pair is drawn as ABBA halves with a dummy at each 
 the tail. Its StrongARM, latch and set-reset latch are mirror images about one axis, and the strobe and
 set-reset lines run in a channel of their own, away from inp, inn, prep and pren. The latch tracks sit
 lowest in their channel, clear of the strobe's gate stubs, because 0.03 fF more on one latch node
-moves the trip point by about 0.2 mV. The 1 pF vref MIM sits beside the input pair.
+moved the trip point by about 0.2 mV in ngspice runs at tt on edited copies of the comparator's
+extracted netlist (doc/design_notes.rst, Strobe edge and the drawn comparator). The 1 pF vref MIM sits
+beside the input pair.
 
 The bridge places its switches at the fine and coarse ports, which face the core's Cf and Cc at the
-same heights, so the two blocks abut with no run between them. The fine node carries 0.93 fF of
-extracted wire, and vctrl has only vssa and vdda beside it.
+same heights, so the two blocks abut with no run between them. The fine node carries 0.93 fF of wire
+in the bridge's capacitance-only extraction (``signoff extract signoff/bridge.toml bridge`` on the
+layout of commit 6d480ff, which has not changed since), and vctrl has only vssa and vdda beside it.
 
 The level shifter is one tile with its input buffer, placed once per sequencer output. Its vssa, dvdd
 and vdda rails run across the full width, so eight tiles abut in a row, with in on the edge facing the
