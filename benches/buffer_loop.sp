@@ -8,7 +8,7 @@ vdd_closed vdda_closed vdda 0
 iib_closed ib_closed 0 1u
 vramp in_closed 0 pwl(0 0.24 1u 0.24 102u 1.25 110u 1.25)
 rin_closed in_closed inp_closed 1k
-xbuffer inp_closed out_closed ib_closed vdda_closed 0 buffer
+xbuffer inp_closed out_closed ib_closed 0 vdda_closed vdda_closed 0 buffer
 cpre_closed out_closed 0 200f
 cwire_closed out_closed 0 30f
 xswitch_closed out_closed gate_closed samp_closed 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
@@ -22,7 +22,7 @@ vdd_low vdda_low vdda 0
 iib_low ib_low 0 1u
 vin_low in_low 0 0.25
 rin_low in_low inp_low 1k
-xamp_low inp_low inn_low out_low ib_low vdda_low 0 buffer_amp
+xamp_low inp_low inn_low out_low ib_low 0 vdda_low vdda_low 0 buffer_amp
 lbreak_low out_low inn_low 1e12
 cinject_low inn_low ac_low 1e3
 vac_low ac_low 0 dc 0 ac 1
@@ -38,7 +38,7 @@ vdd_mid vdda_mid vdda 0
 iib_mid ib_mid 0 1u
 vin_mid in_mid 0 0.75
 rin_mid in_mid inp_mid 1k
-xamp_mid inp_mid inn_mid out_mid ib_mid vdda_mid 0 buffer_amp
+xamp_mid inp_mid inn_mid out_mid ib_mid 0 vdda_mid vdda_mid 0 buffer_amp
 lbreak_mid out_mid inn_mid 1e12
 cinject_mid inn_mid ac_mid 1e3
 vac_mid ac_mid 0 dc 0 ac 1
@@ -54,7 +54,7 @@ vdd_high vdda_high vdda 0
 iib_high ib_high 0 1u
 vin_high in_high 0 1.25
 rin_high in_high inp_high 1k
-xamp_high inp_high inn_high out_high ib_high vdda_high 0 buffer_amp
+xamp_high inp_high inn_high out_high ib_high 0 vdda_high vdda_high 0 buffer_amp
 lbreak_high out_high inn_high 1e12
 cinject_high inn_high ac_high 1e3
 vac_high ac_high 0 dc 0 ac 1

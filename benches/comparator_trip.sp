@@ -29,7 +29,7 @@ astrobe_drive [strobe_digital] [strobe_drive] to_analog
 * Bias copies that feed other blocks in the top level end on vdda, because a floating copy stalls the
 * solver.
 iref_static vdda ibias_static 1u
-xbias_static ibias_static vdda vdda ib_static vdda vdda vssa bias
+xbias_static ibias_static vssa vdda vdda vdda ib_static vdda vdda vssa bias
 vinn_static inn_static 0 {vref_level}
 vinp_static inp_static 0 pwl(0 {vref_level + static_start} {sweep_time} {vref_level + static_start + sweep_span})
 rstrobe_static strobe_drive strobe_logic_static 2k
@@ -41,10 +41,10 @@ cwire_static decision_static vssa 5f
 
 * buffer output on inp, vref through its source resistance on inn
 iref_loaded vdda ibias_loaded 1u
-xbias_loaded ibias_loaded vdda vdda ib_loaded ib_buffer vdda vssa bias
+xbias_loaded ibias_loaded vssa vdda vdda vdda ib_loaded ib_buffer vdda vssa bias
 vramp ramp_drive 0 pwl(0 {vref_level + loaded_start} {sweep_time} {vref_level + loaded_start + sweep_span})
 rramp ramp_drive ramp 1k
-xbuffer ramp inp_loaded ib_buffer vdda vssa buffer
+xbuffer ramp inp_loaded ib_buffer vssa vdda vdda vssa buffer
 cout inp_loaded vssa 1p
 xwire_out inp_loaded vssa cparasitic c=40f
 vvref vref 0 {vref_level}

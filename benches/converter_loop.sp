@@ -7,7 +7,7 @@ iib ib 0 1u
 vmirror iin 0 {vdd-1.3}
 
 * loop broken between src and fb: closed at dc, driven at ac
-xconv vctrl fb src iin ib vdda 0 vi_conv
+xconv vctrl fb src iin ib 0 vdda 0 vi_conv
 lbreak src fb 1t
 cbreak fb drive 1t
 vtest drive 0 dc 0 ac 1
@@ -17,7 +17,7 @@ vtest drive 0 dc 0 ac 1
 xwire_tail xconv.tail 0 cparasitic c=28f
 xwire_n1 xconv.n1 0 cparasitic c=52f
 xwire_out1 xconv.out1 0 cparasitic c=76f
-xwire_gate xconv.gate 0 cparasitic c=74f
+xwire_gate xconv.gate 0 cparasitic c=76f
 xwire_src src 0 cparasitic c=48f
 xwire_ib ib 0 cparasitic c=52f
 

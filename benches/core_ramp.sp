@@ -16,7 +16,7 @@ rinit_drive init_drive init 2k
 rstep_drive step_drive step 2k
 rstepb_drive stepb_drive stepb 2k
 
-xcore vctrl fine coarse ramp vinit init step stepb ib_conv ib_mirror vdda 0 core
+xcore vctrl fine coarse ramp vinit init step stepb 0 ib_conv ib_mirror vdda 0 core
 * buffer input
 cload ramp 0 0.2p
 * idle bridge nodes
@@ -27,7 +27,7 @@ rcoarse coarse 0 1meg
 vramp ramp_forced 0 dc 0.75 ac 1
 iib_conv2 ib_conv2 0 1u
 iib_mirror2 ib_mirror2 0 1u
-xcore2 vctrl fine2 coarse2 ramp_forced vinit 0 vdda 0 ib_conv2 ib_mirror2 vdda 0 core
+xcore2 vctrl fine2 coarse2 ramp_forced vinit 0 vdda 0 0 ib_conv2 ib_mirror2 vdda 0 core
 rfine2 fine2 0 1meg
 rcoarse2 coarse2 0 1meg
 

@@ -42,3 +42,25 @@ netlist_count() {
 }
 netlist_count sequencer_tb failures
 netlist_count sequencer_reset_tb unknown_outputs
+
+# dvdd current from the routed netlist's own activity, running after ready and in power-down with
+# the clock running, at the typical corner (1.2 V, 25 C)
+typical="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+iverilog -g2012 -o "$run/activity.vvp" -s activity_tb "$root/flow/activity_tb.sv" \
+    "$results/6_final.v" "$run/sg13g2_stdcell.v" "$kit/sg13g2_udp.v" > "$run/activity_compile.log" 2>&1 \
+    || { cat "$run/activity_compile.log" >&2; exit 1; }
+for stretch in running sleep; do
+    flags="+vcd=$run/activity_$stretch.vcd"
+    if [ "$stretch" = sleep ]; then flags="$flags +sleep"; fi
+    vvp -n "$run/activity.vvp" $flags > "$run/activity_$stretch.log" 2>&1 \
+        || { tail -n 30 "$run/activity_$stretch.log" >&2; exit 1; }
+    if ! POWER_ODB="$results/6_final.odb" POWER_SDC="$results/6_1_fill.sdc" \
+            POWER_SPEF="$results/6_final.spef" POWER_LIBERTY="$typical" \
+            POWER_VCD="$run/activity_$stretch.vcd" POWER_SCOPE=activity_tb/dut \
+            openroad -no_init -exit "$root/flow/power.tcl" > "$run/power_$stretch.log" 2>&1; then
+        tail -n 30 "$run/power_$stretch.log" >&2
+        echo "the power report failed, see $run/power_$stretch.log" >&2
+        exit 1
+    fi
+done
+python3 "$root/flow/power.py" "$run/power_running.log" "$run/power_sleep.log"

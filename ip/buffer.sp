@@ -1,4 +1,4 @@
-.subckt buffer_amp inp inn out ib vdda vssa
+.subckt buffer_amp inp inn out ib sleep sleepb vdda vssa
 
 * bias from ib
 xbias ib ib vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -26,6 +26,10 @@ xsource3 out ib vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.96p ad=0.96p ps=4.96u
 xsource4 out ib vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xsource5 out ib vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
+* power-down, both output devices off so that out floats
+xsleep_driver second sleep vssa vssa sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xsleep_sources ib sleepb vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
 * miller compensation
 * about 10 kohm, above 1/gm of the driver, so the zero sits in the left half plane
 xnulling second miller vssa rppd w=1u l=40u b=0
@@ -40,6 +44,6 @@ xwire_miller miller vssa cparasitic c=2f
 xwire_out out vssa cparasitic c=5f
 .ends buffer_amp
 
-.subckt buffer inp out ib vdda vssa
-xamp inp out out ib vdda vssa buffer_amp
+.subckt buffer inp out ib sleep sleepb vdda vssa
+xamp inp out out ib sleep sleepb vdda vssa buffer_amp
 .ends buffer

@@ -1,6 +1,6 @@
-.subckt core vctrl fine coarse ramp vinit init step stepb ib_conv ib_mirror vdda vssa
+.subckt core vctrl fine coarse ramp vinit init step stepb sleep ib_conv ib_mirror vdda vssa
 
-xconv vctrl src src iin ib_conv vdda vssa vi_conv
+xconv vctrl src src iin ib_conv sleep vdda vssa vi_conv
 xmirror iin ramp step stepb ib_mirror vdda vssa mirror
 
 * init switch

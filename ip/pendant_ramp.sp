@@ -1,5 +1,5 @@
 .subckt pendant_ramp out vref vinit ibias seq_init seq_step seq_strobe seq_pre_up seq_pre_dn
-+ seq_share seq_gear seq_vreset decision dvdd vdda vssa
++ seq_share seq_gear seq_vreset seq_sleep decision dvdd vdda vssa
 
 * level shifters, each with its input buffer on dvdd
 xls_init seq_init init initb dvdd vdda vssa level_shifter
@@ -10,16 +10,17 @@ xls_pre_dn seq_pre_dn pre_dn pre_dnb dvdd vdda vssa level_shifter
 xls_share seq_share share shareb dvdd vdda vssa level_shifter
 xls_gear seq_gear gear gearb dvdd vdda vssa level_shifter
 xls_vreset seq_vreset vreset vresetb dvdd vdda vssa level_shifter
+xls_sleep seq_sleep sleep sleepb dvdd vdda vssa level_shifter
 
 * bias
-xbias ibias ib_conv ib_mirror ib_comp ib_buf vdda vssa bias
+xbias ibias sleep sleepb ib_conv ib_mirror ib_comp ib_buf vdda vssa bias
 
 * ramp core and rate control
-xcore vctrl fine coarse ramp vinit init step stepb ib_conv ib_mirror vdda vssa core
+xcore vctrl fine coarse ramp vinit init step stepb sleep ib_conv ib_mirror vdda vssa core
 xbridge vctrl fine coarse vinit pre_up pre_upb pre_dn share gear vreset vdda vssa bridge
 
 * output and end-point check
-xbuffer ramp out ib_buf vdda vssa buffer
+xbuffer ramp out ib_buf sleep sleepb vdda vssa buffer
 xcomparator out vref strobe decision ib_comp dvdd vdda vssa comparator
 
 * routing between blocks
@@ -28,6 +29,9 @@ xwire_out out vssa cparasitic c=40f
 xwire_vref vref vssa cparasitic c=30f
 xwire_vinit vinit vssa cparasitic c=30f
 xwire_decision decision vssa cparasitic c=5f
+* sleep and sleepb run to the bias, the core and the buffer
+xwire_sleep sleep vssa cparasitic c=20f
+xwire_sleepb sleepb vssa cparasitic c=20f
 * runs between the bridge and the core, about 5 um of metal3 each
 xwire_fine fine vssa cparasitic c=0.5f
 xwire_coarse coarse vssa cparasitic c=0.5f

@@ -1,4 +1,4 @@
-.subckt vi_conv vctrl fb src iin ib vdda vssa
+.subckt vi_conv vctrl fb src iin ib sleep vdda vssa
 
 * bias
 * 1 uA unit, weak inversion for a low saturation voltage
@@ -27,6 +27,11 @@ xcomp out1 gate cap_cmim w=18.2u l=18.2u
 * follower
 * wide for a low gate voltage at 1.45 V and slow
 xfollow iin gate src vssa sg13_hv_nmos w=20u l=1u ng=1 ad=9.6p as=9.6p pd=40.96u ps=40.96u
+
+* power-down
+* The op-amp loses its tail current in power-down, so its output would float and the follower
+* could still conduct. Long l keeps the leakage off the gate node in normal operation.
+xsleep gate sleep vssa vssa sg13_hv_nmos w=1u l=1u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
 
 * 0.90 Mohm, 20 equal segments of 177 squares
 xr1 src r1 vssa rppd w=0.5u l=88.6u b=0

@@ -170,9 +170,11 @@ proc place_row {index row x y} {
 # netlist in rows
 
 # trunks in an order that keeps switched lines off vctrl and ramp
+# Sleep's trunk comes last and sits in the margin before the devices, so the
+# rows keep their places.
 set trunk_nets {vssa vctrl vdda ramp vinit step ib_mirror stepb ib_conv init
-    nbias src cas iin tail n1 out1 gate midin midout steer dump}
-set port_nets {vssa vctrl vdda ramp vinit step ib_mirror stepb ib_conv init}
+    nbias src cas iin tail n1 out1 gate midin midout steer dump sleep}
+set port_nets {vssa vctrl vdda ramp vinit step ib_mirror stepb ib_conv init sleep}
 set x 1.0
 foreach net $trunk_nets {
     if {$net in $guarded_nets} {
@@ -194,6 +196,7 @@ set nmos_row {
     {xload1_b sg13_hv_nmos 1 4 {n1 n1 vssa vssa} 0}
     {xdrive sg13_hv_nmos 8 4 {gate out1 vssa vssa} 1.5}
     {xfollow sg13_hv_nmos 20 1 {iin gate src vssa} 1.5}
+    {xsleep sg13_hv_nmos 1 1 {gate sleep vssa vssa} 1.5}
     {xndiode sg13_hv_nmos 2 4 {nbias nbias vssa vssa} 1.5}
     {xnsink sg13_hv_nmos 2 4 {cas nbias vssa vssa} 1.5}
     {xdump sg13_hv_nmos 1.2 20 {dump dump vssa vssa} 1.5}

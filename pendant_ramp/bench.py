@@ -52,7 +52,7 @@ class Corner:
             raise MeasurementError(f"the sign-off environment is incomplete: {error}") from error
 
 
-STROBE_CLOCK = 520
+STROBE_CLOCK = 522
 PROBE_AFTER_STROBE_S = 60e-9
 
 
@@ -64,7 +64,7 @@ def strobe_time(period):
     return first_edge + (period * PERIOD_CLOCKS + STROBE_CLOCK + 0.5) * clock
 
 
-SEQUENCER_OUTPUTS = ("init", "step", "strobe", "pre_up", "pre_dn", "share", "gear", "vreset")
+SEQUENCER_OUTPUTS = ("init", "step", "strobe", "pre_up", "pre_dn", "share", "gear", "vreset", "sleep")
 EDGE_NS = 20
 DRIVE_OHMS = 2e3
 DRIVE_FARADS = 50e-15
@@ -114,6 +114,8 @@ class Run:
     extra: tuple = ()
     probe: bool = False
     phase: float = 0.0
+    pd: str = "0"
+    hold: str = "0"
 
     def stop_time(self):
         if self.probe:
@@ -130,7 +132,7 @@ class Run:
             "* supplies and references",
             f"vsupply vdda 0 {corner.vdd}",
             f"vlogic dvdd 0 {corner.dvdd}",
-            "iref vdda ibias 1u",
+            *self.bias_lines(corner),
             f"vref_source vref_quiet 0 {self.vref_wave()}",
             f"rref vref_quiet vref {SOURCE_OHMS}",
             *self.vinit_lines(corner),
@@ -138,7 +140,7 @@ class Run:
             "",
             *self.logic(corner),
             "xdut out vref vinit ibias seq_init seq_step seq_strobe seq_pre_up seq_pre_dn seq_share seq_gear"
-            " seq_vreset decision dvdd vdda 0 pendant_ramp",
+            " seq_vreset seq_sleep decision dvdd vdda 0 pendant_ramp",
             "",
         ]
         lines += self.load(corner.vdd)
@@ -164,6 +166,9 @@ class Run:
     def vinit_lines(self, corner):
         return [f"vinit_source vinit_quiet 0 {self.vinit_wave()}"]
 
+    def bias_lines(self, corner):
+        return ["iref vdda ibias 1u"]
+
     def vinit_wave(self):
         return f"{VINIT}"
 
@@ -188,18 +193,20 @@ class Run:
             "aclock 0 clk clock_source",
             f"vreset_n rst_a 0 pwl(0 0 {RESET_S * 0.8} 0 {RESET_S * 0.8 + 2e-9} {high})",
             f"vwarm warm_a 0 {high if self.warm else 0}",
+            f"vpd pd_a 0 {self.pd}",
+            f"vhold hold_a 0 {self.hold}",
             f".model to_logic adc_bridge in_low={0.35 * high} in_high={0.65 * high}",
             f"rpin_decision decision decision_pin {PIN_OHMS:g}",
             f"cpin_decision decision_pin 0 {PIN_FARADS:g}",
-            "ato_logic [rst_a warm_a decision_pin] [rst_n warm decision_d] to_logic",
+            "ato_logic [rst_a warm_a pd_a hold_a decision_pin] [rst_n warm pd hold decision_d] to_logic",
             "* outputs leave the logic half a clock after the edge that sets them, so an analog step",
             "* rejected near an output edge never takes the solver back past a clock edge the logic has run",
             f".model sequencer_model d_cosim simulation=\"ivlng\" sim_args=[\"{library}\"] delay=95n",
-            "asequencer [clk rst_n warm decision_d] [init step strobe pre_up pre_dn share gear vreset ready]"
-            " sequencer_model",
+            "asequencer [clk rst_n warm pd hold decision_d]"
+            " [init step strobe pre_up pre_dn share gear vreset ready sleep] sequencer_model",
             "* outputs ramp in 20 ns into a routed source impedance, decision reaches the logic through its pin",
             f".model to_analog dac_bridge out_low=0 out_high={high} out_undef=0 t_rise={EDGE_NS}n t_fall={EDGE_NS}n",
-            "ato_analog [init step strobe pre_up pre_dn share gear vreset ready]"
+            "ato_analog [init step strobe pre_up pre_dn share gear vreset sleep ready]"
             " [" + " ".join(f"drive_{name}" for name in SEQUENCER_OUTPUTS) + " ready_a] to_analog",
             *drive_lines(),
         ]
@@ -217,6 +224,16 @@ class Run:
             "csample sampled 0 1p",
             "",
         ]
+
+
+def bias_source_lines(corner):
+    """ibias from a PMOS copy on the bench's own rail, which runs out of compliance when the pin opens."""
+    return [f"vbench vbench 0 {corner.vdd}",
+            "iref_bench bench_diode 0 1u",
+            "xbench_diode bench_diode bench_diode vbench vbench sg13_hv_pmos w=4u l=4u ng=1"
+            " as=1.92p ad=1.92p ps=8.96u pd=8.96u",
+            "xbench_copy ibias bench_diode vbench vbench sg13_hv_pmos w=4u l=4u ng=1"
+            " as=1.92p ad=1.92p ps=8.96u pd=8.96u"]
 
 
 STROBE_SPACING_S = 2e-6
@@ -274,7 +291,7 @@ class TripRun(Run):
     def logic(self, corner):
         high = corner.dvdd
         first = self.strobe_times()[0]
-        quiet = ["seq_step", "seq_pre_up", "seq_pre_dn", "seq_share", "seq_gear", "seq_vreset"]
+        quiet = ["seq_step", "seq_pre_up", "seq_pre_dn", "seq_share", "seq_gear", "seq_vreset", "seq_sleep"]
         return [
             "* sequencer pins from sources: init holds the ramp on vinit, strobes come every few us",
             f"vseq_init seq_init 0 {high}",

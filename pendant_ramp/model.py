@@ -43,8 +43,10 @@ class Parameters:
     coarse_up_charge: float = quantity("C", "q of a coarse up share")
     coarse_down_ratio: float = quantity("1", "r of a coarse down share")
     coarse_down_charge: float = quantity("C", "q of a coarse down share")
-    leak_up_current: float = quantity("A", "Ileak, current leaving vctrl while it is held after an up share")
-    leak_down_current: float = quantity("A", "Ileak, current leaving vctrl while it is held after a down share")
+    leak_up_current: float = quantity("A", "Ileak, current leaving vctrl with fine and coarse at vdda, as after an up"
+                                           " precharge and in hold, from an operating point")
+    leak_down_current: float = quantity("A", "Ileak, current leaving vctrl with fine and coarse at 0 V, as after a down"
+                                             " precharge, from an operating point")
 
     def __post_init__(self):
         for item in dataclasses.fields(self):
@@ -122,12 +124,25 @@ class Parameters:
 class Trajectory:
     """One entry per period: vctrl during the ramp, the end point with its ramp noise, the decision (low is
     True) and whether the period's share was coarse. ready is the first period, counted from 0, that starts
-    with ready high after reset, or -1 if none in the record; the warm start's ready rule is not modelled."""
+    with ready high after reset, or -1 if none in the record; the warm start's ready rule is not modelled.
+    held marks the periods in hold, which issue no share."""
     vctrl: np.ndarray
     end_points: np.ndarray
     low: np.ndarray
     coarse: np.ndarray
     ready: int
+    held: np.ndarray = None
+
+    def __post_init__(self):
+        if self.held is None:
+            self.held = np.zeros(self.end_points.size, dtype=bool)
+
+    def tail(self, first):
+        """The periods from first on, as a record of their own."""
+        if not 0 <= first < self.end_points.size:
+            raise MeasurementError(f"period {first} lies outside the record")
+        return Trajectory(self.vctrl[first:], self.end_points[first:], self.low[first:], self.coarse[first:], -1,
+                          self.held[first:])
 
 
 def span(p, vctrl):
@@ -164,8 +179,11 @@ def stays_coarse(coarse, period, low):
     return coarse
 
 
-def run(p, vctrl, periods, seed, reset):
-    """Step the loop period by period; from reset, vreset holds vctrl on vinit through the first strobe."""
+def run(p, vctrl, periods, seed, reset, hold_from=None):
+    """Step the loop period by period; from reset, vreset holds vctrl on vinit through the first strobe.
+
+    From the period hold_from on, the loop is held: strobes go on, no share is issued and fine and coarse
+    stay parked at vdda, so vctrl only leaks."""
     if periods < 1:
         raise MeasurementError("the model needs at least one period")
     # comparator draws first, so that a seed gives the same comparator noise with or without the ramp's
@@ -174,7 +192,7 @@ def run(p, vctrl, periods, seed, reset):
     ramp_noise = draws.normal(0.0, p.ramp_noise_sigma, periods)
     coarse = reset
     record = Trajectory(np.empty(periods), np.empty(periods), np.empty(periods, dtype=bool),
-                        np.empty(periods, dtype=bool), -1)
+                        np.empty(periods, dtype=bool), -1, np.zeros(periods, dtype=bool))
     for period in range(periods):
         if reset and period == 0:
             vctrl = p.vinit
@@ -186,15 +204,19 @@ def run(p, vctrl, periods, seed, reset):
         record.end_points[period] = end
         record.low[period] = low
         record.coarse[period] = coarse
-        vctrl = hold(p, share(p, vctrl, low, coarse), low)
+        if hold_from is not None and period >= hold_from:
+            record.held[period] = True
+            vctrl = hold(p, vctrl, True)
+        else:
+            vctrl = hold(p, share(p, vctrl, low, coarse), low)
     if reset and periods > READY_PERIOD:
         record.ready = READY_PERIOD
     return record
 
 
-def from_reset(p, periods, seed):
+def from_reset(p, periods, seed, hold_from=None):
     """Calibration from reset: vreset in the first period, coarse gear until the gear rule ends it."""
-    return run(p, p.vdd, periods, seed, reset=True)
+    return run(p, p.vdd, periods, seed, reset=True, hold_from=hold_from)
 
 
 def warm(p, vctrl, periods, seed):

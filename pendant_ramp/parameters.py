@@ -120,14 +120,15 @@ def drivers(signals):
     return [f"xls_{signal}" for signal in signals]
 
 
-RAMP_SLICE = ("ramp_slice", ("out", "vinit", "ibias", "seq_init", "seq_step", "dvdd", "vdda", "vssa"),
-              drivers(("init", "step")) + ["xbias", "xcore", "xbuffer", "xwire_ramp", "xwire_out", "xwire_vinit"])
+RAMP_SLICE = ("ramp_slice", ("out", "vinit", "ibias", "seq_init", "seq_step", "seq_sleep", "dvdd", "vdda", "vssa"),
+              drivers(("init", "step", "sleep")) + ["xbias", "xcore", "xbuffer", "xwire_ramp", "xwire_out", "xwire_vinit"])
 BRIDGE_SLICE = ("bridge_slice", ("vinit", "ibias", "seq_init", "seq_step", "seq_pre_up", "seq_pre_dn", "seq_share",
-                                 "seq_gear", "seq_vreset", "dvdd", "vdda", "vssa"),
-                drivers(("init", "step", "pre_up", "pre_dn", "share", "gear", "vreset"))
+                                 "seq_gear", "seq_vreset", "seq_sleep", "dvdd", "vdda", "vssa"),
+                drivers(("init", "step", "pre_up", "pre_dn", "share", "gear", "vreset", "sleep"))
                 + ["xbias", "xcore", "xbridge", "xwire_ramp", "xwire_vinit", "xwire_fine", "xwire_coarse", "xwire_vctrl"])
-COMPARE_SLICE = ("compare_slice", ("ramp", "out", "vref", "ibias", "seq_strobe", "decision", "dvdd", "vdda", "vssa"),
-                 drivers(("strobe",)) + ["xbias", "xbuffer", "xcomparator", "xwire_ramp", "xwire_out", "xwire_vref",
+COMPARE_SLICE = ("compare_slice", ("ramp", "out", "vref", "ibias", "seq_strobe", "seq_sleep", "decision", "dvdd",
+                                   "vdda", "vssa"),
+                 drivers(("strobe", "sleep")) + ["xbias", "xbuffer", "xcomparator", "xwire_ramp", "xwire_out", "xwire_vref",
                                          "xwire_decision"])
 
 
@@ -214,15 +215,16 @@ def ramp_probe_deck(corner, levels):
     lines += ["* init holds the ramp on vinit until the step phase starts, as in clocks 0 to 3",
               *bridges(corner),
               *logic_drive(corner, "init", pulses(corner, [(0, step_rise)]), names),
-              *logic_drive(corner, "step", pulses(corner, [(step_rise, step_fall)]), names), ""]
+              *logic_drive(corner, "step", pulses(corner, [(step_rise, step_fall)]), names),
+              *logic_drive(corner, "sleep", "0", names), ""]
     ics, waves = [], []
     for name, level in zip(names, levels):
         lines += [f"* probe at vctrl {level:.4f} V",
                   f"iref_{name} vdda ibias_{name} 1u",
                   f"vinit_{name} vinit_quiet_{name} 0 {bench.VINIT}",
                   f"rinit_{name} vinit_quiet_{name} vinit_{name} {bench.SOURCE_OHMS:g}",
-                  f"x{name} out_{name} vinit_{name} ibias_{name} seq_init_{name} seq_step_{name} dvdd vdda 0"
-                  " ramp_slice",
+                  f"x{name} out_{name} vinit_{name} ibias_{name} seq_init_{name} seq_step_{name}"
+                  f" seq_sleep_{name} dvdd vdda 0 ramp_slice",
                   f"cload_{name} out_{name} 0 1p", ""]
         ics.append(f"v(x{name}.vctrl)={level:.9f} v(x{name}.ramp)={bench.VINIT} v(x{name}.fine)=0"
                    f" v(x{name}.coarse)=0")
@@ -287,18 +289,18 @@ def core_ac_deck(corner, vctrl):
     lines = head("core conductance and capacitance", corner)
     lines += ["* ramp forced, step on: the mirror's output conductance and the ramp node's capacitance",
               "iref_a vdda ibias_a 1u",
-              "xbias_a ibias_a ib_conv_a ib_mirror_a ib_comp_a ib_buf_a vdda 0 bias",
+              "xbias_a ibias_a 0 vdda ib_conv_a ib_mirror_a ib_comp_a ib_buf_a vdda 0 bias",
               f"vctrl_a vctrl_a 0 {vctrl:.6f}",
               f"vinit_a vinit_a 0 {bench.VINIT}",
               "vramp ramp_a 0 dc 0.75 ac 1",
-              "xcore_a vctrl_a fine_a coarse_a ramp_a vinit_a 0 vdda 0 ib_conv_a ib_mirror_a vdda 0 core",
+              "xcore_a vctrl_a fine_a coarse_a ramp_a vinit_a 0 vdda 0 0 ib_conv_a ib_mirror_a vdda 0 core",
               "",
               "* vctrl driven, ramp held on vinit: the hold node's capacitance",
               "iref_b vdda ibias_b 1u",
-              "xbias_b ibias_b ib_conv_b ib_mirror_b ib_comp_b ib_buf_b vdda 0 bias",
+              "xbias_b ibias_b 0 vdda ib_conv_b ib_mirror_b ib_comp_b ib_buf_b vdda 0 bias",
               f"vhold vctrl_b 0 dc {vctrl:.6f} ac 1",
               f"vinit_b vinit_b 0 {bench.VINIT}",
-              "xcore_b vctrl_b fine_b coarse_b ramp_b vinit_b vdda 0 vdda ib_conv_b ib_mirror_b vdda 0 core",
+              "xcore_b vctrl_b fine_b coarse_b ramp_b vinit_b vdda 0 vdda 0 ib_conv_b ib_mirror_b vdda 0 core",
               "",
               "* the bridge nodes have no other dc path; no global shunt, which would add to the conductance",
               *(f"r{node} {node} 0 1g" for node in ("fine_a", "coarse_a", "fine_b", "coarse_b")),
@@ -352,7 +354,8 @@ def bridge_deck(corner, name, levels, events, gear_fall, stop, waves_from=0):
               *logic_drive(corner, "step", "0", instances),
               *logic_drive(corner, "share", pulses(corner, sorted(shares)), instances),
               *logic_drive(corner, "gear", gear, instances),
-              *logic_drive(corner, "vreset", "0", instances)]
+              *logic_drive(corner, "vreset", "0", instances),
+              *logic_drive(corner, "sleep", "0", instances)]
     for signal, intervals in (("pre_up", up), ("pre_dn", down)):
         lines += logic_drive(corner, signal, pulses(corner, sorted(intervals)) if intervals else "0", instances)
     lines.append("")
@@ -363,7 +366,7 @@ def bridge_deck(corner, name, levels, events, gear_fall, stop, waves_from=0):
                   f"rinit_{instance} vinit_quiet_{instance} vinit_{instance} {bench.SOURCE_OHMS:g}",
                   f"x{instance} vinit_{instance} ibias_{instance} seq_init_{instance} seq_step_{instance}"
                   f" seq_pre_up_{instance} seq_pre_dn_{instance} seq_share_{instance} seq_gear_{instance}"
-                  f" seq_vreset_{instance} dvdd vdda 0 bridge_slice",
+                  f" seq_vreset_{instance} seq_sleep_{instance} dvdd vdda 0 bridge_slice",
                   ""]
         ics.append(f"v(x{instance}.vctrl)={level:.9f} v(x{instance}.ramp)={bench.VINIT} v(x{instance}.fine)=0"
                    f" v(x{instance}.coarse)=0 v(x{instance}.xbridge.middle)=0")
@@ -415,28 +418,6 @@ def bridge_shares(corner):
     return results
 
 
-def bridge_hold(corner, level):
-    """Current leaving vctrl over the rest of a period after a fine up and after a fine down share.
-
-    After a down share in fine gear the coarse node and the series node sit near vssa, so the gear
-    switch leaks vctrl down; after an up share they sit near vdda and the switch is cut off hard.
-    """
-    start = 1e-6
-    window = (share_read_times(start)[1], start + bench.PERIOD_S - READ_BEFORE_S)
-    results = {}
-    for direction in ("up", "down"):
-        deck, waves = bridge_deck(corner, f"bridge_hold_{direction}", (level,), {direction: (start, direction)}, 0,
-                                  window[1] + 20e-9)
-        columns = measure.read_wrdata(bench.run(corner, deck), waves)
-        values = measure.value_at(columns["time"], columns[waves[0]], window)
-        if abs(values[1] - values[0]) > 1e-3:
-            raise MeasurementError(f"vctrl moved {(values[1] - values[0]) * 1e3:.3f} mV while it was held")
-        results[direction] = (values[0] - values[1]) / (window[1] - window[0])
-        print(f"hold after a fine {direction} share at {values[0]:.5f} V: {(values[1] - values[0]) * 1e6:+.3f} uV"
-              f" over {(window[1] - window[0]) * 1e6:.2f} us")
-    return results
-
-
 # comparator trip point with the buffer and vref's source as neighbours
 
 def trip_deck(corner, name, low, high, strobes):
@@ -449,13 +430,14 @@ def trip_deck(corner, name, low, high, strobes):
     lines += ["* the ramp node sweeps past vref, the strobe comes through the top level's buffer and shifter",
               *bridges(corner),
               *logic_drive(corner, "strobe", pulses(corner, strobe_times), ["c"]),
+              *logic_drive(corner, "sleep", "0", ["c"]),
               "iref vdda ibias 1u",
               f"vsweep sweep 0 pwl(0 {vref + low:.7f} {bench.TRIP_START_S} {vref + low:.7f} {stop:.9g}"
               f" {vref + high:.7f})",
               f"rsweep sweep ramp {SWEEP_RESISTANCE:g}",
               f"vref_source vref_quiet 0 {vref}",
               f"rref vref_quiet vref {bench.SOURCE_OHMS:g}",
-              "xslice ramp out vref ibias seq_strobe_c decision dvdd vdda 0 compare_slice",
+              "xslice ramp out vref ibias seq_strobe_c seq_sleep_c decision dvdd vdda 0 compare_slice",
               "cload out 0 1p",
               f"rpin decision decision_pin {bench.PIN_OHMS:g}",
               f"cpin decision_pin 0 {bench.PIN_FARADS:g}",
@@ -531,7 +513,7 @@ def noise_deck(corner, gate_level):
     lines = head("comparator noise estimate", corner)
     lines += ["* strobe low: the preamplifier drives the idle StrongARM, vref through its source resistance",
               "iref vdda ibias 1u",
-              "xbias ibias ib_conv ib_mirror ib_comp ib_buf vdda 0 bias",
+              "xbias ibias 0 vdda ib_conv ib_mirror ib_comp ib_buf vdda 0 bias",
               f"vinp inp 0 dc {bench.VREF} ac 1",
               f"vref_source vref_quiet 0 {bench.VREF}",
               f"rref vref_quiet inn {bench.SOURCE_OHMS:g}",
@@ -597,13 +579,13 @@ def ramp_noise_deck(corner, vctrl):
     lines = head("charging current noise estimate", corner)
     lines += ["* step on, init off, the ramp held at mid-ramp: noise of the mirror's output current",
               "iref vdda ibias 1u",
-              "xbias ibias ib_conv ib_mirror ib_comp ib_buf vdda 0 bias",
+              "xbias ibias 0 vdda ib_conv ib_mirror ib_comp ib_buf vdda 0 bias",
               "* vctrl is the noise input, which ngspice refuses without an ac value",
               f"vctrl vctrl 0 dc {vctrl:.6f} ac 1",
               f"vinit vinit 0 {bench.VINIT}",
               f"vramp ramp 0 dc {RAMP_NOISE_LEVEL} ac 0",
               "hsense sense 0 vramp 1",
-              "xcore vctrl fine coarse ramp vinit 0 vdda 0 ib_conv ib_mirror vdda 0 core",
+              "xcore vctrl fine coarse ramp vinit 0 vdda 0 0 ib_conv ib_mirror vdda 0 core",
               "",
               "* the bridge nodes have no other dc path",
               "rfine fine 0 1g",
@@ -712,7 +694,13 @@ def extract(corner):
     slope, zero, curvature = fit_span(levels, spans / bow)
 
     shares = bridge_shares(corner)
-    leaks = bridge_hold(corner, settled)
+    # leakage from operating points, since a transient's drift over a period is the integration's own
+    from pendant_ramp import operating
+    netlist = operating.hold_free_netlist(corner)
+    leaks = {direction: operating.vctrl_leakage(corner, state, settled, netlist)
+             for direction, state in (("up", "hold"), ("down", "down"))}
+    for direction, current in leaks.items():
+        print(f"vctrl leakage with fine and coarse parked {direction}: {current * 1e15:+.3f} fA")
     offset = comparator_offset(corner)
     noise, _, _ = comparator_noise(corner)
     ramp_noise_sigma = ramp_noise(corner, settled, ramp_capacitance, ramp_time)
@@ -722,7 +710,7 @@ def extract(corner):
         ramp_time=ramp_time, slope=slope, zero=zero, curvature=curvature, buffer_offset=float(offsets[1]),
         output_conductance=conductance, ramp_capacitance=ramp_capacitance, hold_capacitance=hold_capacitance,
         comparator_offset=offset, noise_sigma=noise, ramp_noise_sigma=ramp_noise_sigma,
-        leak_up_current=leaks["up"] * hold_capacitance, leak_down_current=leaks["down"] * hold_capacitance)
+        leak_up_current=leaks["up"], leak_down_current=leaks["down"])
     for kind, (ratio, step) in shares.items():
         values[f"{kind}_ratio"] = ratio
         values[f"{kind}_charge"] = step * hold_capacitance

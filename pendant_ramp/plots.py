@@ -15,7 +15,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from pendant_ramp import bench, datasheet, measure  # noqa: E402
+from pendant_ramp import bench, datasheet, histogram, measure  # noqa: E402
 from pendant_ramp.measure import MeasurementError  # noqa: E402
 
 WIDTH_IN = 6.4
@@ -357,7 +357,6 @@ def model_parameters(folder):
 
 
 def calibration_figure(source, path):
-    from benches import model as model_bench
     from pendant_ramp import model
 
     p = model_parameters(source.folder)
@@ -365,9 +364,9 @@ def calibration_figure(source, path):
     figure, (control, error) = new_figure(2)
     shown = model.READY_PERIOD + 32
     entries = {}
-    for number, (name, factor) in enumerate(model_bench.CURRENTS.items()):
-        record = model.from_reset(p.with_current(factor), model_bench.PERIODS, model_bench.SEED)
-        for window in model_bench.WINDOWS_MV:
+    for number, (name, factor) in enumerate(histogram.CURRENTS.items()):
+        record = model.from_reset(p.with_current(factor), histogram.CALIBRATION_PERIODS, histogram.SEED)
+        for window in histogram.WINDOWS_MV:
             last = model.last_outside(record.end_points, p.vref, window * 1e-3)
             expected = printed(figures, f"enter_periods_{window}mv_{name}", source.folder / "command.log")
             if last != expected:
@@ -382,15 +381,15 @@ def calibration_figure(source, path):
         label = f"current {factor:g} x, fine from period {fine[0] + 1}"
         control.plot(periods, record.vctrl[:shown], color=f"C{number}", lw=1, label=label)
         error.plot(periods, (record.end_points[:shown] - p.vref) * 1e3, color=f"C{number}", lw=1)
-    for window in model_bench.WINDOWS_MV:
+    for window in histogram.WINDOWS_MV:
         for sign in (-1, 1):
-            error.axhline(sign * window, color="0.5", lw=0.8, ls="--" if window == min(model_bench.WINDOWS_MV) else ":")
+            error.axhline(sign * window, color="0.5", lw=0.8, ls="--" if window == min(histogram.WINDOWS_MV) else ":")
     for axis in (control, error):
         axis.axvline(model.READY_PERIOD, color="C3", lw=0.8)
         axis.grid(alpha=0.3)
     control.annotate("ready", (model.READY_PERIOD, 1), xycoords=("data", "axes fraction"), xytext=(3, -12),
                      textcoords="offset points", fontsize=8, color="C3")
-    largest = max(model_bench.WINDOWS_MV)
+    largest = max(histogram.WINDOWS_MV)
     error.set_ylim(-3 * largest, 3 * largest)
     control.set_ylabel("vctrl (V)")
     error.set_ylabel("end point - vref (mV)")
@@ -400,16 +399,8 @@ def calibration_figure(source, path):
 
 
 def dnl_figure(source, path, limit):
-    from benches import model as model_bench
-    from pendant_ramp import model
-
-    p = model.coherent(model_parameters(source.folder), model_bench.ADC_PERIODS, model_bench.ADC_SAMPLES,
-                       model_bench.ADC_RATE)
-    record = model.from_reset(p, model_bench.PERIODS + model_bench.ADC_PERIODS + 1, model_bench.SEED)
-    settled = model.Trajectory(*(getattr(record, name)[model_bench.PERIODS:]
-                                 for name in ("vctrl", "end_points", "low", "coarse")), -1)
-    values = model.adc_record(p, settled, model_bench.ADC_SAMPLES, model_bench.ADC_RATE)
-    dnl, first, last = model.histogram_dnl(values, model_bench.ADC_LOW, model_bench.ADC_HIGH, model_bench.ADC_BITS)
+    coherent, record = histogram.held_record(model_parameters(source.folder))
+    dnl, first, last = histogram.dnl(coherent, record)
     worst = float(np.max(np.abs(dnl)))
     expected = printed(printed_figures(source.folder / "command.log"), "dnl_lsb", source.folder / "command.log")
     if abs(worst - expected) > 6e-5:
@@ -422,7 +413,7 @@ def dnl_figure(source, path, limit):
     if limit is not None:
         for sign in (-1, 1):
             axis.axhline(sign * limit, color="C3", lw=0.8, ls="--")
-    axis.set_xlim(0, 1 << model_bench.ADC_BITS)
+    axis.set_xlim(0, 1 << histogram.ADC_BITS)
     axis.set_xlabel("code")
     axis.set_ylabel("DNL (LSB)")
     axis.grid(alpha=0.3)
@@ -487,7 +478,6 @@ def stretch_limit(row_name):
 
 
 def generate(build, doc, source_text=None):
-    from benches import model as model_bench
 
     build, doc = Path(build), Path(doc)
     if not build.is_dir():
@@ -513,7 +503,7 @@ def generate(build, doc, source_text=None):
         "calibration": [
             datasheet.GENERATED, "",
             f"Entry into the windows from reset. {found['model'].caption()}.", "",
-            *calibration_table(entries, model_bench.CURRENTS, model_bench.WINDOWS_MV), "",
+            *calibration_table(entries, histogram.CURRENTS, histogram.WINDOWS_MV), "",
             *figure_block("calibration.png",
                           "vctrl (top) and end-point error (bottom) from reset with the charging current 35% high"
                           " and 35% low, with the windows dashed. " + found["model"].caption() + "."),
@@ -543,9 +533,10 @@ def generate(build, doc, source_text=None):
                       + found["converter_loop"].caption() + ".")],
         "dnl": [datasheet.GENERATED, "", *figure_block(
             "dnl.png",
-            f"Histogram DNL of {model_bench.ADC_SAMPLES} samples at {model_bench.ADC_RATE / 1e6:g} MHz over"
-            f" {model_bench.ADC_PERIODS} settled periods into an ideal {model_bench.ADC_BITS}-bit ADC over"
-            f" {model_bench.ADC_LOW:.2f} to {model_bench.ADC_HIGH:.2f} V, end codes left out, {dnl['dnl_lsb']:.3f}"
+            f"Histogram DNL of {histogram.ADC_SAMPLES} samples at {histogram.ADC_RATE / 1e6:g} MHz over"
+            f" {histogram.ADC_PERIODS} periods held from period {histogram.HOLD_FROM} after reset into an ideal"
+            f" {histogram.ADC_BITS}-bit ADC over"
+            f" {histogram.ADC_LOW:.2f} to {histogram.ADC_HIGH:.2f} V, end codes left out, {dnl['dnl_lsb']:.3f}"
             " LSB at worst, with the stretch limit dashed. " + found["model"].caption() + ".")],
         "layout": [datasheet.GENERATED, "",
                    *datasheet.list_table(

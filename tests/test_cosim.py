@@ -45,13 +45,14 @@ def test_sequencer_runs_in_a_folder_with_capitals(tmp_path):
     init_off = measure.rising_edges(time, -columns["v(seq_init)"], -0.6)
     assert len(step_on) == 1 and len(init_off) == 1
 
-    # the oscillator rises half a clock after zero; init ends and step starts on the fourth rising
-    # edge after reset, and the outputs leave the logic half a clock after their edge
+    # the oscillator rises half a clock after zero; the sequencer waits two clocks for its pd synchroniser,
+    # init ends and step starts on the sixth rising edge after reset, and the outputs leave the logic half
+    # a clock after their edge
     clock = bench.CLOCK_NS * 1e-9
     release = bench.RESET_S * 0.8 + 1e-9
     first_edge = (np.ceil(release / clock - 0.5) + 0.5) * clock
     # the crossing at half of dvdd comes half an edge later, plus the drive network's delay
-    expected = first_edge + 3.5 * clock + 0.5 * bench.EDGE_NS * 1e-9 + 0.69 * bench.DRIVE_OHMS * bench.DRIVE_FARADS
+    expected = first_edge + 5.5 * clock + 0.5 * bench.EDGE_NS * 1e-9 + 0.69 * bench.DRIVE_OHMS * bench.DRIVE_FARADS
     assert abs(init_off[0] - expected) < 5e-9
     assert abs(step_on[0] - expected) < 5e-9
 
@@ -76,8 +77,8 @@ def test_library_name_is_lower_case_and_relative(tmp_path):
 
 
 def test_strobe_time_known_answer():
-    # first rising edge after the reset release at 0.475 us, strobe leaves 520.5 clocks later
-    assert bench.strobe_time(0) == pytest.approx(99.37e-6, abs=1e-12)
+    # first rising edge after the reset release at 0.475 us, strobe leaves 522.5 clocks later
+    assert bench.strobe_time(0) == pytest.approx(99.75e-6, abs=1e-12)
     assert bench.strobe_time(3) - bench.strobe_time(0) == pytest.approx(3 * bench.PERIOD_S, abs=1e-12)
 
 

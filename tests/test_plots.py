@@ -424,14 +424,14 @@ leak_down_current: 2.9e-12 A
 
 
 def model_log(folder, shift=0):
-    from benches import model as model_bench
+    from pendant_ramp import histogram
     from pendant_ramp import model
 
     p = model.Parameters.from_text(PARAMETERS)
     lines = [f"model parameter {line}" for line in PARAMETERS.splitlines()]
-    for name, factor in model_bench.CURRENTS.items():
-        record = model.from_reset(p.with_current(factor), model_bench.PERIODS, model_bench.SEED)
-        for window in model_bench.WINDOWS_MV:
+    for name, factor in histogram.CURRENTS.items():
+        record = model.from_reset(p.with_current(factor), histogram.CALIBRATION_PERIODS, histogram.SEED)
+        for window in histogram.WINDOWS_MV:
             last = model.last_outside(record.end_points, p.vref, window * 1e-3) + shift
             lines.append(f"enter_periods_{window}mv_{name} = {last}")
     folder.mkdir(parents=True, exist_ok=True)
