@@ -29,11 +29,13 @@ def agreement(corner):
     print("model parameters from block simulations at this corner (noise an estimate from .noise):")
     print(p.to_text(), end="")
 
-    # two fine up steps below the trip point that the block simulations give
+    # two and a half fine up steps below the trip point that the block simulations give, so that no end
+    # point lands on the trip point, where a few microvolts decide the direction
     trip = dataclasses.replace(p, vref=p.vref + p.comparator_offset).settled_vctrl()
-    preset = trip
-    for _ in range(2):
-        preset = below_up_share(p, preset)
+    steps = [trip]
+    for _ in range(3):
+        steps.append(below_up_share(p, steps[-1]))
+    preset = 0.5 * (steps[2] + steps[3])
     print(f"trip_vctrl_v = {trip:.6f}")
     print(f"preset_vctrl_v = {preset:.6f}")
 
@@ -42,8 +44,8 @@ def agreement(corner):
     moves = measure.share_moves(columns["time"], columns["v(xdut.vctrl)"], columns["v(seq_pre_up)"],
                                 columns["v(seq_pre_dn)"], strobes, 0.5 * corner.dvdd, PRECHARGE_AFTER_S,
                                 START_AFTER_S, SETTLED_AFTER_S)
-    # the transient's ramp is silent, so the model's end points carry no ramp noise here
-    predicted = model.warm(dataclasses.replace(p, ramp_noise_sigma=0.0), preset, PERIODS, SEED)
+    # the transient's devices are silent, so the model's end points and decisions carry no noise here
+    predicted = model.warm(dataclasses.replace(p, ramp_noise_sigma=0.0, noise_sigma=0.0), preset, PERIODS, SEED)
 
     for number, (end, ref, (kind, start, stop)) in enumerate(zip(ends, refs, moves), start=1):
         guess = predicted.end_points[number - 1]

@@ -94,9 +94,20 @@ Pins
    * - out
      - output
      - Buffered saw-tooth into the ADC's sampling capacitor
+   * - pd
+     - input
+     - Power-down request on dvdd, synchronised by two flip-flops. Every branch current of the IP stops, out
+       floats and Ch keeps vctrl.
+   * - hold
+     - input
+     - Hold request on dvdd, synchronised by two flip-flops. Once ready is high, no share is issued, so the
+       calibrated slope stays fixed through a histogram record.
    * - ready
      - output
-     - Asserted when calibration is done, held until the next reset
+     - Asserted when calibration is done, held until the next reset or power-down
+   * - sleep
+     - output
+     - High while the IP is powered down, on dvdd. A ninth level shifter takes it to the analog side.
 
 Timing
 ------
@@ -150,6 +161,34 @@ Warm start
    With warm high at the first clock after reset, the sequencer skips vreset and coarse gear and runs
    from the vctrl that Ch still holds. Ready is then asserted once the loop has reversed its decision
    twice in fine gear and at least 8 periods have run.
+
+Power-down
+   A pd that rises while a period runs takes effect at the end of that period, so no precharge or share
+   is cut short. A pd that is high when rst_n is released keeps the IP powered down, with no period and
+   no vreset. pd and hold are acted on at the clock edges that end slots 525, 0 and 1, so a change seen
+   in the last two slots of a period acts one or two clocks into the next one. In power-down init, step,
+   strobe, pre_dn, share, gear and vreset are low, pre_up is high so that fine and coarse sit at vdda,
+   ready is low and sleep is high. The bias opens its reference diode and pulls the copies' gates to
+   vssa, the converter pulls the follower's gate to vssa, and the buffer turns both output devices off,
+   so out floats on the ADC's input.
+
+Release
+   sleep falls at the third clock edge after pd falls. One whole period then runs with init high and no
+   step, strobe or share while the bias and the converter settle. If ready was high when pd took effect,
+   or the warm strap was read high at reset, the loop then restarts as after a warm start. Otherwise it
+   restarts as after reset, with vreset, coarse gear and ready at period 128.
+
+Clock in power-down
+   The clock must keep running until sleep is high and must run again before pd falls. pd is sampled on
+   the clock, and a clock stopped within a period would leave step high and let the ramp run to the
+   rail. Once sleep is high the clock should be stopped, because the sequencer's flip-flops and clock
+   tree draw nearly their running current from dvdd while it runs (see Power-down and hold).
+
+Hold
+   A period is held when the synchronised hold and ready are both high at its start. A held period issues
+   no pre_dn and no share and keeps pre_up high, while init, step, strobe and decision go on, so the
+   tester can watch the end point. Before ready, hold is ignored. Shares resume in the first whole
+   period after hold falls.
 
 Operating conditions
 --------------------
@@ -591,6 +630,43 @@ Parameters printed by the model bench. Source: model bench at tt (Python model w
 
 .. end generated: parameters
 
+Power-down and hold
+-------------------
+
+With sleep high no current flows from the ibias pin, which the bench feeds from a PMOS current source
+on its own rail so that the source runs out of compliance, and the IP draws only leakage from vdda and
+dvdd. Ch then keeps vctrl, because reset, gear and share are off and fine and coarse are parked at vdda,
+so each switch on vctrl sees vctrl itself on its low side. The leakage rows give the current out of
+vctrl in hold and in power-down from an operating point of the extracted core and bridge, with Ch's
+MIMs left out because they carry no dc current and an operating point cannot resolve the current of
+their series resistor.
+
+The longest power-down after which a warm restart still meets the end-point window follows from that
+leakage. vctrl moves by I t / Ch, and the end point by the span's slope times that. With the figures
+below, the end point moves by less than the 7 mV that the worst end-point row leaves of the 15 mV
+window for LONGEST_PD_PLACEHOLDER.
+
+The sequencer is a separate block from the stock flow and is not part of these rows. Its own current
+from dvdd, from the stock flow's power report on the routed netlist with activity from gate-level
+simulation (flow bench of SEQUENCER_RUN_PLACEHOLDER, typical library at 1.2 V and 25 C), is
+SEQUENCER_CURRENT_PLACEHOLDER.
+
+Histogram test procedure
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop's limit cycle moves the end point by about one fine step every period, which scrambles the
+interleaving of a coherent record. A histogram record must therefore be taken with the loop held:
+
+1. Reset the IP with pd low and run the clock until ready is high (period 128 after a cold start).
+2. Raise hold. The first whole period after hold is seen is held.
+3. Record the 643 coherent periods (64261 samples at 1 MHz, with the clock set so that the record holds
+   a whole number of periods).
+4. Lower hold. Shares resume in the next whole period.
+
+While the loop is held, vctrl moves only by its leakage, a few femtoamperes, so the end point stays
+put through the record. The model bench follows this procedure for dnl_lsb, and prints the same
+record taken with the loop running as dnl_running_lsb.
+
 Mismatch statistics
 -------------------
 
@@ -662,8 +738,9 @@ below 0.01 degrees, so the two agree within the plot script's tolerance of 0.5 d
 Histogram DNL
 ~~~~~~~~~~~~~
 
-The settled model drives an ideal 10-bit ADC, and the histogram test's clock is set so that the record
-holds a whole number of periods. The DNL is a model figure and a stretch row.
+The model follows the histogram test procedure above (calibration from reset, hold raised at ready, then
+the record) and drives an ideal 10-bit ADC, with the histogram test's clock set so that the record holds
+a whole number of periods. The DNL is a model figure and a stretch row.
 
 .. begin generated: dnl
 
@@ -702,7 +779,7 @@ in the bridge's capacitance-only extraction (``signoff extract signoff/bridge.to
 layout of commit 6d480ff, which has not changed since), and vctrl has only vssa and vdda beside it.
 
 The level shifter is one tile with its input buffer, placed once per sequencer output. Its vssa, dvdd
-and vdda rails run across the full width, so eight tiles abut in a row, with in on the edge facing the
+and vdda rails run across the full width, so nine tiles abut in a row, with in on the edge facing the
 sequencer and out and outb on the opposite edge.
 
 .. begin generated: layout
@@ -749,11 +826,14 @@ Not covered
 
 * The buffer and the bias are judged on their schematics with estimated wire loads. They are not drawn,
   and the runs between the blocks are estimates in the top level's netlist until the top is drawn.
-* Power-down is not built.
+* Power-down and hold are run on transistors in the power-down, wake and leakage benches at the three
+  corners. A hold through a whole record is run on the model only.
 * The stretch rows (INL within 120 uV and histogram DNL within 0.15 LSB) gate nothing. The histogram DNL
-  is a model figure, and no transistor run covers it. With the loop sharing every period, the end point
-  moves from period to period by far more than the histogram's coherent sampling tolerates, so the DNL
-  stays near 0.3 LSB (doc/design_notes.rst, Calibration steps in the histogram).
+  is a model figure, and no transistor run covers it. With the loop held, the charging current's noise
+  (an estimate from .noise, drawn afresh every period) sets its floor near the stretch limit, and the
+  row is listed in signoff/pending where it misses. With the loop running, the shares move the end point
+  from period to period by far more than coherent sampling tolerates (doc/design_notes.rst, Calibration
+  steps in the histogram).
 * Calibration from reset with the charging current 35% off is run on the model only. The transistor
   calibration from reset was run at tt alone, with the nominal current (doc/calibrate.md).
 * Every noise figure is an estimate from .noise. Transient runs are noiseless. The model's charging

@@ -466,3 +466,51 @@ Space between two wide lines
    1 um Metal2 lines 0.23 um apart counted nothing. The check now runs unshielded. The kit's KLayout
    deck (tables metal1 and metaln) misses the same pair, and two wide Metal1 lines 0.21 um apart, while
    it flags a wide and a narrow line at the same space.
+
+Modes
+-----
+
+Late pd and hold
+   pd and hold pass two flip-flops, so a change in the last two slots of a period reaches the logic
+   only after the edge that ends the period. A rule that looked at the synchronised inputs only at that
+   edge would have left a late pd running a whole extra period, and a hold falling late would have
+   held one period too many. The sequencer acts on them at the edges that end slots 525, 0 and 1, where
+   only init is high, so a late change acts one or two clocks into the next period and no precharge or
+   share is cut short.
+
+Reset with pd high
+   A pd that is high at the release of rst_n is valid in the synchroniser only after two clocks, while
+   the first period used to start at the first clock. The sequencer now holds its counters in the reset
+   state for those two clocks and then either powers down, with no period and no vreset, or starts
+   period 0. Period 0 starts two clocks later than before, and the benches' strobe time moved from
+   clock 520 to 522 after the first edge.
+
+Sequencer current in power-down
+   With the clock running in power-down, the routed sequencer draws 15.0 uA from dvdd at the typical
+   corner against 16.5 uA running, nearly all of it in the flip-flops' clock pins and the clock tree.
+   Only a stopped clock brings it down to leakage (0.05 uA at typical and about 0.2 uA at the slow
+   library's 125 C). The datasheet asks for the clock to be stopped once sleep is high.
+
+Leakage operating point
+   The first leakage deck asked for abstol 1e-17 A. With the extracted core it did not converge, even
+   from a converged start, and ngspice fell back to gmin stepping and a transient operating point,
+   whose residual conductance read as 1.5 pA at tt (0.75 V times 2e-12 S), a figure with no device
+   behind it. In power-down the nets of the unbiased bias lines, converter and mirror hang on leakage
+   alone, and at slow no operating point exists for them even at the default tolerances. The bench now
+   seeds nodesets from an operating point with a 1 Tohm shunt, gives those nets (none of which is a
+   terminal of a device with a dc path to vctrl) a 1 Tohm bleed, takes the current at abstol 1e-15 A and
+   fails unless it agrees with the one at 1e-14 A. In hold, where the bleeds are not needed, the figure
+   is the same with and without them.
+
+Probe of the settled vctrl
+   The operating-point probe holds the ramp at 0.75 V and sweeps vctrl with the core, the bias and the
+   buffer only. Without the bridge, fine and coarse had no dc path and the matrix was singular, so the
+   probe ties them to ground through 1 Gohm, as the model's conductance probe does.
+
+Agreement preset on the trip point
+   With the hold leakage taken from an operating point (a few femtoamperes in place of the transient's
+   2 to 3 pA), the agreement run's two fine up steps from its preset landed the third end point within
+   0.01 mV of the trip point. The transistors decided up and the model, with its comparator noise drawn,
+   decided down, and the difference read 0.63 mV at tt. The preset now lies two and a half fine up steps
+   below the trip point, so no end point lands on it, and the model runs without comparator noise
+   beside the silent transient. The difference at tt is 0.049 mV.

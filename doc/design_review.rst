@@ -10,7 +10,9 @@ in them: thick-oxide buffers in place of the kit's buffer cells on the sequencer
 Cc moved from beside Ch to the core's left edge. Findings 25 to 27 came from the model's block
 simulations and its recorded sweep (doc/model_sweep.rst), not from a reviewer. Findings 28 to 33 came
 from the review of the signed-off design and of the plan's steps beyond the specification (every block
-drawn, power-down, the drawn top and mismatch statistics). Each row gives the fix that was built, or the
+drawn, power-down, the drawn top and mismatch statistics). Findings 34 to 41 came from the review of the
+drawn decision path and of the plan for the power-down and hold modes, the ramp's noise and the macro.
+Each row gives the fix that was built, or the
 reason why none was, and the test or run that covers it.
 
 .. list-table::
@@ -277,6 +279,56 @@ reason why none was, and the test or run that covers it.
        30 fF wire), and both comparator benches strobe through the top's level shifter. The trip offset
        before and after is in doc/design_notes.rst (vref decoupling).
      - comparator_kickback, comparator_static_trip and the endpoint runs' trip_offset_mv.
+   * - 34
+     - A release of pd always restarted warm. After a pd held through rst_n or raised in coarse gear, Ch sits
+       at vinit or part-way, and a warm restart climbs in fine steps of 0.06% of (vdda - vctrl), 184 periods
+       at fast and up to 886 at slow with the current 35% low.
+     - Calibration 1.4 to 7 times too long, wake row missed
+     - After pd, the loop restarts warm only if ready was high when pd took effect or the warm strap was
+       read high at reset, and otherwise as after reset (vreset, coarse gear, ready at period 128).
+     - sequencer_bench cases pd_from_reset, pd_coarse in nine slots and pd_fine (cold restarts), pd_ready
+       in nine slots and pd_warm_strap (warm restarts); wake_end_point and wake_ready.
+   * - 35
+     - In power-down the park at src cannot act, so fine and coarse drift to the rails, and at fast the
+       bridge then draws 6.6 pA from vctrl, 0.55 mV of end point a millisecond.
+     - Wake row missed after a long power-down at 85 C
+     - pre_up stays high in power-down and in hold, so fine and coarse sit at vdda and every switch on
+       vctrl has vctrl itself on its low side. The datasheet gives the longest power-down after which a
+       warm restart meets the window.
+     - vctrl_leak_hold and vctrl_leak_pd at every corner (2.1 to 2.8 fA at tt, slow and fast in the
+       runs made while building).
+   * - 36
+     - With pd raised at clock 100 and the clock stopped 10 us later, the sequencer froze with step high,
+       the ramp ran towards the rail and the IP kept drawing about 20 uA.
+     - pd does nothing and out leaves its range
+     - sleep is a sequencer output, and the datasheet requires the clock to run until sleep is high and
+       again before pd falls.
+     - sequencer_bench case clock_stopped, which stops the clock when sleep rises and checks every output
+       for 20 us.
+   * - 37
+     - pd high at reset took effect only at the end of period 0, so the power-down bench would have seen a
+       running IP (about 20 uA) and the buffer driving against the out-leakage source.
+     - Two rows fail by construction, and every reset with pd high puts a ramp on the ADC input
+     - pd high at the release of rst_n keeps the IP in power-down with no period and no vreset. The
+       sequencer waits two clocks for its synchroniser before it starts period 0 or powers down.
+     - sequencer_reset and sequencer_bench (pd_from_reset, reset_in_pd); pd_current and pd_out_leakage.
+   * - 38
+     - Budget lines that did not hold: 0.1 pA of hold leakage moves the end point by 0.54 mV at fast, the
+       converter resistor's noise reaches Cr divided by the mirror ratio, and the CI time at 6.4 busy cores
+       is about 25 minutes, not 20.
+     - Wrong targets for the noise work and for CI time
+     - Drift figures corrected in the plan; the noise work doubles Cr with the mirror's output current;
+       the CI budget counts 162 CPU-minutes.
+     - The model bench's noise estimate and the CPU time that CI prints for every configuration.
+   * - 40
+     - A steady drift ruins a held record more than noise does. With the loop held and no ramp noise the
+       model gave 0.018 LSB with no leakage and 0.29 to 0.31 LSB with 0.1 pA, because neighbours in the
+       interleave are far apart in time.
+     - A hold mode with picoampere leakage misses the stretch row
+     - The leakage out of vctrl in hold must stay under 20 fA at every corner, and the model takes it from
+       the operating point of the extracted core and bridge. The held record follows the datasheet's test
+       procedure.
+     - vctrl_leak_hold; the model bench's dnl_lsb (held) beside dnl_running_lsb.
 
 Planted faults
 --------------
@@ -298,7 +350,7 @@ was checked to fail while DRC and LVS were run on the patched layouts where the 
      - Not applicable, the buffer is not drawn.
    * - decision_early
      - The sequencer takes the decision as the strobe rises
-     - sequencer_bench (5596 failures in the copy)
+     - sequencer_bench (11652 failures in the copy)
      - Not applicable, logic.
    * - bridge_gearb
      - The bridge's gear switch is driven from gearb, in ip/bridge.sp and layout/bridge.tcl alike

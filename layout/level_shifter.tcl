@@ -1,7 +1,7 @@
 set top level_shifter
 source layout/place.tcl
 
-# The tile is placed eight times side by side, so only the rails reach the
+# The tile is placed once per sequencer output, side by side, so only the rails reach the
 # left and right edges. Every N-well stays 0.9 um inside the edge, which keeps
 # 1.8 um of P-well (NW.b1) between the dvdd and vdda wells of neighboring
 # tiles whichever way they meet.

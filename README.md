@@ -32,34 +32,52 @@ for ADC Built-In-Self Test" (section 3).
  | Cc 360 fF     |          ^
  +---------------+          |  level shifters, 1.2 V to 3.3 V
                      +------+-------+
-                     | sequencer    |<-- clk, rst_n, warm (dvdd 1.2 V)
-                     | SystemVerilog|--> ready
+                     | sequencer    |<-- clk, rst_n, warm, pd, hold (dvdd 1.2 V)
+                     | SystemVerilog|--> ready, sleep
                      +--------------+
 ```
 
 | file | block |
 |---|---|
-| ip/vi_conv.sp | voltage-to-current converter: PMOS-input two-stage op-amp, NMOS follower, 0.90 Mohm rppd |
+| ip/vi_conv.sp | voltage-to-current converter: PMOS-input two-stage op-amp, NMOS follower, 0.90 Mohm rppd, follower's gate pulled low in power-down |
 | ip/mirror.sp | wide-swing PMOS cascode mirror 8:1 with the Step steering pair |
 | ip/core.sp | converter, mirror, Cr 10 pF, Ch 20 pF, Cf, Cc and the Init switch (drawn) |
 | ip/comparator.sp | static preamplifier, StrongARM, set-reset latch, decision inverter on dvdd, 1 pF vref decoupling (drawn) |
 | ip/bridge.sp | precharge, share and vreset switches (drawn) |
-| ip/buffer.sp | two-stage Miller buffer, unity gain (schematic) |
+| ip/buffer.sp | two-stage Miller buffer, unity gain, output devices off in power-down (schematic) |
 | ip/level_shifter.sp | 1.2 V to 3.3 V level shifter with its thick-oxide input buffer on dvdd (drawn) |
-| ip/bias.sp | bias distribution from the 1 uA ibias pin (schematic) |
-| ip/pendant_ramp.sp | the blocks wired, one level shifter at each sequencer output, with the top level's wire estimates |
-| rtl/sequencer.sv | period timing, gear rule, vreset, warm start, ready |
+| ip/bias.sp | bias distribution from the 1 uA ibias pin, opened in power-down (schematic) |
+| ip/pendant_ramp.sp | the blocks wired, one level shifter at each of the nine sequencer outputs, with the top level's wire estimates |
+| rtl/sequencer.sv | period timing, gear rule, vreset, warm start, ready, power-down and hold |
 | layout/place.tcl | placement and geometry procedures that every layout script sources |
 | layout/core.tcl | the core's layout, drawn in Magic from the kit's device generators |
 | layout/comparator.tcl | the comparator's layout |
 | layout/bridge.tcl | the bridge's layout, its fine, coarse and vctrl ports facing the core |
-| layout/level_shifter.tcl | one level shifter tile, with rails that abut when eight are placed in a row |
+| layout/level_shifter.tcl | one level shifter tile, with rails that abut when tiles are placed side by side |
+
+## Pins
+
+| pin | domain | direction | function |
+|---|---|---|---|
+| vdda, vssa | 3.3 V | supply | analog rail (3.0 to 3.6 V) and its ground |
+| dvdd | 1.2 V | supply | logic rail (1.08 to 1.32 V) for the sequencer and the level shifters' input side |
+| ibias | vdda | input | 1 uA reference current, mirrored to every tail and cascode bias |
+| vinit | vdda | input | 0.25 V ramp start, also the reset value of vctrl |
+| vref | vdda | input | 1.25 V end-point reference, decoupled by 1 pF inside the comparator |
+| clk | dvdd | input | 5.263 MHz (190 ns) clock |
+| rst_n | dvdd | input | asynchronous reset, active low |
+| warm | dvdd | input | strap read at the first clock after reset: restart from the held vctrl in fine gear |
+| pd | dvdd | input | power-down: every branch current off, out floats, Ch keeps vctrl; the clock must run until sleep is high |
+| hold | dvdd | input | once ready is high, no share, so the slope stays fixed through a histogram record |
+| out | vdda | output | buffered saw-tooth into the ADC's 1 pF sampling capacitor |
+| ready | dvdd | output | calibration done |
+| sleep | dvdd | output | high while the IP is powered down; a ninth level shifter takes it to the analog side |
 
 ## Layout
 
 ![core layout](doc/core_layout.png)
 
-The core measures 234.88 um by 258.93 um (60,817 um2, core.area_um2 of the core run below). Cr (4 by 4 units)
+The core measures 234.88 um by 260.43 um (61,170 um2, core.area_um2 of the core run below). Cr (4 by 4 units)
 and Ch (4 by 8 units) are unit MIM arrays with their bottom plates on vssa. The mirror and its
 cascodes are two 3 by 3 common centroids with the output unit in the middle, in one N-well inside a
 ring of dummy units. The op-amp's input pair and load are interdigitated, and the 20 rppd segments
@@ -74,7 +92,7 @@ each end in one N-well, and its StrongARM, latch and set-reset latch are mirror 
 with the strobe and set-reset lines kept out of the input channels. The 1 pF vref decoupling MIM sits
 beside the input pair. The bridge places its switches at the fine and coarse ports, which face the
 core's Cf and Cc at the same heights, and gives vctrl only quiet neighbours. The level shifter is one
-tile whose vssa, dvdd and vdda rails run across its full width, so that eight tiles abut in a row with
+tile whose vssa, dvdd and vdda rails run across its full width, so that nine tiles abut in a row with
 their inputs on the edge facing the sequencer. The area of each block is in the datasheet.
 `make layout` builds build/layout/CELL.gds for every drawn block, and `make layout_png` draws both
 pictures with layout/render.py.
