@@ -501,8 +501,9 @@ Entry into the windows from reset. Source: model bench at tt (Python model with 
 .. end generated: calibration
 
 The model's parameters come from block simulations at the corner: one-period probes of the core and
-buffer, with the core as its extraction where the configuration gives one, shares and hold periods of
-the bridge, and a trip search of the comparator. The comparator noise (noise_sigma) is an estimate from .noise of the preamplifier, with
+buffer, with the core as its extraction where the configuration gives one, shares of the bridge,
+operating points of the current out of vctrl with fine and coarse parked up and down, and a trip search
+of the comparator. The comparator noise (noise_sigma) is an estimate from .noise of the preamplifier, with
 the StrongARM pair's part taken from a biased replica and referred to the input through the
 preamplifier's gain, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The charging current's noise on each end point (ramp_noise_sigma) is an estimate from .noise
@@ -844,5 +845,6 @@ Not covered
   ``make switched-load`` outside CI, which records its run in doc/switched_load.rst.
 * Corners beyond the three sign-off corners (slow MOS at 3.6 V and -20 C, fast MOS at 3.0 V and 85 C,
   and MOS against the opposite passive corner) were run outside CI, and doc/crossings.rst names that run.
-* The warm start is covered by the sequencer's Icarus bench, not by a transistor run.
+* The warm start is run on transistors only after a power-down (the wake bench). A warm start from reset
+  is covered by the sequencer's Icarus bench.
 * A differential version for I and Q is not part of this design.

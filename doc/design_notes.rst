@@ -376,10 +376,16 @@ Histogram floor
    stretch limit of 0.15 LSB, whatever the loop does.
 
 Hold after a down share
-   In fine gear the coarse capacitor is precharged and shared with the series node every period while
-   the gear switch is off. After a down share both sit near vssa and the gear switch leaks vctrl down by
-   about 21 uV over the rest of the period at tt, against 13 uV after an up share, so the model carries a
-   hold current for each direction instead of one.
+   The model once took its hold currents from a transient of the bridge slice over the rest of a period,
+   1.9 to 3.6 pA at every corner, tt included. That was not leakage. The block decks' rshunt of 10 Tohm
+   sits on every node, the inner node of each of Ch's 32 MIMs included, so about 2.9 pA left vctrl at
+   tt. The MIMs' 55 mohm series resistors add a numerical drift of 0.35 to 1.2 uV a period that no
+   tolerance removes (a plain 20 pF capacitor stays flat), and after a fine down share vctrl loses about
+   4 uV in a decaying tail while the fine node settles, which belongs to the share. reltol 1e-6 changed
+   the drift by 0.035 uV only. The model now takes both hold currents from operating points of the
+   extracted core and bridge without the shunt and without Ch's MIMs: with fine and coarse parked at
+   vdda (after an up precharge and in hold) 2.1 to 2.8 fA, and with both at 0 V (after a down
+   precharge) 20 fA at tt and 6.6 pA at fast, through the share and gear switches.
 
 Global shunt on the mirror
    The first conductance probe of the core carried the whole-circuit decks' 10 Tohm shunt
@@ -411,10 +417,26 @@ vref decoupling
    above vref, with an end-point error of 5.88 mV against 6.28 mV before. comparator_trip now loads vref
    as the top does, 5 kohm and 30 fF with the MIM inside the comparator. With every block drawn, the
    nominal endpoint runs of the CI run of commit a35ce6f trip 0.101, 0.104 and 0.098 mV above vref at
-   tt, slow and fast. The comparator's own static trip point (0.006 to 0.019 mV) and the kick's shift
-   (0.008 to 0.013 mV) account for about 0.03 mV of that. The rest, about 0.07 mV, was not traced. The
-   whole circuit's trip search strobes every 2 us against vref's time constant of about 5 us, while the
-   loop strobes once a period, so a kick left on vref from the previous strobe is the first suspect.
+   tt, slow and fast. vref's source settles in 5.2 ns (5 kohm with 1.03 pF), so no kick survives from one
+   strobe to the next. The trip search can only report the middle of its last bracket, 0.078 mV wide,
+   and all three corners fell in the same bracket. Searches that condition every test strobe gave a
+   trip of 0.067, 0.091 and 0.116 mV after a high decision and 0.024, 0.019 and 0.009 mV after a low one
+   at slow, tt and fast, and the comparator alone with ideal inputs showed the same split, so the
+   residue was the comparator's memory of its last decision (next note). The kicks on out and vref each
+   move the trip by about 0.04 mV and cancel to within 0.005 mV. An ideal bias, an ideal vref and an
+   ideal out each left the figure unchanged within that.
+
+Decision memory of the comparator
+   At a small input both StrongARM outputs fall to about 1.4 V before they part, so both set inverters
+   fired and the set-reset latch's high output began to fall during regeneration. The layout's 1.7 fF
+   between hold and setn (and holdb and setp), and 1.74 fF between the latch nodes and the set lines,
+   coupled that fall back into the latch, so each decision pushed the next one the other way, by 0.04,
+   0.07 and 0.10 mV at slow, tt and fast on the drawn layout against 0.004 mV in the schematic. The
+   comparator benches sweep upwards only, so they always decide after a low decision and could not see
+   it. The set inverters now switch low (NMOS 1 um, PMOS 0.5 um) and fire only after the latch has
+   resolved, and latn's extension is 1.7 um in place of 2 um to centre the trip point again. On a
+   re-extracted layout the trip after a high and after a low decision differ by 0.003 to 0.005 mV, and
+   the whole circuit's conditioned search trips 0.001 to 0.024 mV above vref.
 
 Strobe edge and the drawn comparator
    With every block drawn, the endpoint run at tt tripped 0.446 mV below vref, while comparator_trip,

@@ -320,6 +320,16 @@ reason why none was, and the test or run that covers it.
      - Drift figures corrected in the plan; the noise work doubles Cr with the mirror's output current;
        the CI budget counts 162 CPU-minutes.
      - The model bench's noise estimate and the CPU time that CI prints for every configuration.
+   * - 39
+     - The model's hold leakage was not leakage. The bridge_hold transient gave 1.9 to 3.6 pA at every
+       corner, tt included, while an operating point of the extracted bridge with every switch off drew
+       19 fA at tt and 1.4 fA at slow.
+     - The model's drift between shares, and the held record, rested on a simulation artefact
+     - The transient figure was the block decks' 10 Tohm shunt on vctrl and on the inner nodes of Ch's
+       MIMs, with a numerical drift of the MIMs' series resistors and a settling tail after a down share
+       (doc/design_notes.rst, Hold after a down share). The model's hold currents now come from operating
+       points of the extracted core and bridge, without the shunt and without Ch's MIMs.
+     - vctrl_leak_hold and vctrl_leak_pd at every corner; the model bench prints both currents it uses.
    * - 40
      - A steady drift ruins a held record more than noise does. With the loop held and no ramp noise the
        model gave 0.018 LSB with no leakage and 0.29 to 0.31 LSB with 0.1 pA, because neighbours in the
@@ -329,6 +339,16 @@ reason why none was, and the test or run that covers it.
        the operating point of the extracted core and bridge. The held record follows the datasheet's test
        procedure.
      - vctrl_leak_hold; the model bench's dnl_lsb (held) beside dnl_running_lsb.
+   * - 41
+     - A design note blamed the trip residue on a kick left on vref by the trip search's strobe, with vref's
+       time constant given as about 5 us, while 5 kohm with 1.03 pF is 5.2 ns. About 0.07 mV of the
+       0.10 mV trip offset was untraced.
+     - The residue's cause was unknown
+     - Runs traced it to the comparator's memory of its last decision on the drawn layout (0.04 to
+       0.10 mV between the trip after a high and after a low decision), through the set-reset latch's
+       coupling into the latch. The set inverters now switch low, and the note is corrected
+       (doc/design_notes.rst, vref decoupling and Decision memory of the comparator).
+     - trip_offset_mv of the endpoint runs at every corner; comparator_static_trip.
 
 Planted faults
 --------------

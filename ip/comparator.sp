@@ -33,10 +33,12 @@ xpreset_dp drain_p strobe vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.24p ad
 xpreset_dn drain_n strobe vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 * output buffers, so the set-reset latch loads both sides alike
-xpbuf_p setp latp vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xnbuf_p setp latp vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xpbuf_n setn latn vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xnbuf_n setn latn vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+* They switch low and fire only once the latch has resolved. Switching at mid-rail, both fired at a
+* small input and the set-reset latch's fall coupled back into the latch, so each decision moved the next.
+xpbuf_p setp latp vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xnbuf_p setp latp vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xpbuf_n setn latn vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xnbuf_n setn latn vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * nor set-reset latch
 xpnor_q1 nor_q setn vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u

@@ -515,14 +515,14 @@ place_outward [list \
     [list xntail_a $nmos 2 0.45 {common strobe vssa vssa}] \
     [list xnsa_p $nmos 4 1 {drain_p prep common vssa}] \
     [list xnlatch_p $nmos 1 1 {latp latn drain_p vssa}] \
-    [list xnbuf_p $nmos 0.5 0.45 {setp latp vssa vssa}] \
+    [list xnbuf_p $nmos 1 0.45 {setp latp vssa vssa}] \
     [list xnnor_qb1 $nmos 0.5 0.45 {holdb setp vssa vssa}] \
     [list xnnor_qb2 $nmos 0.5 0.45 {vssa hold holdb vssa}]] $axis $strongarm_y -1
 place_outward [list \
     [list xntail_b $nmos 2 0.45 {vssa strobe common vssa}] \
     [list xnsa_n $nmos 4 1 {common pren drain_n vssa}] \
     [list xnlatch_n $nmos 1 1 {drain_n latp latn vssa}] \
-    [list xnbuf_n $nmos 0.5 0.45 {vssa latn setn vssa}] \
+    [list xnbuf_n $nmos 1 0.45 {vssa latn setn vssa}] \
     [list xnnor_q1 $nmos 0.5 0.45 {vssa setn hold vssa}] \
     [list xnnor_q2 $nmos 0.5 0.45 {hold holdb vssa vssa}] \
     [list xnout $nmos 1 0.45 {vssa holdb decision vssa}]] $axis $strongarm_y 1
@@ -564,21 +564,21 @@ set strongarm_top [expr {$strongarm_y + 4 + 1.18}]
 set pmos_y [channel switched $strongarm_top {{latp:l latn:r} {latn:l latp:r}
     {drain_p drain_n} {setp common setn decision} strobe hold holdb}]
 twist switched latp latn
-# latn runs 2 um past its last tap to match the substrate load of the latp
-# crossing, about 0.05 fF, which moves the trip point by about 0.15 mV
-extend switched latn:l 2.0
+# latn runs 1.7 um past its last tap to match the substrate load of the latp
+# crossing; each um moves the trip point by about 0.2 mV
+extend switched latn:l 1.7
 place_outward [list \
     [list xpreset_dp $pmos 0.5 0.45 {vdda strobe drain_p vdda}] \
     [list xplatch_p $pmos 1 1 {latp latn vdda vdda}] \
     [list xpreset_p $pmos 0.5 0.45 {vdda strobe latp vdda}] \
-    [list xpbuf_p $pmos 1 0.45 {setp latp vdda vdda}] \
+    [list xpbuf_p $pmos 0.5 0.45 {setp latp vdda vdda}] \
     [list xpnor_qb2 $pmos 1 0.45 {nor_qb hold holdb vdda}] \
     [list xpnor_qb1 $pmos 1 0.45 {vdda setp nor_qb vdda}]] $axis $pmos_y -1
 place_outward [list \
     [list xpreset_dn $pmos 0.5 0.45 {drain_n strobe vdda vdda}] \
     [list xplatch_n $pmos 1 1 {vdda latp latn vdda}] \
     [list xpreset_n $pmos 0.5 0.45 {latn strobe vdda vdda}] \
-    [list xpbuf_n $pmos 1 0.45 {vdda latn setn vdda}] \
+    [list xpbuf_n $pmos 0.5 0.45 {vdda latn setn vdda}] \
     [list xpnor_q2 $pmos 1 0.45 {hold holdb nor_q vdda}] \
     [list xpnor_q1 $pmos 1 0.45 {nor_q setn vdda vdda}]] $axis $pmos_y 1
 foreach {name side} {xpreset_dp left xplatch_p right xpreset_p left xpbuf_p right

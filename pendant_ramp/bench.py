@@ -146,7 +146,7 @@ class Run:
         lines += self.load(corner.vdd)
         lines += [
             "* a 10 Tohm shunt on every node keeps the operating point from failing with Ch far from its",
-            "* settled value; it leaks under 1 uV a period from Ch",
+            "* settled value; on vctrl and the inner nodes of Ch's MIMs it draws about 3 pA, 14 uV a period",
             ".option rshunt=1e13 itl1=400",
             *self.initial(),
             "* one step limit for every whole-circuit run",

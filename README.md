@@ -7,7 +7,9 @@ period of 99.94 us, and once per period a comparator checks its end point agains
 precharges a small capacitor to one rail, which then shares its charge with the large capacitor that
 holds the control voltage of the charging current. The specification asks for the calibrated end
 point to stay within 15 mV of Vref over process, supply (3.0 to 3.6 V), temperature (-20 to 85 C) and
-mismatch, and within 8 mV at typical, for at most 40 uA from the 3.3 V rail. The core, the comparator,
+mismatch, and within 8 mV at typical, for at most 40 uA from the 3.3 V rail. A power-down mode (pd)
+stops every branch current and leaves out floating while Ch keeps vctrl, and a hold mode stops the
+shares once ready is high, so that a histogram record sees a fixed slope. The core, the comparator,
 the bridge and the level shifter are drawn, and the whole-circuit results below simulate their
 extractions, with the buffer and the bias as schematics.
 
