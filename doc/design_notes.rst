@@ -536,3 +536,12 @@ Agreement preset on the trip point
    decided down, and the difference read 0.63 mV at tt. The preset now lies two and a half fine up steps
    below the trip point, so no end point lands on it, and the model runs without comparator noise
    beside the silent transient. The difference at tt is 0.049 mV.
+
+Sampling edge at the strobe
+   ``make switched-load`` on commit fd11d4c at the 250 ns phase put the ADC's hold edge 10 ns before
+   the first strobe. That decision came out low with the end point 4.2 mV above vref, so the second end
+   point rose to 5.45 mV before the loop turned, against 4.09 to 4.10 mV at the other phases. The rows
+   hold with the static load, and the record stays within 8 mV. The two-clock start moved every strobe
+   by 380 ns against the sampling clock, which is why the earlier record, at the same four phases, did
+   not show it. A histogram test whose sampling clock lands within a few ns of the strobe should expect
+   one such decision per coincidence.
