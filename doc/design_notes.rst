@@ -543,5 +543,5 @@ Sampling edge at the strobe
    point rose to 5.45 mV before the loop turned, against 4.09 to 4.10 mV at the other phases. The rows
    hold with the static load, and the record stays within 8 mV. The two-clock start moved every strobe
    by 380 ns against the sampling clock, which is why the earlier record, at the same four phases, did
-   not show it. A histogram test whose sampling clock lands within a few ns of the strobe should expect
-   one such decision per coincidence.
+   not show it. A histogram test whose sampling clock lands within a few ns of the strobe can see
+   a wrong decision where the two coincide.
