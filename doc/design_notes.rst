@@ -434,9 +434,10 @@ Decision memory of the comparator
    0.07 and 0.10 mV at slow, tt and fast on the drawn layout against 0.004 mV in the schematic. The
    comparator benches sweep upwards only, so they always decide after a low decision and could not see
    it. The set inverters now switch low (NMOS 1 um, PMOS 0.5 um) and fire only after the latch has
-   resolved, and latn's extension is 1.7 um in place of 2 um to centre the trip point again. On a
-   re-extracted layout the trip after a high and after a low decision differ by 0.003 to 0.005 mV, and
-   the whole circuit's conditioned search trips 0.001 to 0.024 mV above vref.
+   resolved, and latn's extension is 1.7 um in place of 2 um to centre the trip point again. On the
+   re-extracted layout the trip after a high and after a low decision differ by 0.003 to 0.005 mV
+   (conditioned searches run on a copy of the tree before the change was committed), and the endpoint
+   runs of the CI run of commit da2b112 trip 0.024, 0.026 and 0.021 mV above vref at tt, slow and fast.
 
 Strobe edge and the drawn comparator
    With every block drawn, the endpoint run at tt tripped 0.446 mV below vref, while comparator_trip,
@@ -535,7 +536,7 @@ Agreement preset on the trip point
    0.01 mV of the trip point. The transistors decided up and the model, with its comparator noise drawn,
    decided down, and the difference read 0.63 mV at tt. The preset now lies two and a half fine up steps
    below the trip point, so no end point lands on it, and the model runs without comparator noise
-   beside the silent transient. The difference at tt is 0.049 mV.
+   beside the silent transient. The CI run of commit da2b112 gives 0.029 to 0.049 mV over the corners.
 
 Sampling edge at the strobe
    ``make switched-load`` on commit fd11d4c at the 250 ns phase put the ADC's hold edge 10 ns before

@@ -295,8 +295,8 @@ reason why none was, and the test or run that covers it.
      - pre_up stays high in power-down and in hold, so fine and coarse sit at vdda and every switch on
        vctrl has vctrl itself on its low side. The datasheet gives the longest power-down after which a
        warm restart meets the window.
-     - vctrl_leak_hold and vctrl_leak_pd at every corner (2.1 to 2.8 fA at tt, slow and fast in the
-       runs made while building).
+     - vctrl_leak_hold and vctrl_leak_pd at every corner (2.15 to 2.77 fA at tt, slow and fast in the CI
+       run of commit da2b112, extracted core and bridge).
    * - 36
      - With pd raised at clock 100 and the clock stopped 10 us later, the sequencer froze with step high,
        the ramp ran towards the rail and the IP kept drawing about 20 uA.
