@@ -16,7 +16,7 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
-DRAWN := core comparator bridge level_shifter
+DRAWN := core comparator bridge level_shifter buffer bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
@@ -29,17 +29,19 @@ build/layout/%.gds: layout/%.tcl layout/place.tcl
 	grep -q '^$* outline' build/layout/$*.log || { tail -n 20 build/layout/$*.log; exit 1; }
 
 # Magic writes rppd without its EXTBlock layer
-build/layout/core.gds: layout/core.tcl layout/place.tcl layout/extblock.py
-	rm -rf build/layout/core $@
+RESISTIVE := core buffer
+
+$(foreach cell,$(RESISTIVE),build/layout/$(cell).gds): build/layout/%.gds: layout/%.tcl layout/place.tcl layout/extblock.py
+	rm -rf build/layout/$* $@
 	mkdir -p build/layout
-	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || { tail -n 20 build/layout/core.log; exit 1; }
-	grep -q '^core outline' build/layout/core.log || { tail -n 20 build/layout/core.log; exit 1; }
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	grep -q '^$* outline' build/layout/$*.log || { tail -n 20 build/layout/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
 	$(PYTHON_EXE) layout/render.py build/layout/comparator.gds build/layout/bridge.gds \
-		build/layout/level_shifter.gds doc/blocks_layout.png
+		build/layout/level_shifter.gds build/layout/buffer.gds build/layout/bias.gds doc/blocks_layout.png
 
 sim: rtl layout
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0

@@ -45,7 +45,7 @@ def agreement(corner):
                                 columns["v(seq_pre_dn)"], strobes, 0.5 * corner.dvdd, PRECHARGE_AFTER_S,
                                 START_AFTER_S, SETTLED_AFTER_S)
     # the transient's devices are silent, so the model's end points and decisions carry no noise here
-    predicted = model.warm(dataclasses.replace(p, ramp_noise_sigma=0.0, noise_sigma=0.0), preset, PERIODS, SEED)
+    predicted = model.warm(p.quiet(), preset, PERIODS, SEED)
 
     for number, (end, ref, (kind, start, stop)) in enumerate(zip(ends, refs, moves), start=1):
         guess = predicted.end_points[number - 1]

@@ -13,10 +13,25 @@ comparator trip point, delay and supply current
 vdvdd dvdd 0 {dvdd}
 vvdda vdda 0 {vdd}
 vvssa vssa 0 0
-* bias current as the bias block's copy gives it, with that block's wire to the comparator
-* The bias block has no layout, and the drawn comparator's row is judged on extractions alone.
-iib ib 0 1u
+* bias from the bias block, as in the top level, with ibias from a pmos copy on the bench's own rail
+vbench vbench 0 {vdd}
+iref_bench bench_diode 0 1u
+xbench_diode bench_diode bench_diode vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xbench_copy ibias bench_diode vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+vsleep sleep 0 0
+vsleepb sleepb 0 {vdd}
+xbias ibias sleep sleepb ib_conv ib_mirror ib ib_buf vdda vssa bias
 xwire_ib ib vssa cparasitic c=15f
+
+* the other copies into their blocks' diodes and the top's wires
+* The diodes sit on a rail of their own at vdda, so that supply_ua stays the comparator's current.
+vloads vdda_loads 0 {vdd}
+xload_conv ib_conv ib_conv vdda_loads vdda_loads sg13_hv_pmos w=10u l=2u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
+xload_mirror ib_mirror ib_mirror vdda_loads vdda_loads sg13_hv_pmos w=10u l=2u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
+xload_buf ib_buf ib_buf vdda_loads vdda_loads sg13_hv_pmos w=2u l=4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xwire_ib_conv ib_conv vssa cparasitic c=10f
+xwire_ib_mirror ib_mirror vssa cparasitic c=10f
+xwire_ib_buf ib_buf vssa cparasitic c=15f
 
 * slow ramp through the reference
 vinn inn 0 {vref_level}

@@ -14,12 +14,12 @@ vtest drive 0 dc 0 ac 1
 
 * wire loads
 * the converter stays a schematic here, so its nets carry the totals of the drawn core's extraction
-xwire_tail xconv.tail 0 cparasitic c=28f
-xwire_n1 xconv.n1 0 cparasitic c=52f
-xwire_out1 xconv.out1 0 cparasitic c=76f
-xwire_gate xconv.gate 0 cparasitic c=76f
-xwire_src src 0 cparasitic c=48f
-xwire_ib ib 0 cparasitic c=52f
+xwire_tail xconv.tail 0 cparasitic c=40f
+xwire_n1 xconv.n1 0 cparasitic c=76f
+xwire_out1 xconv.out1 0 cparasitic c=97f
+xwire_gate xconv.gate 0 cparasitic c=96f
+xwire_src src 0 cparasitic c=64f
+xwire_ib ib 0 cparasitic c=64f
 
 .control
 set noaskquit

@@ -42,7 +42,9 @@ def model_bench(corner):
         print(f"model parameter {line}")
     print(f"model settled vctrl {p.settled_vctrl():.5f} V")
     print(f"model noise, estimates from .noise: comparator {p.noise_sigma * 1e3:.4f} mV rms at its input, charging"
-          f" current {p.ramp_noise_sigma * 1e3:.4f} mV rms on the end point, independent every period")
+          f" current {p.ramp_noise_sigma() * 1e3:.4f} mV rms on the end point, {p.ramp_white_sigma * 1e3:.4f} mV"
+          f" independent every period and {p.ramp_flicker_sigma * 1e3:.4f} mV of flicker as one sequence")
+    print(f"ramp_noise_mv = {p.ramp_noise_sigma() * 1e3:.4f}")
 
     print(f"figures below come from the model, with parameters from the block simulations at {corner.name}"
           f" ({source})")

@@ -35,13 +35,6 @@ xsleep_sources ib sleepb vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.48p ad=0.48p
 xnulling second miller vssa rppd w=1u l=40u b=0
 * 1 pF for 2.4 MHz unity gain
 xmiller miller out cap_cmim w=26u l=26u
-
-* wiring
-xwire_tail tail vssa cparasitic c=3f
-xwire_first first vssa cparasitic c=2f
-xwire_second second vssa cparasitic c=3f
-xwire_miller miller vssa cparasitic c=2f
-xwire_out out vssa cparasitic c=5f
 .ends buffer_amp
 
 .subckt buffer inp out ib sleep sleepb vdda vssa

@@ -5,10 +5,13 @@ xmirror iin ramp step stepb ib_mirror vdda vssa mirror
 
 * init switch
 * nmos alone, vinit is 0.25 V
-* wide for 10 uV settling in four clocks through the 5 kohm source
+* Four clocks through a 5 kohm vinit source are only seven time constants of the
+* 20 pF Cr, which leaves the ramp 0.4 to 1.5 mV above vinit at its start. The residue
+* tracks the last end point, which the calibration holds at vref, and the loop trims
+* it out as a constant. The source sets the time constant, not this switch.
 xinit ramp init vinit vssa sg13_hv_nmos w=8u l=0.5u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
 
-* ramp capacitor, 16 units of 625 fF
+* ramp capacitor, 32 units of 625 fF, twice Cr for less noise on the end point
 xcr1 ramp vssa cap_cmim w=20.35u l=20.35u
 xcr2 ramp vssa cap_cmim w=20.35u l=20.35u
 xcr3 ramp vssa cap_cmim w=20.35u l=20.35u
@@ -25,6 +28,22 @@ xcr13 ramp vssa cap_cmim w=20.35u l=20.35u
 xcr14 ramp vssa cap_cmim w=20.35u l=20.35u
 xcr15 ramp vssa cap_cmim w=20.35u l=20.35u
 xcr16 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr17 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr18 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr19 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr20 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr21 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr22 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr23 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr24 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr25 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr26 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr27 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr28 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr29 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr30 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr31 ramp vssa cap_cmim w=20.35u l=20.35u
+xcr32 ramp vssa cap_cmim w=20.35u l=20.35u
 
 * hold capacitor, 32 units of 625 fF
 xch1 vctrl vssa cap_cmim w=20.35u l=20.35u

@@ -32,6 +32,11 @@ xwire_decision decision vssa cparasitic c=5f
 * sleep and sleepb run to the bias, the core and the buffer
 xwire_sleep sleep vssa cparasitic c=20f
 xwire_sleepb sleepb vssa cparasitic c=20f
+* bias lines from the bias to each block
+xwire_ib_conv ib_conv vssa cparasitic c=10f
+xwire_ib_mirror ib_mirror vssa cparasitic c=10f
+xwire_ib_comp ib_comp vssa cparasitic c=15f
+xwire_ib_buf ib_buf vssa cparasitic c=15f
 * runs between the bridge and the core, about 5 um of metal3 each
 xwire_fine fine vssa cparasitic c=0.5f
 xwire_coarse coarse vssa cparasitic c=0.5f

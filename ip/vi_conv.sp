@@ -8,21 +8,23 @@ xtail tail ib vdda vdda sg13_hv_pmos w=10u l=2u ng=1 ad=4.8p as=4.8p pd=20.96u p
 
 * input pair
 * body on the tail keeps 1.45 V inside the range at slow, offset is calibrated out
-xinn n1 fb tail tail sg13_hv_pmos w=4u l=2u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-xinp out1 vctrl tail tail sg13_hv_pmos w=4u l=2u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-* long for output resistance
-xload1 n1 n1 vssa vssa sg13_hv_nmos w=2u l=4u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
-xload2 out1 n1 vssa vssa sg13_hv_nmos w=2u l=4u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
+* 32 um2 each, because the pair's flicker noise reaches the charging current through R
+xinn n1 fb tail tail sg13_hv_pmos w=8u l=4u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
+xinp out1 vctrl tail tail sg13_hv_pmos w=8u l=4u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
+* long for output resistance, and for less flicker noise referred to the input
+xload1 n1 n1 vssa vssa sg13_hv_nmos w=2u l=8u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
+xload2 out1 n1 vssa vssa sg13_hv_nmos w=2u l=8u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
 
 * second stage
-* four times the load density for zero systematic offset
+* Kept at l 4u although the loads are 8u long. A matching 8u drive costs 8 deg of
+* phase margin, while the mismatch in density leaves only 0.2 mV of systematic offset.
 xdrive gate out1 vssa vssa sg13_hv_nmos w=8u l=4u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
 * two units, 2 uA, wide so the gate reaches vdda - 0.15 V
 xsource gate ib vdda vdda sg13_hv_pmos w=20u l=2u ng=1 ad=9.6p as=9.6p pd=40.96u ps=40.96u
 
 * miller capacitor
-* 0.5 pF, 1.5 MHz crossover with 69 deg margin
-xcomp out1 gate cap_cmim w=18.2u l=18.2u
+* 0.73 pF, so that the larger pair and the longer loads keep 60 deg of margin
+xcomp out1 gate cap_cmim w=22u l=22u
 
 * follower
 * wide for a low gate voltage at 1.45 V and slow

@@ -190,16 +190,16 @@ set origin_x [expr {$trunk_x(dump) + 3.0}]
 # The loads, like the input pair below, are split into halves that LVS merges
 # again, and the halves are drawn in ABBA order.
 set nmos_row {
-    {xload1_a sg13_hv_nmos 1 4 {n1 n1 vssa vssa} 0}
-    {xload2_a sg13_hv_nmos 1 4 {out1 n1 vssa vssa} 0}
-    {xload2_b sg13_hv_nmos 1 4 {out1 n1 vssa vssa} 0}
-    {xload1_b sg13_hv_nmos 1 4 {n1 n1 vssa vssa} 0}
+    {xload1_a sg13_hv_nmos 1 8 {n1 n1 vssa vssa} 0}
+    {xload2_a sg13_hv_nmos 1 8 {out1 n1 vssa vssa} 0}
+    {xload2_b sg13_hv_nmos 1 8 {out1 n1 vssa vssa} 0}
+    {xload1_b sg13_hv_nmos 1 8 {n1 n1 vssa vssa} 0}
     {xdrive sg13_hv_nmos 8 4 {gate out1 vssa vssa} 1.5}
     {xfollow sg13_hv_nmos 20 1 {iin gate src vssa} 1.5}
     {xsleep sg13_hv_nmos 1 1 {gate sleep vssa vssa} 1.5}
     {xndiode sg13_hv_nmos 2 4 {nbias nbias vssa vssa} 1.5}
     {xnsink sg13_hv_nmos 2 4 {cas nbias vssa vssa} 1.5}
-    {xdump sg13_hv_nmos 1.2 20 {dump dump vssa vssa} 1.5}
+    {xdump sg13_hv_nmos 2.4 20 {dump dump vssa vssa} 1.5}
 }
 
 # bias and steering pmos, input pair in its own well
@@ -209,41 +209,45 @@ set pmos_row {
     {xsource sg13_hv_pmos 20 2 {gate ib_conv vdda vdda} 1.5}
     {xmirror_bias sg13_hv_pmos 10 2 {ib_mirror ib_mirror vdda vdda} 1.5}
     {xpsource sg13_hv_pmos 2.5 2 {nbias ib_mirror vdda vdda} 1.5}
-    {xcasbias sg13_hv_pmos 1 6 {cas cas vdda vdda} 1.5}
-    {xtoramp sg13_hv_pmos 1 0.5 {ramp stepb steer vdda} 1.5}
-    {xtodump sg13_hv_pmos 1 0.5 {dump step steer vdda} 1.5}
-    {xinn_a sg13_hv_pmos 2 2 {n1 src tail tail} 4.0}
-    {xinp_a sg13_hv_pmos 2 2 {out1 vctrl tail tail} 0}
-    {xinp_b sg13_hv_pmos 2 2 {out1 vctrl tail tail} 0}
-    {xinn_b sg13_hv_pmos 2 2 {n1 src tail tail} 0}
+    {xcasbias sg13_hv_pmos 1 20 {cas cas vdda vdda} 1.5}
+    {xtoramp sg13_hv_pmos 2 0.5 {ramp stepb steer vdda} 1.5}
+    {xtodump sg13_hv_pmos 2 0.5 {dump step steer vdda} 1.5}
+    {xinn_a sg13_hv_pmos 4 4 {n1 src tail tail} 4.0}
+    {xinp_a sg13_hv_pmos 4 4 {out1 vctrl tail tail} 0}
+    {xinp_b sg13_hv_pmos 4 4 {out1 vctrl tail tail} 0}
+    {xinn_b sg13_hv_pmos 4 4 {n1 src tail tail} 0}
 }
 
 # mirror and cascode common centroids
-# Each 3 x 3 array has its output unit in the middle, and a ring of dummy
-# units with every terminal on vdda surrounds both.
+# Each array holds five rows of two units with the two output units in the
+# middle row, and a ring of dummy units with every terminal on vdda surrounds
+# both.
 set mirror_rows {}
 set dummy {vdda vdda vdda vdda}
-for {set r 0} {$r < 5} {incr r} {
+for {set r 0} {$r < 7} {incr r} {
     set row {}
-    for {set c 0} {$c < 10} {incr c} {
-        set length [expr {$c < 5 ? 8 : 4}]
-        set column [expr {$c % 5}]
-        set position [expr {($r - 1) * 3 + $column}]
-        if {$position > 5} {
-            incr position -1
-        }
-        if {$r == 0 || $r == 4 || $column == 0 || $column == 4} {
-            lappend row [list xdummy_${r}_$c sg13_hv_pmos 4 $length $dummy 0]
-        } elseif {$r == 2 && $column == 2} {
-            if {$c < 5} {
-                lappend row [list xout sg13_hv_pmos 4 8 {midout iin vdda vdda} 0]
-            } else {
-                lappend row [list xcout sg13_hv_pmos 4 4 {steer cas midout vdda} 0]
-            }
-        } elseif {$c < 5} {
-            lappend row [list xin$position sg13_hv_pmos 4 8 {midin iin vdda vdda} 0]
+    for {set c 0} {$c < 8} {incr c} {
+        set column [expr {$c % 4}]
+        set position [expr {2 * ($r < 3 ? $r - 1 : $r - 2) + $column}]
+        # separate guard rings for the narrow units and the wider cascodes, whose contact bars do not line up
+        set gap [expr {$c == 4 ? 1.5 : 0}]
+        if {$c < 4} {
+            lassign {2 32} width length
         } else {
-            lappend row [list xcin$position sg13_hv_pmos 4 4 {iin cas midin vdda} 0]
+            lassign {4 4} width length
+        }
+        if {$r == 0 || $r == 6 || $column == 0 || $column == 3} {
+            lappend row [list xdummy_${r}_$c sg13_hv_pmos $width $length $dummy $gap]
+        } elseif {$r == 3} {
+            if {$c < 4} {
+                lappend row [list xout$column sg13_hv_pmos $width $length {midout iin vdda vdda} $gap]
+            } else {
+                lappend row [list xcout$column sg13_hv_pmos $width $length {steer cas midout vdda} $gap]
+            }
+        } elseif {$c < 4} {
+            lappend row [list xin$position sg13_hv_pmos $width $length {midin iin vdda vdda} $gap]
+        } else {
+            lappend row [list xcin$position sg13_hv_pmos $width $length {iin cas midin vdda} $gap]
         }
     }
     lappend mirror_rows $row
@@ -367,10 +371,10 @@ sg13g2::hvsubconn_draw
 body_tap row0_below vssa $tie_x $tie_y
 
 set x [expr {$ix2 + 6.0}]
-set x [mim_array xcr ramp $x 4 4]
-set x [mim_single xcomp 18.2 out1 gate [expr {$x + 4.0}]]
+set x [mim_array xcr ramp $x 4 8]
+set x [mim_single xcomp 22 out1 gate [expr {$x + 4.0}]]
 set x [mim_array xch vctrl [expr {$x + 4.0}] 4 8]
-set mim_top [expr {$plate_y + 3 * $unit_pitch + 21.55}]
+set mim_top [expr {$plate_y + 7 * $unit_pitch + 21.55}]
 
 # transistor rows
 

@@ -11,6 +11,11 @@ GEAR_EARLIEST = 64
 GEAR_LATEST = 72
 READY_PERIOD = 128
 
+# the flicker sequence is a sum of tones on this grid, the lowest frequency of the .noise spectrum, up to 1/T
+FLICKER_FROM_HZ = 1.0
+# tones summed at once, to bound the memory of the sum
+FLICKER_TONES_AT_ONCE = 512
+
 
 def quantity(unit, about):
     return field(metadata={"unit": unit, "about": about})
@@ -34,7 +39,11 @@ class Parameters:
     hold_capacitance: float = quantity("F", "Ch, total capacitance on vctrl")
     comparator_offset: float = quantity("V", "Vos,comp, strobed trip point of out against vref")
     noise_sigma: float = quantity("V", "comparator input noise, rms, an estimate from .noise")
-    ramp_noise_sigma: float = quantity("V", "charging current's noise on the end point, rms, an estimate from .noise")
+    ramp_white_sigma: float = quantity("V", "charging current's noise on the end point that is independent every"
+                                            " period, rms, an estimate from .noise")
+    ramp_flicker_sigma: float = quantity("V", "charging current's flicker noise below 1/T on the end point, rms, one"
+                                              " sequence over the record, an estimate from .noise")
+    ramp_flicker_exponent: float = quantity("1", "gamma of the flicker density, in 1/f^gamma")
     fine_up_ratio: float = quantity("1", "r of a fine up share")
     fine_up_charge: float = quantity("C", "q of a fine up share")
     fine_down_ratio: float = quantity("1", "r of a fine down share")
@@ -56,9 +65,11 @@ class Parameters:
         for name in ("period", "init_time", "ramp_time", "ramp_capacitance", "hold_capacitance", "vdd"):
             if not getattr(self, name) > 0:
                 raise MeasurementError(f"parameter {name} must be positive")
-        for name in ("noise_sigma", "ramp_noise_sigma"):
+        for name in ("noise_sigma", "ramp_white_sigma", "ramp_flicker_sigma"):
             if getattr(self, name) < 0:
                 raise MeasurementError(f"parameter {name} must not be negative")
+        if not 0 < self.ramp_flicker_exponent < 3:
+            raise MeasurementError("parameter ramp_flicker_exponent must lie between 0 and 3")
         if self.init_time + self.ramp_time >= self.period:
             raise MeasurementError("init and ramp do not fit in the period")
         for name in ("fine_up_ratio", "fine_down_ratio", "coarse_up_ratio", "coarse_down_ratio"):
@@ -119,6 +130,14 @@ class Parameters:
     def bow_factor(self):
         return 1 - self.output_conductance * self.ramp_time / (2 * self.ramp_capacitance)
 
+    def ramp_noise_sigma(self):
+        """Both parts of the charging current's noise on one end point, rms."""
+        return math.hypot(self.ramp_white_sigma, self.ramp_flicker_sigma)
+
+    def quiet(self):
+        """The same loop without noise, as the transistor transients have none."""
+        return dataclasses.replace(self, noise_sigma=0.0, ramp_white_sigma=0.0, ramp_flicker_sigma=0.0)
+
 
 @dataclass
 class Trajectory:
@@ -143,6 +162,35 @@ class Trajectory:
             raise MeasurementError(f"period {first} lies outside the record")
         return Trajectory(self.vctrl[first:], self.end_points[first:], self.low[first:], self.coarse[first:], -1,
                           self.held[first:])
+
+
+def flicker_tones(p):
+    """Frequencies of the flicker sequence and each tone's rms on the end point.
+
+    A current tone at f integrates over the ramp to T sinc(f T) times its amplitude, so each tone carries
+    f^-gamma sinc^2(f T) of the flicker variance.
+    """
+    count = int(math.floor(1 / (p.ramp_time * FLICKER_FROM_HZ)))
+    if count < 1:
+        raise MeasurementError("the ramp is too long for a flicker tone below 1/T")
+    frequency = FLICKER_FROM_HZ * np.arange(1, count + 1)
+    weight = frequency ** -p.ramp_flicker_exponent * np.sinc(frequency * p.ramp_time) ** 2
+    return frequency, p.ramp_flicker_sigma * np.sqrt(weight / weight.sum())
+
+
+def ramp_noise(p, periods, draws):
+    """The charging current's noise on each period's end point: white, drawn afresh every period, plus flicker
+    below 1/T as one sequence of tones with random amplitudes, taken at the middle of every ramp."""
+    white = draws.normal(0.0, p.ramp_white_sigma, periods)
+    frequency, rms = flicker_tones(p)
+    cosine, sine = draws.normal(0.0, 1.0, (2, frequency.size))
+    middle = np.arange(periods) * p.period + p.init_time + p.ramp_time / 2
+    flicker = np.zeros(periods)
+    for first in range(0, frequency.size, FLICKER_TONES_AT_ONCE):
+        tones = slice(first, first + FLICKER_TONES_AT_ONCE)
+        phase = 2 * math.pi * np.outer(middle, frequency[tones])
+        flicker += np.cos(phase) @ (rms[tones] * cosine[tones]) + np.sin(phase) @ (rms[tones] * sine[tones])
+    return white + flicker
 
 
 def span(p, vctrl):
@@ -189,14 +237,14 @@ def run(p, vctrl, periods, seed, reset, hold_from=None):
     # comparator draws first, so that a seed gives the same comparator noise with or without the ramp's
     draws = np.random.default_rng(seed)
     noise = draws.normal(0.0, p.noise_sigma, periods)
-    ramp_noise = draws.normal(0.0, p.ramp_noise_sigma, periods)
+    ramp = ramp_noise(p, periods, draws)
     coarse = reset
     record = Trajectory(np.empty(periods), np.empty(periods), np.empty(periods, dtype=bool),
                         np.empty(periods, dtype=bool), -1, np.zeros(periods, dtype=bool))
     for period in range(periods):
         if reset and period == 0:
             vctrl = p.vinit
-        end = end_point(p, vctrl) + ramp_noise[period]
+        end = end_point(p, vctrl) + ramp[period]
         low = decides_low(p, end, noise[period])
         if reset:
             coarse = stays_coarse(coarse, period, low)

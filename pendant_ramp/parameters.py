@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from pendant_ramp import bench, measure
+from pendant_ramp import bench, measure, model
 from pendant_ramp.measure import MeasurementError
 from pendant_ramp.model import Parameters
 
@@ -50,7 +50,7 @@ NOISE_TO_HZ = 10e9
 
 # charging current noise over the ramp, the ramp node held at mid-ramp
 RAMP_NOISE_LEVEL = 0.75
-RAMP_NOISE_FROM_HZ = 1
+RAMP_NOISE_FROM_HZ = model.FLICKER_FROM_HZ
 RAMP_NOISE_TO_HZ = 1e9
 RAMP_NOISE_POINTS = 30
 # the window's ripples are integrated exactly up to this many times 1/T and by their average above
@@ -60,6 +60,11 @@ RAMP_STEPS_PER_NEPER = 1024
 # the spectrum must reach this far below and above 1/T
 RAMP_SPECTRUM_BELOW = 0.01
 RAMP_SPECTRUM_ABOVE = 1e4
+# the flicker exponent is fitted where the density stands this far above the white floor, below 1/T
+FLICKER_FIT_SHARE = 0.25
+FLICKER_FIT_POINTS = 3
+# rms of the fit's residual in ln of the excess density
+FLICKER_FIT_RESIDUAL = 0.35
 CHARGING_CURRENT_A = (10e-9, 1e-6)
 # against the shot noise of the charging current, sqrt(q I T)/Cr
 SHOT_NOISE_RANGE = (0.1, 30)
@@ -636,6 +641,10 @@ def end_point_variance(frequency, density, ramp_time, capacitance):
         raise MeasurementError(f"the noise spectrum from {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not cover"
                                f" the ramp of {ramp_time * 1e6:.3g} us")
 
+    return window_integral(frequency, density, ramp_time) / capacitance ** 2
+
+
+def window_integral(frequency, density, ramp_time):
     log_frequency = np.log(frequency)
     steps = max(2, int(math.ceil((log_frequency[-1] - log_frequency[0]) * RAMP_STEPS_PER_NEPER)) + 1)
     grid = np.linspace(log_frequency[0], log_frequency[-1], steps)
@@ -644,12 +653,48 @@ def end_point_variance(frequency, density, ramp_time, capacitance):
     window = np.where(f * ramp_time <= RAMP_RIPPLES, (ramp_time * np.sinc(f * ramp_time)) ** 2,
                       1 / (2 * math.pi ** 2 * f * f))
     integrand = s * window * f
-    integral = float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid)))
-    return integral / capacitance ** 2
+    return float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid)))
+
+
+def split_noise(frequency, density, ramp_time, capacitance):
+    """The end point's variance in two parts, and the flicker exponent.
+
+    The flicker part is the density's excess over its white floor below 1/T, which wanders from period to
+    period. The rest (the floor at every frequency and the excess above 1/T) is taken as independent every
+    period. The exponent comes from a straight line through the excess in log-log where it stands well above
+    the floor; the flicker variance is the excess's own integral.
+    """
+    total = end_point_variance(frequency, density, ramp_time, capacitance)
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    floor = float(density.min())
+    top = 1 / ramp_time
+    below = frequency < top
+    band = np.append(frequency[below], top)
+    level = np.exp(np.interp(math.log(top), np.log(frequency), np.log(density)))
+    excess = np.append(density[below], level) - floor
+
+    fitted = excess > FLICKER_FIT_SHARE * floor
+    if np.count_nonzero(fitted) < FLICKER_FIT_POINTS:
+        raise MeasurementError(f"no flicker part: fewer than {FLICKER_FIT_POINTS} points below {top:.4g} Hz stand"
+                               f" {FLICKER_FIT_SHARE:g} of the floor above it")
+    slope, intercept = np.polyfit(np.log(band[fitted]), np.log(excess[fitted]), 1)
+    residual = np.log(excess[fitted]) - (slope * np.log(band[fitted]) + intercept)
+    exponent = -float(slope)
+    if not 0 < exponent < 3 or math.sqrt(float(np.mean(residual ** 2))) > FLICKER_FIT_RESIDUAL:
+        raise MeasurementError(f"the excess below {top:.4g} Hz is no power law: exponent {exponent:.3g}, residual"
+                               f" {math.sqrt(float(np.mean(residual ** 2))):.3g} in ln")
+
+    # the excess is held just above zero where the floor reaches it, so that it interpolates in log-log
+    flicker = window_integral(band, np.maximum(excess, floor * 1e-9), ramp_time) / capacitance ** 2
+    white = total - flicker
+    if not white > 0:
+        raise MeasurementError("the flicker part exceeds the whole end-point variance")
+    return white, flicker, exponent
 
 
 def ramp_noise(corner, vctrl, ramp_capacitance, ramp_time):
-    """End-point noise from the charging current over one ramp, rms."""
+    """End-point noise from the charging current over one ramp: white and flicker rms, and the flicker exponent."""
     spectrum = corner.folder / "ramp_noise.txt"
     # a spectrum left by an earlier run must not stand in for a run that wrote none
     spectrum.unlink(missing_ok=True)
@@ -658,12 +703,16 @@ def ramp_noise(corner, vctrl, ramp_capacitance, ramp_time):
     if not CHARGING_CURRENT_A[0] < current < CHARGING_CURRENT_A[1]:
         raise MeasurementError(f"implausible charging current {current * 1e9:.3g} nA in the noise deck")
     frequency, density = read_spectrum(spectrum)
-    sigma = math.sqrt(end_point_variance(frequency, density, ramp_time, ramp_capacitance))
+    white, flicker, exponent = split_noise(frequency, density, ramp_time, ramp_capacitance)
+    sigma = math.sqrt(white + flicker)
     shot = math.sqrt(ELEMENTARY_CHARGE * current * ramp_time) / ramp_capacitance
     floor = density.min()
     floor_sigma = math.sqrt(floor * ramp_time / 2) / ramp_capacitance
     print(f"ramp noise estimate: charging current {sigma * 1e3:.4f} mV rms on the end point, from .noise of the"
           f" mirror's output current over {ramp_time * 1e6:.1f} us, Cr {ramp_capacitance * 1e12:.2f} pF")
+    print(f"ramp noise estimate: {math.sqrt(white) * 1e3:.4f} mV rms independent every period and"
+          f" {math.sqrt(flicker) * 1e3:.4f} mV rms of flicker from {frequency[0]:g} Hz to 1/T, density in"
+          f" 1/f^{exponent:.3f}")
     print(f"ramp noise estimate: {current * 1e9:.1f} nA with the ramp at {RAMP_NOISE_LEVEL:g} V, floor"
           f" {math.sqrt(floor) * 1e15:.1f} fA/rtHz against {math.sqrt(2 * ELEMENTARY_CHARGE * current) * 1e15:.1f}"
           f" fA/rtHz of shot noise, {floor_sigma * 1e3:.4f} mV rms from the floor alone and"
@@ -671,7 +720,7 @@ def ramp_noise(corner, vctrl, ramp_capacitance, ramp_time):
     if not math.isfinite(sigma) or not SHOT_NOISE_RANGE[0] * shot < sigma < SHOT_NOISE_RANGE[1] * shot:
         raise MeasurementError(f"implausible end-point noise {sigma * 1e3:.4g} mV rms against"
                                f" {shot * 1e3:.4g} mV rms of shot noise")
-    return sigma
+    return math.sqrt(white), math.sqrt(flicker), exponent
 
 
 def core_source(corner):
@@ -703,13 +752,14 @@ def extract(corner):
         print(f"vctrl leakage with fine and coarse parked {direction}: {current * 1e15:+.3f} fA")
     offset = comparator_offset(corner)
     noise, _, _ = comparator_noise(corner)
-    ramp_noise_sigma = ramp_noise(corner, settled, ramp_capacitance, ramp_time)
+    white, flicker, exponent = ramp_noise(corner, settled, ramp_capacitance, ramp_time)
 
     values = dict(
         vdd=corner.vdd, vinit=bench.VINIT, vref=bench.VREF, period=bench.PERIOD_S, init_time=INIT_CLOCKS * CLOCK_S,
         ramp_time=ramp_time, slope=slope, zero=zero, curvature=curvature, buffer_offset=float(offsets[1]),
         output_conductance=conductance, ramp_capacitance=ramp_capacitance, hold_capacitance=hold_capacitance,
-        comparator_offset=offset, noise_sigma=noise, ramp_noise_sigma=ramp_noise_sigma,
+        comparator_offset=offset, noise_sigma=noise, ramp_white_sigma=white,
+        ramp_flicker_sigma=flicker, ramp_flicker_exponent=exponent,
         leak_up_current=leaks["up"], leak_down_current=leaks["down"])
     for kind, (ratio, step) in shares.items():
         values[f"{kind}_ratio"] = ratio

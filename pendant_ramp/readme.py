@@ -9,10 +9,10 @@ START = "<!-- results: written by python3 -m pendant_ramp.readme, do not edit by
 END = "<!-- end of results -->"
 
 CONFIGURATIONS = [
-    ("pendant_ramp", "The whole circuit, with the core, comparator, bridge and level shifters simulated as their "
-                     "capacitance-only extractions and the buffer and bias as schematics with their estimated "
-                     "wire loads. signoff marks these figures as met on the schematic because the buffer and "
-                     "the bias have no layout."),
+    ("pendant_ramp", "The whole circuit, with the core, comparator, bridge, level shifters and bias simulated as "
+                     "their capacitance-only extractions and the buffer as its schematic, because the "
+                     "specification judges the buffer's phase margin on the schematic. signoff marks these "
+                     "figures as met on the schematic because the buffer has no layout here."),
     ("core", "The drawn core alone, after DRC and LVS, with its ramp's INL simulated on the extraction and "
              "the project's own layout-rule measurement on its GDS."),
     ("comparator", "The drawn comparator alone, after DRC and LVS, with its static trip point simulated on the "
@@ -21,6 +21,10 @@ CONFIGURATIONS = [
                "the core's extracted loads and the top level's estimate of the runs between the blocks."),
     ("level_shifter", "The drawn level shifter alone, after DRC and LVS, with its delay simulated on the "
                       "extraction into the extracted bridge and the core's init switch."),
+    ("buffer", "The drawn buffer alone, after DRC and LVS, with its loop phase margin simulated on the extraction "
+               "with the sampling switch open and closed."),
+    ("bias", "The drawn bias alone, after DRC and LVS, with every copy's current simulated on the extraction "
+             "into its block's diode load."),
 ]
 
 

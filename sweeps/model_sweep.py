@@ -86,7 +86,7 @@ def compare(p):
     """The model from reset against the transistor run from reset with Ch at vdda, period by period."""
     gears, vctrl, ends, refs = read_transistor_run()
     # the transient has no noise, so neither has the model here
-    record = model.from_reset(dataclasses.replace(p, noise_sigma=0.0, ramp_noise_sigma=0.0), vctrl.size, SEEDS[0])
+    record = model.from_reset(p.quiet(), vctrl.size, SEEDS[0])
     with open(COMPARISON, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["period", "transistor_gear", "model_gear", "transistor_vctrl_v", "model_vctrl_v",

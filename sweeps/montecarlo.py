@@ -87,7 +87,7 @@ def main():
         "holds the preset's systematic part and the comparator's trip offset. The run of",
         f"{started:%Y-%m-%d %H:%M} UTC on commit {revision} used ``signoff sim {CONFIG} endpoint --corner {CORNER}",
         f"--samples {SAMPLES} --seed {SEED}``, on the netlists that the configuration names (extracted core,",
-        "comparator, bridge and level shifters, the buffer and the bias as schematics).",
+        "comparator, bridge, level shifters and bias, the buffer as its schematic).",
         "",
         f"{len(good)} of {len(samples)} samples gave figures.",
         "",

@@ -10,7 +10,8 @@ from pendant_ramp.measure import MeasurementError
 BASE = dict(
     vdd=3.3, vinit=0.25, vref=1.25, period=99.94e-6, init_time=0.76e-6, ramp_time=97.28e-6,
     slope=1.35, zero=0.0, curvature=0.0, buffer_offset=0.0, output_conductance=0.0, ramp_capacitance=10e-12,
-    hold_capacitance=20e-12, comparator_offset=0.0, noise_sigma=0.0, ramp_noise_sigma=0.0,
+    hold_capacitance=20e-12, comparator_offset=0.0, noise_sigma=0.0, ramp_white_sigma=0.0,
+    ramp_flicker_sigma=0.0, ramp_flicker_exponent=1.0,
     fine_up_ratio=600e-6, fine_up_charge=0.0, fine_down_ratio=500e-6, fine_down_charge=0.0,
     coarse_up_ratio=18e-3, coarse_up_charge=0.0, coarse_down_ratio=15e-3, coarse_down_charge=0.0,
     leak_up_current=0.0, leak_down_current=0.0)
@@ -126,7 +127,7 @@ def test_current_error_scales_the_span():
 
 
 def test_noise_is_seeded():
-    p = loop(noise_sigma=1e-3, ramp_noise_sigma=2e-4)
+    p = loop(noise_sigma=1e-3, ramp_white_sigma=2e-4, ramp_flicker_sigma=1e-4)
     first = model.warm(p, 0.74, 50, seed=3)
     second = model.warm(p, 0.74, 50, seed=3)
     for name in ("vctrl", "end_points", "low", "coarse"):
@@ -134,15 +135,15 @@ def test_noise_is_seeded():
 
 
 def test_comparator_noise_keeps_its_sequence():
-    p = loop(noise_sigma=1e-3, ramp_noise_sigma=2e-4)
+    p = loop(noise_sigma=1e-3, ramp_white_sigma=2e-4, ramp_flicker_sigma=1e-4)
     record = model.warm(p, p.settled_vctrl(), 50, seed=3)
     noise = np.random.default_rng(3).normal(0.0, 1e-3, 50)
     assert np.array_equal(record.low, record.end_points + noise < p.vref)
     assert 5 < np.count_nonzero(record.low) < 45
 
 
-def test_ramp_noise_scatters_the_end_points():
-    p = loop(ramp_noise_sigma=1e-3)
+def test_white_ramp_noise_scatters_the_end_points():
+    p = loop(ramp_white_sigma=1e-3)
     record = model.warm(p, p.settled_vctrl(), 4000, seed=5)
     scatter = record.end_points - model.end_point(p, record.vctrl)
     assert np.std(scatter) == pytest.approx(1e-3, rel=0.05)
@@ -154,6 +155,42 @@ def test_without_ramp_noise_the_end_points_are_exact():
     p = loop(noise_sigma=1e-3)
     record = model.warm(p, 0.74, 50, seed=3)
     assert np.array_equal(record.end_points, model.end_point(p, record.vctrl))
+
+
+def flicker_draws(p, periods, seeds):
+    return np.array([model.ramp_noise(p, periods, np.random.default_rng(seed)) for seed in seeds])
+
+
+def test_flicker_sequence_has_its_variance_and_wanders_slowly():
+    p = loop(ramp_flicker_sigma=1e-3, ramp_flicker_exponent=1.1)
+    draws = flicker_draws(p, 40, range(400))
+    assert np.var(draws[:, 0]) == pytest.approx(1e-6, rel=0.15)
+    assert np.var(draws[:, -1]) == pytest.approx(1e-6, rel=0.15)
+    # neighbouring periods move together, so their difference is far smaller than a fresh draw's
+    assert np.var(draws[:, 1] - draws[:, 0]) < 0.2 * 2e-6
+    assert np.corrcoef(draws[:, 0], draws[:, 1])[0, 1] > 0.8
+
+
+def test_white_ramp_noise_is_fresh_every_period():
+    p = loop(ramp_white_sigma=1e-3)
+    draws = flicker_draws(p, 40, range(400))
+    assert np.var(draws[:, 1] - draws[:, 0]) == pytest.approx(2e-6, rel=0.15)
+    assert abs(np.corrcoef(draws[:, 0], draws[:, 1])[0, 1]) < 0.15
+
+
+def test_steeper_flicker_wanders_more_slowly():
+    gentle = flicker_draws(loop(ramp_flicker_sigma=1e-3, ramp_flicker_exponent=0.6), 40, range(300))
+    steep = flicker_draws(loop(ramp_flicker_sigma=1e-3, ramp_flicker_exponent=1.6), 40, range(300))
+    assert np.var(steep[:, 1] - steep[:, 0]) < 0.5 * np.var(gentle[:, 1] - gentle[:, 0])
+
+
+def test_flicker_tones_reach_1_over_t():
+    p = loop(ramp_flicker_sigma=1e-3)
+    frequency, rms = model.flicker_tones(p)
+    assert frequency[0] == model.FLICKER_FROM_HZ
+    assert frequency[-1] <= 1 / p.ramp_time < frequency[-1] + model.FLICKER_FROM_HZ
+    assert np.sum(rms ** 2) == pytest.approx(1e-6, rel=1e-9)
+    assert rms[0] > rms[-1]
 
 
 # histogram dnl
@@ -199,7 +236,8 @@ def test_dnl_garbled_input_fails():
 # parameter text
 
 def test_parameter_text_round_trip():
-    p = loop(zero=0.0123456, noise_sigma=2.5e-4, ramp_noise_sigma=1.3e-4)
+    p = loop(zero=0.0123456, noise_sigma=2.5e-4, ramp_white_sigma=1.3e-4, ramp_flicker_sigma=0.7e-4,
+             ramp_flicker_exponent=1.137)
     assert model.Parameters.from_text(p.to_text()) == p
 
 
@@ -220,7 +258,8 @@ def test_garbled_parameters_fail(edit):
 
 
 @pytest.mark.parametrize("change", [dict(hold_capacitance=0.0), dict(noise_sigma=-1e-6),
-                                    dict(ramp_noise_sigma=-1e-6)])
+                                    dict(ramp_white_sigma=-1e-6), dict(ramp_flicker_sigma=-1e-6),
+                                    dict(ramp_flicker_exponent=0.0), dict(ramp_flicker_exponent=3.5)])
 def test_parameter_out_of_range_fails(change):
     with pytest.raises(MeasurementError):
         dataclasses.replace(loop(), **change)
@@ -312,6 +351,46 @@ def test_ramp_noise_of_a_flicker_spectrum():
     assert variance == pytest.approx(white + flicker_reference(corner, SPECTRUM[0]), rel=0.01)
 
 
+def flicker_band(corner, low):
+    """The 1/f excess from low to 1/T, by a dense sum in x = pi f T."""
+    x = np.geomspace(math.pi * low * RAMP_TIME, math.pi, 2_000_000)
+    integrand = np.sin(x) ** 2 / x ** 3
+    integral = np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(x))
+    return SHOT * corner * RAMP_TIME ** 2 * integral / CR ** 2
+
+
+@pytest.mark.parametrize("exponent", [1.0, 1.4])
+def test_noise_split_of_a_flicker_spectrum(exponent):
+    corner = 2e3
+    density = SHOT * (1 + (corner / SPECTRUM) ** exponent)
+    white, flicker, fitted = parameters.split_noise(SPECTRUM, density, RAMP_TIME, CR)
+    assert white + flicker == pytest.approx(parameters.end_point_variance(SPECTRUM, density, RAMP_TIME, CR),
+                                            rel=1e-9)
+    assert fitted == pytest.approx(exponent, abs=0.02)
+    # the floor alone, plus the small excess above 1/T
+    assert SHOT * RAMP_TIME / (2 * CR ** 2) < white < 1.1 * SHOT * RAMP_TIME / (2 * CR ** 2)
+    if exponent == 1.0:
+        assert flicker == pytest.approx(flicker_band(corner, SPECTRUM[0]), rel=0.02)
+
+
+def test_noise_split_scales_with_the_flicker():
+    low = parameters.split_noise(SPECTRUM, SHOT * (1 + 2e3 / SPECTRUM), RAMP_TIME, CR)
+    high = parameters.split_noise(SPECTRUM, SHOT * (1 + 4e3 / SPECTRUM), RAMP_TIME, CR)
+    assert high[1] == pytest.approx(2 * low[1], rel=0.03)
+    assert high[0] == pytest.approx(low[0], rel=0.03)
+
+
+@pytest.mark.parametrize("density", [
+    np.full(SPECTRUM.size, SHOT),
+    SHOT * (1 + SPECTRUM / 1e3) / (1 + SPECTRUM / 1e5) ** 2,
+    SHOT * (1 + 2e3 / SPECTRUM) * (1 + 0.9 * np.sin(np.log(SPECTRUM) * 4)),
+    SHOT * (1 + 2e3 / SPECTRUM ** 4),
+])
+def test_noise_split_of_a_spectrum_without_a_power_law_fails(density):
+    with pytest.raises(MeasurementError):
+        parameters.split_noise(SPECTRUM, density, RAMP_TIME, CR)
+
+
 @pytest.mark.parametrize("frequency, density", [
     (SPECTRUM, np.full(SPECTRUM.size, -SHOT)),
     (SPECTRUM, np.where(SPECTRUM > 1e3, SHOT, np.nan)),
@@ -368,10 +447,21 @@ def fake_run(current, amplitude):
     return run
 
 
-def test_ramp_noise_from_a_white_run(tmp_path, monkeypatch):
+def test_ramp_noise_from_a_run(tmp_path, monkeypatch):
+    corner = 2e3
+    density = SHOT * (1 + corner / SPECTRUM)
+    monkeypatch.setattr(parameters.bench, "run", fake_run(103e-9, np.sqrt(density)))
+    white, flicker, exponent = parameters.ramp_noise(noise_corner(tmp_path), 0.74, CR, RAMP_TIME)
+    assert white ** 2 + flicker ** 2 == pytest.approx(parameters.end_point_variance(SPECTRUM, density, RAMP_TIME, CR),
+                                                      rel=1e-9)
+    assert flicker ** 2 == pytest.approx(flicker_band(corner, SPECTRUM[0]), rel=0.02)
+    assert exponent == pytest.approx(1.0, abs=0.01)
+
+
+def test_ramp_noise_of_a_white_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(parameters.bench, "run", fake_run(103e-9, np.full(SPECTRUM.size, math.sqrt(SHOT))))
-    sigma = parameters.ramp_noise(noise_corner(tmp_path), 0.74, CR, RAMP_TIME)
-    assert sigma == pytest.approx(math.sqrt(SHOT * RAMP_TIME / 2) / CR, rel=0.01)
+    with pytest.raises(MeasurementError):
+        parameters.ramp_noise(noise_corner(tmp_path), 0.74, CR, RAMP_TIME)
 
 
 @pytest.mark.parametrize("current, amplitude", [

@@ -409,7 +409,9 @@ ramp_capacitance: 1.1e-11 F
 hold_capacitance: 2.2e-11 F
 comparator_offset: 0.0005 V
 noise_sigma: 0.0002 V
-ramp_noise_sigma: 0.00013 V
+ramp_white_sigma: 0.00011 V
+ramp_flicker_sigma: 7e-05 V
+ramp_flicker_exponent: 1.14 1
 fine_up_ratio: 0.0006 1
 fine_up_charge: 8e-16 C
 fine_down_ratio: 0.0006 1
