@@ -21,6 +21,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
 
+build/layout/comparator.gds build/layout/buffer.gds build/layout/bias.gds: layout/rows.tcl
+
 # each cell in its own folder, so that layouts can be drawn side by side
 build/layout/%.gds: layout/%.tcl layout/place.tcl
 	rm -rf build/layout/$* $@

@@ -75,14 +75,6 @@ proc gate_drop {name end y {x ""}} {
     return $x
 }
 
-proc upper_gate_pad {name} {
-    if {[dict get $::devices $name params l] >= 1} {
-        return
-    }
-    lassign [pin $name G] x y
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.1}] [expr {$x + 0.14}] [expr {$y + 0.445}]
-}
-
 # body via at a guard ring corner, with its stub to a rail
 proc body_drop {x y rail} {
     body_via $x $y

@@ -117,6 +117,15 @@ proc lower_gate_pad {name} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.445}] [expr {$x + 0.14}] [expr {$y + 0.1}]
 }
 
+# the upper pad likewise, lengthened upward
+proc upper_gate_pad {name} {
+    if {[dict get $::devices $name params l] >= 1} {
+        return
+    }
+    lassign [pin $name G] x y
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.1}] [expr {$x + 0.14}] [expr {$y + 0.445}]
+}
+
 # metal1 pad and via1 on a guard ring or substrate tie
 proc body_via {x y} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]

@@ -29,6 +29,7 @@ class Parameters:
     vref: float = quantity("V", "end-point reference")
     period: float = quantity("s", "ramp period")
     init_time: float = quantity("s", "init phase at the start of a period")
+    init_residue: float = quantity("1", "rho, share of the last ramp's height above vinit left on Cr when init ends")
     ramp_time: float = quantity("s", "step phase, the charging time")
     slope: float = quantity("V/V", "a, end-point span per volt of vctrl above v0")
     zero: float = quantity("V", "v0, vctrl at which the span vanishes")
@@ -70,6 +71,8 @@ class Parameters:
                 raise MeasurementError(f"parameter {name} must not be negative")
         if not 0 < self.ramp_flicker_exponent < 3:
             raise MeasurementError("parameter ramp_flicker_exponent must lie between 0 and 3")
+        if not 0 <= self.init_residue < 0.1:
+            raise MeasurementError("parameter init_residue must lie between 0 and 0.1")
         if self.init_time + self.ramp_time >= self.period:
             raise MeasurementError("init and ramp do not fit in the period")
         for name in ("fine_up_ratio", "fine_down_ratio", "coarse_up_ratio", "coarse_down_ratio"):
@@ -118,8 +121,11 @@ class Parameters:
                                    curvature=self.curvature * factor)
 
     def settled_vctrl(self):
-        """vctrl whose end point equals vref, on the rising branch of the span."""
-        target = (self.vref - self.vinit - self.buffer_offset) / self.bow_factor()
+        """vctrl whose end point equals vref period after period, on the rising branch of the span.
+
+        Each ramp then starts rho of the way from vinit to vref, so the span is short of vref - vinit by that.
+        """
+        target = (1 - self.init_residue) * (self.vref - self.vinit - self.buffer_offset) / self.bow_factor()
         if self.curvature == 0:
             return self.zero + target / self.slope
         discriminant = self.slope ** 2 - 4 * self.curvature * target
@@ -141,11 +147,12 @@ class Parameters:
 
 @dataclass
 class Trajectory:
-    """One entry per period: vctrl during the ramp, the end point with its ramp noise, the decision (low is
-    True) and whether the period's share was coarse. ready is the first period, counted from 0, that starts
-    with ready high after reset, or -1 if none in the record; the warm start's ready rule is not modelled.
-    held marks the periods in hold, which issue no share."""
+    """One entry per period: vctrl during the ramp, the ramp's start when init ends, the end point with its ramp
+    noise, the decision (low is True) and whether the period's share was coarse. ready is the first period,
+    counted from 0, that starts with ready high after reset, or -1 if none in the record; the warm start's
+    ready rule is not modelled. held marks the periods in hold, which issue no share."""
     vctrl: np.ndarray
+    starts: np.ndarray
     end_points: np.ndarray
     low: np.ndarray
     coarse: np.ndarray
@@ -160,8 +167,8 @@ class Trajectory:
         """The periods from first on, as a record of their own."""
         if not 0 <= first < self.end_points.size:
             raise MeasurementError(f"period {first} lies outside the record")
-        return Trajectory(self.vctrl[first:], self.end_points[first:], self.low[first:], self.coarse[first:], -1,
-                          self.held[first:])
+        return Trajectory(self.vctrl[first:], self.starts[first:], self.end_points[first:], self.low[first:],
+                          self.coarse[first:], -1, self.held[first:])
 
 
 def flicker_tones(p):
@@ -198,8 +205,14 @@ def span(p, vctrl):
     return (p.slope * u - p.curvature * u * u) * p.bow_factor()
 
 
-def end_point(p, vctrl):
-    return p.vinit + span(p, vctrl) + p.buffer_offset
+def ramp_start(p, last_end):
+    """The ramp node when init ends: the source's time constant on Cr leaves rho of the last ramp's height."""
+    return p.vinit + p.init_residue * (last_end - p.buffer_offset - p.vinit)
+
+
+def end_point(p, vctrl, start=None):
+    """Buffer output at the end of the ramp; a ramp from vinit unless its start is given."""
+    return (p.vinit if start is None else start) + span(p, vctrl) + p.buffer_offset
 
 
 def decides_low(p, end, noise):
@@ -239,17 +252,21 @@ def run(p, vctrl, periods, seed, reset, hold_from=None):
     noise = draws.normal(0.0, p.noise_sigma, periods)
     ramp = ramp_noise(p, periods, draws)
     coarse = reset
-    record = Trajectory(np.empty(periods), np.empty(periods), np.empty(periods, dtype=bool),
+    record = Trajectory(np.empty(periods), np.empty(periods), np.empty(periods), np.empty(periods, dtype=bool),
                         np.empty(periods, dtype=bool), -1, np.zeros(periods, dtype=bool))
+    # the ramp rests on vinit before the first period
+    start = p.vinit
     for period in range(periods):
         if reset and period == 0:
             vctrl = p.vinit
-        end = end_point(p, vctrl) + ramp[period]
+        end = end_point(p, vctrl, start) + ramp[period]
         low = decides_low(p, end, noise[period])
         if reset:
             coarse = stays_coarse(coarse, period, low)
         record.vctrl[period] = vctrl
+        record.starts[period] = start
         record.end_points[period] = end
+        start = ramp_start(p, end)
         record.low[period] = low
         record.coarse[period] = coarse
         if hold_from is not None and period >= hold_from:
@@ -298,8 +315,9 @@ def output_wave(p, trajectory, times):
         raise MeasurementError("an instant lies outside the trajectory")
     phase = times - period * p.period
     ends = trajectory.end_points[period]
+    starts = trajectory.starts[period]
     fraction = np.clip((phase - p.init_time) / p.ramp_time, 0.0, 1.0)
-    ramp = p.vinit + (ends - p.buffer_offset - p.vinit) * ramp_shape(p, fraction)
+    ramp = starts + (ends - p.buffer_offset - starts) * ramp_shape(p, fraction)
     return np.where(phase < p.init_time, p.vinit, ramp) + p.buffer_offset
 
 

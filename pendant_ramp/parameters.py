@@ -14,10 +14,11 @@ CLOCK_S = bench.CLOCK_NS * 1e-9
 INIT_CLOCKS = 4
 RAMP_CLOCKS = 512
 STROBE_AFTER_STEP_CLOCKS = 5
+# share of the ramp's height left when init ends; far more means init never reached vinit
+INIT_RESIDUE_MAX = 0.05
 
 # probes around the corner's expected settled vctrl, wide enough for a current 35% off either way
 PROBE_FACTORS = (0.7, 1.0, 1.4)
-PROBE_INIT_S = 1e-6
 
 # bridge shares from two levels, so that each direction and gear gives r and q
 BRIDGE_LEVELS = (0.4, 1.2)
@@ -212,12 +213,12 @@ def echoed(log_path, names):
 # one-period probes of the core and buffer
 
 def ramp_probe_deck(corner, levels):
-    step_rise = PROBE_INIT_S
+    step_rise = INIT_CLOCKS * CLOCK_S
     step_fall = step_rise + RAMP_CLOCKS * CLOCK_S
     stop = step_fall + STROBE_AFTER_STEP_CLOCKS * CLOCK_S + 50e-9
     names = [f"p{index}" for index in range(len(levels))]
     lines = head("core and buffer probes", corner, [RAMP_SLICE])
-    lines += ["* init holds the ramp on vinit until the step phase starts, as in clocks 0 to 3",
+    lines += ["* the ramp starts at vref, as after a period, and init pulls it to vinit in clocks 0 to 3",
               *bridges(corner),
               *logic_drive(corner, "init", pulses(corner, [(0, step_rise)]), names),
               *logic_drive(corner, "step", pulses(corner, [(step_rise, step_fall)]), names),
@@ -231,14 +232,14 @@ def ramp_probe_deck(corner, levels):
                   f"x{name} out_{name} vinit_{name} ibias_{name} seq_init_{name} seq_step_{name}"
                   f" seq_sleep_{name} dvdd vdda 0 ramp_slice",
                   f"cload_{name} out_{name} 0 1p", ""]
-        ics.append(f"v(x{name}.vctrl)={level:.9f} v(x{name}.ramp)={bench.VINIT} v(x{name}.fine)=0"
+        ics.append(f"v(x{name}.vctrl)={level:.9f} v(x{name}.ramp)={bench.VREF} v(x{name}.fine)=0"
                    f" v(x{name}.coarse)=0")
         waves += [f"v(out_{name})", f"v(x{name}.ramp)", f"v(x{name}.vctrl)", f"v(vinit_{name})"]
     lines += [".option rshunt=1e13 itl1=400", *(f".ic {item}" for item in ics),
               f".tran 5n {stop:.9g} 0 {BLOCK_STEP_NS:g}n", ".save " + " ".join(waves), ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               "wrdata ramp_probes.txt " + " ".join(waves), ".endc", ".end"]
-    return Deck("ramp_probes", "\n".join(lines) + "\n"), step_fall + STROBE_AFTER_STEP_CLOCKS * CLOCK_S, waves
+    return Deck("ramp_probes", "\n".join(lines) + "\n"), step_rise, step_fall + STROBE_AFTER_STEP_CLOCKS * CLOCK_S, waves
 
 
 def fit_span(levels, spans):
@@ -266,26 +267,29 @@ def fit_span(levels, spans):
 
 
 def ramp_probes(corner, levels):
-    deck, read_at, waves = ramp_probe_deck(corner, levels)
+    """Span, buffer offset and init residue of each probe; the span runs from the ramp's start when init ends."""
+    deck, init_end, read_at, waves = ramp_probe_deck(corner, levels)
     path = bench.run(corner, deck)
     columns = measure.read_wrdata(path, waves)
-    spans, offsets = [], []
+    spans, offsets, residues = [], [], []
     for index, level in enumerate(levels):
         name = f"p{index}"
         ramp, out, vinit, vctrl = (measure.value_at(columns["time"], columns[f"v({node})"], read_at)[0]
                                    for node in (f"x{name}.ramp", f"out_{name}", f"vinit_{name}", f"x{name}.vctrl"))
-        start = measure.value_at(columns["time"], columns[f"v(x{name}.ramp)"], PROBE_INIT_S - 20e-9)[0]
+        start = measure.value_at(columns["time"], columns[f"v(x{name}.ramp)"], init_end)[0]
+        residue = (start - vinit) / (bench.VREF - vinit)
         if abs(vctrl - level) > 1e-3:
             raise MeasurementError(f"probe {index}: vctrl moved from {level:.4f} V to {vctrl:.4f} V")
-        if abs(start - vinit) > 1e-3 or not ramp > vinit + 0.1:
+        if not 0 <= residue < INIT_RESIDUE_MAX or not ramp > start + 0.1:
             raise MeasurementError(f"probe {index}: the ramp ran from {start:.4f} V to {ramp:.4f} V")
         if abs(out - ramp) > 0.05:
             raise MeasurementError(f"probe {index}: the buffer output is {(out - ramp) * 1e3:.1f} mV off the ramp")
-        spans.append(ramp - vinit)
+        spans.append(ramp - start)
         offsets.append(out - ramp)
-        print(f"probe {index}: vctrl {level:.5f} V, ramp span {ramp - vinit:.6f} V, buffer offset"
-              f" {(out - ramp) * 1e3:.4f} mV (probe)")
-    return np.array(spans), np.array(offsets)
+        residues.append(residue)
+        print(f"probe {index}: vctrl {level:.5f} V, ramp span {ramp - start:.6f} V from {(start - vinit) * 1e3:.4f} mV"
+              f" above vinit, buffer offset {(out - ramp) * 1e3:.4f} mV (probe)")
+    return np.array(spans), np.array(offsets), float(np.mean(residues))
 
 
 # output conductance and capacitances of the core, operating point and ac
@@ -732,11 +736,11 @@ def extract(corner):
     """Every parameter of the model from block simulations at the corner."""
     guess = bench.SETTLED_GUESS.get(corner.name, 0.74)
     levels = [guess * factor for factor in PROBE_FACTORS]
-    spans, offsets = ramp_probes(corner, levels)
+    spans, offsets, residue = ramp_probes(corner, levels)
 
     # the bow is taken out of the probed spans before the fit, so the model puts it back
     first = fit_span(levels, spans)
-    settled = first[1] + (bench.VREF - bench.VINIT - offsets[1]) / first[0]
+    settled = first[1] + (1 - residue) * (bench.VREF - bench.VINIT - offsets[1]) / first[0]
     conductance, ramp_capacitance, hold_capacitance = core_ac(corner, settled)
     ramp_time = RAMP_CLOCKS * CLOCK_S
     bow = 1 - conductance * ramp_time / (2 * ramp_capacitance)
@@ -756,7 +760,7 @@ def extract(corner):
 
     values = dict(
         vdd=corner.vdd, vinit=bench.VINIT, vref=bench.VREF, period=bench.PERIOD_S, init_time=INIT_CLOCKS * CLOCK_S,
-        ramp_time=ramp_time, slope=slope, zero=zero, curvature=curvature, buffer_offset=float(offsets[1]),
+        init_residue=residue, ramp_time=ramp_time, slope=slope, zero=zero, curvature=curvature, buffer_offset=float(offsets[1]),
         output_conductance=conductance, ramp_capacitance=ramp_capacitance, hold_capacitance=hold_capacitance,
         comparator_offset=offset, noise_sigma=noise, ramp_white_sigma=white,
         ramp_flicker_sigma=flicker, ramp_flicker_exponent=exponent,

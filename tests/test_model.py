@@ -8,7 +8,7 @@ from pendant_ramp import model, parameters
 from pendant_ramp.measure import MeasurementError
 
 BASE = dict(
-    vdd=3.3, vinit=0.25, vref=1.25, period=99.94e-6, init_time=0.76e-6, ramp_time=97.28e-6,
+    vdd=3.3, vinit=0.25, vref=1.25, period=99.94e-6, init_time=0.76e-6, init_residue=0.0, ramp_time=97.28e-6,
     slope=1.35, zero=0.0, curvature=0.0, buffer_offset=0.0, output_conductance=0.0, ramp_capacitance=10e-12,
     hold_capacitance=20e-12, comparator_offset=0.0, noise_sigma=0.0, ramp_white_sigma=0.0,
     ramp_flicker_sigma=0.0, ramp_flicker_exponent=1.0,
@@ -151,6 +151,29 @@ def test_white_ramp_noise_scatters_the_end_points():
     assert np.array_equal(record.low, record.end_points < p.vref)
 
 
+def test_init_residue_starts_the_ramp_above_vinit():
+    p = loop(init_residue=1e-3, buffer_offset=2e-3)
+    assert model.ramp_start(p, 1.252) == pytest.approx(0.25 + 1e-3 * 1.0)
+    assert model.ramp_start(p, 0.252) == pytest.approx(0.25)
+    assert model.end_point(p, 0.75, 0.26) - model.end_point(p, 0.75) == pytest.approx(0.01)
+
+
+def test_init_residue_carries_the_last_end_point():
+    p = loop(init_residue=2e-3)
+    record = model.warm(p, 0.74, 5, seed=3)
+    assert record.starts[0] == p.vinit
+    assert record.starts[1:] == pytest.approx(p.vinit + 2e-3 * (record.end_points[:-1] - p.vinit))
+    assert record.end_points == pytest.approx(model.end_point(p, record.vctrl, record.starts))
+
+
+def test_settled_vctrl_holds_vref_with_a_residue():
+    p = loop(init_residue=2e-3, curvature=0.05, buffer_offset=1e-3)
+    settled = p.settled_vctrl()
+    assert model.end_point(p, settled, model.ramp_start(p, p.vref)) == pytest.approx(p.vref, abs=1e-9)
+    # without the residue the same vctrl would fall short by about rho (vref - vinit)
+    assert p.vref - model.end_point(p, settled) == pytest.approx(2e-3 * (1.25 - 0.25 - 1e-3), rel=1e-6)
+
+
 def test_without_ramp_noise_the_end_points_are_exact():
     p = loop(noise_sigma=1e-3)
     record = model.warm(p, 0.74, 50, seed=3)
@@ -259,6 +282,7 @@ def test_garbled_parameters_fail(edit):
 
 @pytest.mark.parametrize("change", [dict(hold_capacitance=0.0), dict(noise_sigma=-1e-6),
                                     dict(ramp_white_sigma=-1e-6), dict(ramp_flicker_sigma=-1e-6),
+                                    dict(init_residue=-1e-3), dict(init_residue=0.5),
                                     dict(ramp_flicker_exponent=0.0), dict(ramp_flicker_exponent=3.5)])
 def test_parameter_out_of_range_fails(change):
     with pytest.raises(MeasurementError):

@@ -399,6 +399,7 @@ vinit: 0.25 V
 vref: 1.25 V
 period: 9.994e-05 s
 init_time: 7.6e-07 s
+init_residue: 0.0008 1
 ramp_time: 9.728e-05 s
 slope: 1.33 V/V
 zero: 0.0 V
