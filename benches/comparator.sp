@@ -17,7 +17,10 @@ vvssa vssa 0 0
 vbench vbench 0 {vdd}
 iref_bench bench_diode 0 1u
 xbench_diode bench_diode bench_diode vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xbench_copy ibias bench_diode vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+* The copy's gate is filtered. At ff, 3.0 V and 85 C the strobe's kick on ibias, coupled through the
+* copy's gate-drain capacitance, stopped the time step at the diode's node.
+rbench_gate bench_diode bench_gate 1meg
+xbench_copy ibias bench_gate vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 vsleep sleep 0 0
 vsleepb sleepb 0 {vdd}
 xbias ibias sleep sleepb ib_conv ib_mirror ib ib_buf vdda vssa bias

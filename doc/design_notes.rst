@@ -546,3 +546,119 @@ Sampling edge at the strobe
    by 380 ns against the sampling clock, which is why the earlier record, at the same four phases, did
    not show it. A histogram test whose sampling clock lands within a few ns of the strobe can see
    a wrong decision where the two coincide.
+
+Ramp noise
+----------
+
+Sources of the charging current's noise
+   ngspice's per-device noise summary does not add up with the kit's models, so the sources were found
+   by scaling one device or matched group at a time (w and l both doubled, which keeps its operating
+   point and quarters its flicker noise) and rerunning the model bench's .noise deck on the schematic
+   core of commit 39740ef, whose estimate was 0.172/0.164/0.182 mV rms at tt/slow/fast. End-point noise
+   in mV rms with the device scaled:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Scaled
+        - tt
+        - slow
+        - fast
+      * - none
+        - 0.1718
+        - 0.1644
+        - 0.1817
+      * - mirror output unit
+        - 0.1350
+        - 0.1239
+        - 0.1496
+      * - op-amp input pair
+        - 0.1689
+        - 0.1625
+        - 0.1770
+      * - op-amp loads
+        - 0.1688
+        - 0.1626
+        - 0.1765
+      * - resistor
+        - 0.1707
+        - 0.1633
+        - 0.1805
+      * - mirror input units
+        - 0.1709
+        - 0.1635
+        - 0.1807
+
+   The cascodes, the cascode bias, the mirror's bias diode, the op-amp's second stage, tail and bias,
+   the follower, the steering switches and the bias block's reference and copies each moved the
+   figure by less than 0.0002 mV. The single output unit, in moderate inversion, gave about three
+   quarters of the flicker power and most of the white floor (about 0.65 of the output current's shot
+   noise), and the resistor's own noise was about 1% of the floor.
+
+Shape of the mirror units
+   Twice Cr with two output units of the old 4 um by 8 um shape gave 0.133/0.126/0.144 mV, still above
+   0.10 mV at fast, because the flicker part barely fell. Longer and narrower units did better at fast
+   (0.144 mV at 4/8, 0.120 at 8/16, 0.104 at 4/32, 0.100 at 2/32 and 0.095 at 2/48, w/l in um), since
+   strong inversion lowers the white noise per ampere and the flicker noise falls with the gate area.
+   Every mirror unit is now 2 um by 32 um, and the op-amp's pair (8/4) and loads (2/8), which then
+   gave most of what was left at fast, were enlarged too. The model bench on the extracted core of
+   commit 21caa75 gives 0.073 mV at tt.
+
+Converter margin with the larger pair
+   The larger input pair and longer loads added capacitance at the op-amp's first stage, and the
+   converter's phase margin fell to about 56 degrees with the 0.5 pF Miller capacitor. A 0.73 pF
+   capacitor brings it back to 60.5 degrees or more at every corner with the extracted wire loads
+   (converter_loop).
+
+Init residue on twice Cr
+   Four init clocks through the 5 kohm vinit source are only about seven time constants of the 20 pF
+   Cr, so every ramp starts 0.4 to 1.5 mV above vinit, following the last end point. The loop trims the
+   constant part out, but the model started every ramp at vinit, and the agreement row rose from
+   0.05 mV to 0.24 to 0.73 mV. The model's ramp probes now start from vref, as after a period, and end
+   init after four clocks, and the model carries the share left (init_residue, about 6.5e-4 at tt).
+   The agreement bench at tt then gives 0.051 mV.
+
+Closed-loop peaking of the drawn core
+   The core_loop row, new with this work, found 2.65/1.64/3.68 dB of peaking at tt/slow/fast on the
+   extracted core of commit 39740ef, all at vctrl 1.45 V. The converter's own response (v(src) against
+   vctrl) showed none, and the converter_loop bench holds the mirror's input with a source, so the
+   peaking was the mirror's cascoded diode, a local loop from the input node through the units' gates,
+   midin and the input cascodes back to the input node. The long units of the quieter mirror put far
+   more gate capacitance on the input node, which damps that loop, and the response now rolls off near
+   440 kHz with no peaking at any corner. The bench's first search for the peak ran to the point where
+   the response had fallen 20 dB, and the extraction's feedthrough from vctrl, which rises above
+   10 MHz, kept it from ever falling that far. The search now ends where the response first falls by
+   3 dB, below which any peak of the loop must lie.
+
+Guard rings of the mirror arrays
+   Abutting the 2 um wide mirror units against the 4 um wide cascodes merged guard rings whose contact
+   bars did not line up, and the kit's DRC reported CntB.a1, CntB.b, CntB.b2 and CntB.h1. A 1.5 um gap
+   gives each array its own rings.
+
+Buffer and bias layouts
+-----------------------
+
+Bias copies above ibias
+   The copies (2 um by 5 um) carried 1.8 to 2.8% more than ibias over the corners, against the 2% row,
+   because each copy's drain sits 1.9 to 3.0 V up under its block's PMOS diode while the reference
+   diode's drain sits at its own gate voltage, 0.73 to 0.89 V. The reference and the copies are now
+   10 um long, which gives 0.66 to 1.09% on the extraction (bias.toml).
+
+vdda pin of the bias
+   LVS refused the first bias layout, because the schematic keeps vdda as a port with nothing on it.
+   The layout carries a labelled metal4 stub for vdda at the top edge, so the top can connect it and
+   LVS matches all nine ports.
+
+Comparator bench fed from the bias
+   The comparator's own bench now feeds ib from the bias block, with ibias from a PMOS copy on the
+   bench's own rail. ``make crossings`` on commit 14e1d59 stopped that bench with a step too small at
+   the copy's diode node, at the strobe edges of the fine sweep, in both crossing corners with ff MOS
+   at 3.0 V and 85 C. An ideal source into ibias ran, as did a 1 Mohm resistor between the diode and
+   the copy's gate, while 1 pF on the diode node and longer bench devices stalled as before, so the
+   kick that the strobe leaves on ibias, coupled through the copy's gate-drain capacitance into the
+   diode node, is what stopped the step. The bench's copy now has the filtered gate.
+
+Stubs at the buffer's input pair
+   The first placement of the input pair put the metal2 stub from an inp gate 0.1 um from a driver gate
+   stub rising from the row below, and the layout script stopped on the conflict. The pair moved 0.3 um
+   right, which clears every stub of the row below by at least 0.21 um.

@@ -12,6 +12,7 @@ simulations and its recorded sweep (doc/model_sweep.rst), not from a reviewer. F
 from the review of the signed-off design and of the plan's steps beyond the specification (every block
 drawn, power-down, the drawn top and mismatch statistics). Findings 34 to 41 came from the review of the
 drawn decision path and of the plan for the power-down and hold modes, the ramp's noise and the macro.
+Findings 42 to 51 came from the runs that built the quieter ramp and drew the buffer and the bias.
 Each row gives the fix that was built, or the
 reason why none was, and the test or run that covers it.
 
@@ -349,6 +350,64 @@ reason why none was, and the test or run that covers it.
        coupling into the latch. The set inverters now switch low, and the note is corrected
        (doc/design_notes.rst, vref decoupling and Decision memory of the comparator).
      - trip_offset_mv of the endpoint runs at every corner; comparator_static_trip.
+   * - 42
+     - The drawn core of commit 39740ef peaks by 2.65/1.64/3.68 dB (tt/slow/fast) from vctrl to the
+       mirror's output current at vctrl 1.45 V, while converter_loop gives 61 degrees of margin.
+     - The ramp's current rings after a share, unseen by any row
+     - The mirror's cascoded diode is a local loop that converter_loop, with the mirror's input held by a
+       source, cannot see. The quieter mirror's long units damp it (design note Closed-loop peaking of
+       the drawn core).
+     - core_loop_peaking in signoff/core.toml, on the extraction at every corner.
+   * - 43
+     - Twice Cr with two output units of the old shape leaves 0.144 mV of ramp noise at fast.
+     - Misses the 0.10 mV target, so the held DNL misses at fast
+     - Every mirror unit 2 um by 32 um, a larger op-amp pair and loads (design notes Sources of the
+       charging current's noise, Shape of the mirror units).
+     - ramp_noise in signoff/pendant_ramp.toml, at every corner.
+   * - 44
+     - The larger op-amp pair costs the converter about 5 degrees, to about 56 degrees with 0.5 pF.
+     - Thin converter margin
+     - Miller capacitor 0.73 pF.
+     - converter_phase_margin at every corner.
+   * - 45
+     - With twice Cr the ramp starts 0.4 to 1.5 mV above vinit, which the model did not know; agreement
+       rose to 0.73 mV.
+     - Model and transistors disagree
+     - init_residue in the model, from probes that start at vref.
+     - model_agreement at every corner; tests of the residue in tests/test_model.py.
+   * - 46
+     - Abutted guard rings of unequal width in the core's mirror arrays.
+     - DRC errors
+     - A 1.5 um gap between the unit and cascode arrays.
+     - The kit's DRC in signoff/core.toml.
+   * - 47
+     - The bias copies carry 1.8 to 2.8% more than ibias.
+     - Misses the bias's own 2% row
+     - Reference and copies 10 um long.
+     - bias_copy_error in signoff/bias.toml, at every corner.
+   * - 48
+     - The bias schematic keeps vdda as a port with nothing on it.
+     - LVS fails
+     - A labelled vdda stub on the layout's top edge.
+     - LVS in signoff/bias.toml.
+   * - 49
+     - An inp gate stub 0.1 um from a driver gate stub in the buffer's first placement.
+     - The layout script stops
+     - The pair moved 0.3 um right; every script stops on a stub conflict except the comparator's, which
+       prints it.
+     - The buffer's build and its DRC in signoff/buffer.toml.
+   * - 50
+     - The core_loop bench's first search for the peak ran to a 20 dB fall, which the extraction's
+       feedthrough from vctrl never lets the response reach.
+     - The row cannot be measured
+     - The search ends at the first 3 dB fall.
+     - core_loop_peaking, which fails when no fall is found.
+   * - 51
+     - The comparator bench fed from the bias stalls at strobe edges at ff, 3.0 V and 85 C, at the
+       bench's PMOS ibias source.
+     - The bench cannot run at two crossing corners
+     - The bench copy's gate is filtered by 1 Mohm.
+     - ``make crossings`` (doc/crossings.rst); comparator_static_trip at every sign-off corner.
 
 Planted faults
 --------------

@@ -547,8 +547,9 @@ def generate(build, doc, source_text=None):
                    *figure_block("core_layout.png", "The core's layout, drawn by layout/core.tcl and rendered by"
                                                     " layout/render.py from the GDS that make layout builds."),
                    "",
-                   *figure_block("blocks_layout.png", "The comparator, the bridge and one level shifter tile, left to"
-                                                      " right at one scale, rendered by layout/render.py.")],
+                   *figure_block("blocks_layout.png", "The comparator, the bridge, one level shifter tile, the"
+                                                      " buffer and the bias, left to right at one scale, rendered"
+                                                      " by layout/render.py.")],
     }
     text = datasheet.replace_sections(sheet.read_text(), sections)
     datasheet.check_figures(text, doc)

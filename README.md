@@ -9,9 +9,11 @@ holds the control voltage of the charging current. The specification asks for th
 point to stay within 15 mV of Vref over process, supply (3.0 to 3.6 V), temperature (-20 to 85 C) and
 mismatch, and within 8 mV at typical, for at most 40 uA from the 3.3 V rail. A power-down mode (pd)
 stops every branch current and leaves out floating while Ch keeps vctrl, and a hold mode stops the
-shares once ready is high, so that a histogram record sees a fixed slope. The core, the comparator,
-the bridge and the level shifter are drawn, and the whole-circuit results below simulate their
-extractions, with the buffer and the bias as schematics.
+shares once ready is high, so that a histogram record sees a fixed slope. Every analog block is drawn
+and signed off on its extraction in a configuration of its own. The whole-circuit results below
+simulate the core, comparator, bridge, level shifters and bias as their extractions and the buffer as
+its schematic, because the specification judges the buffer's phase margin on the schematic (the
+buffer's margin on its extraction is a row of signoff/buffer.toml).
 
 The technique follows the charge-sharing calibration described in "On-chip adaptive saw-tooth
 generator for linear-histogram ADC BIST" (section 4), and the cascode-mirror ramp of "Ramp Generator
@@ -23,7 +25,7 @@ for ADC Built-In-Self Test" (section 3).
   vctrl (Ch 20 pF)                                     vinit        vref
      |                                                   |            |
  +---v-----------+ iin +----------------+ ramp  +--------v--+   +-----+-------------+
- | vi_conv       |---->| mirror 8:1     |------>| Init      |   | comparator        |<- strobe
+ | vi_conv       |---->| mirror 8:2     |------>| Init      |   | comparator        |<- strobe
  | op-amp,       |     | cascode, Step  |   |   | switch    |   | preamp, StrongARM |-> decision
  | follower, R   |     | steering       |   |   +-----------+   +-----^-------------+
  +---^-----------+     +----------------+   |                         |
@@ -42,20 +44,23 @@ for ADC Built-In-Self Test" (section 3).
 | file | block |
 |---|---|
 | ip/vi_conv.sp | voltage-to-current converter: PMOS-input two-stage op-amp, NMOS follower, 0.90 Mohm rppd, follower's gate pulled low in power-down |
-| ip/mirror.sp | wide-swing PMOS cascode mirror 8:1 with the Step steering pair |
-| ip/core.sp | converter, mirror, Cr 10 pF, Ch 20 pF, Cf, Cc and the Init switch (drawn) |
+| ip/mirror.sp | wide-swing PMOS cascode mirror 8:2 with the Step steering pair |
+| ip/core.sp | converter, mirror, Cr 20 pF, Ch 20 pF, Cf, Cc and the Init switch (drawn) |
 | ip/comparator.sp | static preamplifier, StrongARM, set-reset latch, decision inverter on dvdd, 1 pF vref decoupling (drawn) |
 | ip/bridge.sp | precharge, share and vreset switches (drawn) |
-| ip/buffer.sp | two-stage Miller buffer, unity gain, output devices off in power-down (schematic) |
+| ip/buffer.sp | two-stage Miller buffer, unity gain, output devices off in power-down (drawn) |
 | ip/level_shifter.sp | 1.2 V to 3.3 V level shifter with its thick-oxide input buffer on dvdd (drawn) |
-| ip/bias.sp | bias distribution from the 1 uA ibias pin, opened in power-down (schematic) |
+| ip/bias.sp | bias distribution from the 1 uA ibias pin, opened in power-down (drawn) |
 | ip/pendant_ramp.sp | the blocks wired, one level shifter at each of the nine sequencer outputs, with the top level's wire estimates |
 | rtl/sequencer.sv | period timing, gear rule, vreset, warm start, ready, power-down and hold |
 | layout/place.tcl | placement and geometry procedures that every layout script sources |
+| layout/rows.tcl | device rows, taps and channel routing shared by the comparator, buffer and bias scripts |
 | layout/core.tcl | the core's layout, drawn in Magic from the kit's device generators |
 | layout/comparator.tcl | the comparator's layout |
 | layout/bridge.tcl | the bridge's layout, its fine, coarse and vctrl ports facing the core |
 | layout/level_shifter.tcl | one level shifter tile, with rails that abut when tiles are placed side by side |
+| layout/buffer.tcl | the buffer's layout |
+| layout/bias.tcl | the bias's layout |
 
 ## Pins
 
@@ -79,23 +84,28 @@ for ADC Built-In-Self Test" (section 3).
 
 ![core layout](doc/core_layout.png)
 
-The core measures 234.88 um by 260.43 um (61,170 um2, core.area_um2 of the core run below). Cr (4 by 4 units)
-and Ch (4 by 8 units) are unit MIM arrays with their bottom plates on vssa. The mirror and its
-cascodes are two 3 by 3 common centroids with the output unit in the middle, in one N-well inside a
-ring of dummy units. The op-amp's input pair and load are interdigitated, and the 20 rppd segments
-form one serpentine with a dummy strip on each side. Cf and Cc sit at the left edge below the ports,
-which keeps the wiring on fine near 1 fF.
+The core measures 238.68 um by 372.19 um (88,834 um2, core.area_um2 of the core run below). Cr and Ch
+are unit MIM arrays of 4 by 8 units each, side by side with their bottom plates on vssa, and the
+converter's Miller capacitor stands between them. The mirror's ten long units and their cascodes are two
+common-centroid arrays of 5 rows by 2, with the two output units in the middle row, inside a ring of
+dummy units and one N-well, above the capacitors. The op-amp's input pair and load are interdigitated,
+and the 20 rppd segments form one serpentine with a dummy strip on each side. Cf and Cc sit at the left
+edge below the ports, which keeps the wiring on fine near 1 fF.
 
-![comparator, bridge and level shifter](doc/blocks_layout.png)
+![comparator, bridge, level shifter, buffer and bias](doc/blocks_layout.png)
 
-The comparator, the bridge and the level shifter (left to right above, at one scale) are drawn the
-same way, each by its own script. The comparator's input pair is drawn as ABBA halves with a dummy at
-each end in one N-well, and its StrongARM, latch and set-reset latch are mirror images about one axis,
-with the strobe and set-reset lines kept out of the input channels. The 1 pF vref decoupling MIM sits
-beside the input pair. The bridge places its switches at the fine and coarse ports, which face the
-core's Cf and Cc at the same heights, and gives vctrl only quiet neighbours. The level shifter is one
-tile whose vssa, dvdd and vdda rails run across its full width, so that nine tiles abut in a row with
-their inputs on the edge facing the sequencer. The area of each block is in the datasheet.
+The comparator, the bridge, the level shifter, the buffer and the bias (left to right above, at one
+scale) are drawn the same way, each by its own script. The comparator's input pair is drawn as ABBA
+halves with a dummy at each end in one N-well, and its StrongARM, latch and set-reset latch are mirror
+images about one axis, with the strobe and set-reset lines kept out of the input channels. The 1 pF
+vref decoupling MIM sits beside the input pair. The bridge places its switches at the fine and coarse
+ports, which face the core's Cf and Cc at the same heights, and gives vctrl only quiet neighbours. The
+level shifter is one tile whose vssa, dvdd and vdda rails run across its full width, so that nine tiles
+abut in a row with their inputs on the edge facing the sequencer. The buffer's input pair is an ABBA row
+with dummies in an N-well of its own, its Miller capacitor and nulling resistor stand beside the second
+stage, and out runs clear of inp. The bias's reference diode and its four copies form one row with a
+dummy at each end, and their power-down switches a matched row above it. The area of each block is in
+the datasheet.
 `make layout` builds build/layout/CELL.gds for every drawn block, and `make layout_png` draws both
 pictures with layout/render.py.
 
