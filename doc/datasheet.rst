@@ -891,8 +891,9 @@ its own copy, so that every drain join has the same length. Every pin of the bia
 Not covered
 -----------
 
-* The buffer and the bias are judged on their schematics with estimated wire loads. They are not drawn,
-  and the runs between the blocks are estimates in the top level's netlist until the top is drawn.
+* The runs between the blocks are estimates in the top level's netlist until the top is drawn. The
+  buffer is simulated as its schematic in the whole-circuit rows, and its extraction only in its own
+  configuration (signoff/buffer.toml).
 * Power-down and hold are run on transistors in the power-down, wake and leakage benches at the three
   corners. A hold through a whole record is run on the model only.
 * The stretch rows (INL within 120 uV and histogram DNL within 0.15 LSB) gate nothing. The histogram DNL
@@ -904,8 +905,8 @@ Not covered
 * Calibration from reset with the charging current 35% off is run on the model only. The transistor
   calibration from reset was run at tt alone, with the nominal current (doc/calibrate.md).
 * Every noise figure is an estimate from .noise. Transient runs are noiseless. The model's charging
-  current noise includes the mirror's 1/f noise below the ramp's frequency, drawn afresh every period,
-  which makes it lean to the pessimistic side.
+  current noise below 1/T is one sequence of tones from 1 Hz, so wander slower than 1 Hz is left out,
+  and its shape is a power law fitted to the .noise excess.
 * The end-point rows start two fine up steps above the trip point and run six periods with a static 1 pF
   load. The switched ADC load is simulated by the inl bench, and the end point with that load by
   ``make switched-load`` outside CI, which records its run in doc/switched_load.rst.
