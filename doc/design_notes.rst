@@ -525,6 +525,21 @@ Leakage operating point
    fails unless it agrees with the one at 1e-14 A. In hold, where the bleeds are not needed, the figure
    is the same with and without them.
 
+Ramp parked in the power-down leakage deck
+   With Cr at 32 MIM units and the longer mirror, the power-down deck at fast (3.6 V, 85 C) failed its
+   operating point at abstol 1e-14 A from its nodesets, fell back to gmin and source stepping and a
+   transient operating point, and read 48.6 pA and then 1.24 pA, the second being 2e-12 S times vctrl
+   on the pair's two gate fingers. Clamping the converter's tail, n1, out1 and ib_conv to the rails in
+   the deck changed nothing. The operating point found with more Newton iterations (a diagnosis only)
+   showed the slow node: the ramp, which floats in power-down and was parked by 1 Tohm, sat at 0.18 V in
+   the seeding operating point with its 1 Tohm shunt and at 1.27 V without it, so the nodesets started
+   Newton a volt away. From that solution as nodesets the plain operating point converged at both
+   tolerances to 2.747 fA. The deck now parks the ramp by 1 Gohm, which holds it within 5 mV of vinit
+   against the picoamperes of leakage on it at fast. The ramp has no dc path to vctrl; the figure is
+   2.743 fA with the ramp at 0.255 V, 4 aA from the one with the ramp at 1.27 V. The leakage bench of
+   ``signoff sim`` at fast, typical and slow on the extracted core then gives 2.74, 2.16 and 2.27 fA in
+   power-down with no fallback.
+
 Probe of the settled vctrl
    The operating-point probe holds the ramp at 0.75 V and sweeps vctrl with the core, the bias and the
    buffer only. Without the bridge, fine and coarse had no dc path and the matrix was singular, so the

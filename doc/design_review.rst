@@ -12,7 +12,7 @@ simulations and its recorded sweep (doc/model_sweep.rst), not from a reviewer. F
 from the review of the signed-off design and of the plan's steps beyond the specification (every block
 drawn, power-down, the drawn top and mismatch statistics). Findings 34 to 41 came from the review of the
 drawn decision path and of the plan for the power-down and hold modes, the ramp's noise and the macro.
-Findings 42 to 51 came from the runs that built the quieter ramp and drew the buffer and the bias.
+Findings 42 to 52 came from the runs that built the quieter ramp and drew the buffer and the bias.
 Each row gives the fix that was built, or the
 reason why none was, and the test or run that covers it.
 
@@ -408,6 +408,14 @@ reason why none was, and the test or run that covers it.
      - The bench cannot run at two crossing corners
      - The bench copy's gate is filtered by 1 Mohm.
      - ``make crossings`` (doc/crossings.rst); comparator_static_trip at every sign-off corner.
+   * - 52
+     - With Cr at 32 MIM units and the longer mirror, the power-down leakage deck at fast did not
+       converge: the floating ramp, parked by 1 Tohm, sat at 0.18 V in the seeding operating point and
+       at 1.27 V in the real one, and the fallback read 1.24 pA, which is gmin times vctrl.
+     - vctrl_leak_pd has no value at fast
+     - The bench parks the ramp by 1 Gohm, within 5 mV of vinit at fast; the ramp has no dc path to
+       vctrl, and the figure moved by 4 aA.
+     - vctrl_leak_hold and vctrl_leak_pd at every sign-off corner.
 
 Planted faults
 --------------
@@ -426,7 +434,8 @@ was checked to fail while DRC and LVS were run on the patched layouts where the 
    * - buffer_miller
      - Miller capacitor of the buffer too small
      - buffer_phase_margin
-     - Not applicable, the buffer is not drawn.
+     - Not run. The patch changes ip/buffer.sp only, so the drawn buffer, which is not patched, no
+       longer matches the copy's schematic.
    * - decision_early
      - The sequencer takes the decision as the strobe rises
      - sequencer_bench (11652 failures in the copy)

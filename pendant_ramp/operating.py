@@ -166,8 +166,9 @@ def leak_deck(corner, state, vctrl, netlist, nodesets=None):
               f"vinit_source vinit_quiet 0 {bench.VINIT}",
               f"rinit vinit_quiet vinit {bench.SOURCE_OHMS:g}",
               f"vforce vctrl 0 {vctrl:.6f}",
-              "* the ramp floats in power-down and has no operating point of its own; it has no path to vctrl",
-              "rpark ramp vinit 1t",
+              "* the ramp floats in power-down and has no dc path to vctrl; 1 Gohm parks it within a few mV",
+              "* of vinit, where 1 Tohm left it on leakage alone and the operating point did not converge",
+              "rpark ramp vinit 1g",
               "xleak vctrl ramp vinit ibias seq_init seq_step seq_pre_up seq_pre_dn seq_share seq_gear seq_vreset"
               " seq_sleep dvdd vdda 0 leak_slice",
               *bleed_lines(Path(netlist).read_text() + "\n".join(lines))]
