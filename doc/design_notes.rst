@@ -616,8 +616,8 @@ Shape of the mirror units
    (0.144 mV at 4/8, 0.120 at 8/16, 0.104 at 4/32, 0.100 at 2/32 and 0.095 at 2/48, w/l in um), since
    strong inversion lowers the white noise per ampere and the flicker noise falls with the gate area.
    Every mirror unit is now 2 um by 32 um, and the op-amp's pair (8/4) and loads (2/8), which then
-   gave most of what was left at fast, were enlarged too. The model bench on the extracted core of
-   commit 21caa75 gives 0.073 mV at tt.
+   gave most of what was left at fast, were enlarged too. The model bench on the extracted core, in
+   the CI run of commit 3da15f6, gives 0.073, 0.066 and 0.083 mV at tt, slow and fast.
 
 Converter margin with the larger pair
    The larger input pair and longer loads added capacitance at the op-amp's first stage, and the
