@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout_png sim calibrate model-sweep test pytest signoff crossings switched-load montecarlo plots clean
+.PHONY: all rtl layout layout_png sim calibrate model-sweep test pytest signoff crossings switched-load montecarlo wires plots clean
 
 all: rtl
 
@@ -19,7 +19,8 @@ build/sequencer.vvp: rtl/sequencer.sv
 DRAWN := core comparator bridge level_shifter buffer bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds) build/layout/pendant_ramp.gds \
+	build/layout/pendant_ramp.sp
 
 build/layout/comparator.gds build/layout/buffer.gds build/layout/bias.gds: layout/rows.tcl
 
@@ -40,10 +41,25 @@ $(foreach cell,$(RESISTIVE),build/layout/$(cell).gds): build/layout/%.gds: layou
 	grep -q '^$* outline' build/layout/$*.log || { tail -n 20 build/layout/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# The top reads each block's GDS as it stands and writes its LEF beside its own.
+build/layout/pendant_ramp.gds build/layout/pendant_ramp.lef &: layout/pendant_ramp.tcl layout/place.tcl \
+		$(foreach cell,$(DRAWN),build/layout/$(cell).gds)
+	rm -rf build/layout/pendant_ramp build/layout/pendant_ramp.gds build/layout/pendant_ramp.lef
+	mkdir -p build/layout
+	$(MAGIC) layout/pendant_ramp.tcl < /dev/null > build/layout/pendant_ramp.log 2>&1 || { tail -n 20 build/layout/pendant_ramp.log; exit 1; }
+	grep -q '^pendant_ramp outline' build/layout/pendant_ramp.log || { tail -n 20 build/layout/pendant_ramp.log; exit 1; }
+	test -s build/layout/pendant_ramp.lef
+
+# the top's schematic for LVS, without its wire estimates
+build/layout/pendant_ramp.sp: ip/pendant_ramp.sp layout/bare_top.py
+	mkdir -p build/layout
+	$(PYTHON) layout/bare_top.py ip/pendant_ramp.sp $@
+
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
 	$(PYTHON_EXE) layout/render.py build/layout/comparator.gds build/layout/bridge.gds \
 		build/layout/level_shifter.gds build/layout/buffer.gds build/layout/bias.gds doc/blocks_layout.png
+	$(PYTHON_EXE) layout/render.py --width 600 build/layout/pendant_ramp.gds doc/macro_layout.png
 
 sim: rtl layout
 	signoff sim signoff/pendant_ramp.toml endpoint --corner tt --samples 0
@@ -59,15 +75,16 @@ model-sweep: rtl layout
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
-# The drawn blocks' configurations are short and run side by side, then the whole circuit's.
-BLOCK_CONFIGS := $(filter-out signoff/pendant_ramp.toml,$(CONFIGS))
-TOP_CONFIGS := $(filter signoff/pendant_ramp.toml,$(CONFIGS))
+# The drawn blocks' configurations are short and run side by side, then the whole circuit's on its
+# schematic top beside the macro's on its extraction, the macro on two cores.
+TOP_CONFIGS := signoff/pendant_ramp.toml signoff/macro.toml
+BLOCK_CONFIGS := $(filter-out $(TOP_CONFIGS),$(CONFIGS))
 
 signoff: rtl layout
 	@mkdir -p build
 	@run() { \
 		name=$$(basename $$1 .toml); \
-		/usr/bin/time -f "%e %U %S" -o build/$$name.time signoff run $$1 > build/$$name.signoff.log 2>&1; \
+		/usr/bin/time -f "%e %U %S" -o build/$$name.time signoff run "$$@" > build/$$name.signoff.log 2>&1; \
 		echo $$? > build/$$name.status; \
 	}; \
 	report() { \
@@ -82,7 +99,9 @@ signoff: rtl layout
 	failed=0; \
 	for config in $(BLOCK_CONFIGS); do report $$config || failed=1; done; \
 	[ $$failed -eq 0 ] || exit 1; \
-	for config in $(TOP_CONFIGS); do run $$config; report $$config || exit 1; done; \
+	run signoff/pendant_ramp.toml & run signoff/macro.toml -j 2 & wait; \
+	for config in $(TOP_CONFIGS); do report $$config || failed=1; done; \
+	[ $$failed -eq 0 ] || exit 1; \
 	for config in $(CONFIGS); do tail -n 1 build/$$(basename $$config .toml).time; done | \
 		awk '{ total += $$2 + $$3 } END { printf "sign-off CPU time of every configuration: %.1f min\n", total / 60 }'; \
 	[ -f signoff/pending ] || { echo "signoff/pending is missing"; exit 1; }; \
@@ -103,6 +122,10 @@ switched-load: rtl layout
 # outside CI: the endpoint bench on 32 mismatch samples at fast, about 130 CPU-minutes
 montecarlo: rtl layout
 	PYTHONPATH=. $(PYTHON) sweeps/montecarlo.py 8
+
+# outside CI: the top level's wire estimates against the macro's extraction, written to doc/wires.rst
+wires: layout
+	PYTHONPATH=. $(PYTHON) sweeps/wires.py
 
 # the datasheet's plots and tables, from the last sign-off run
 plots:

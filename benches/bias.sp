@@ -25,10 +25,10 @@ vsense_buf vdda supply_buf 0
 xload_buf ib_buf ib_buf supply_buf vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * the top's bias lines
-xwire_ib_conv ib_conv vssa cparasitic c=10f
-xwire_ib_mirror ib_mirror vssa cparasitic c=10f
+xwire_ib_conv ib_conv vssa cparasitic c=35f
+xwire_ib_mirror ib_mirror vssa cparasitic c=40f
 xwire_ib_comp ib_comp vssa cparasitic c=15f
-xwire_ib_buf ib_buf vssa cparasitic c=15f
+xwire_ib_buf ib_buf vssa cparasitic c=40f
 
 .control
 op

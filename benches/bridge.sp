@@ -6,7 +6,7 @@ vsupply vdda 0 {vdd}
 
 * hold, fine and coarse capacitors as drawn in the core
 xch vctrl 0 cap_cmim w=115.47u l=115.47u
-xcf fine 0 cap_cmim w=2.43u l=2.43u
+xcf fine 0 cap_cmim w=2.49u l=2.49u
 xcc coarse 0 cap_cmim w=15.22u l=15.22u
 
 * the core's extracted wiring on its edge nodes
@@ -15,10 +15,10 @@ xcore_coarse coarse 0 cparasitic c=4f
 xcore_pair fine coarse cparasitic c=0.26f
 xcore_vctrl vctrl 0 cparasitic c=130f
 
-* the top's runs between the bridge and the core
-xrun_fine fine 0 cparasitic c=0.5f
-xrun_coarse coarse 0 cparasitic c=0.5f
-xrun_vctrl vctrl 0 cparasitic c=0.5f
+* the top's runs between the bridge and the core, as ip/pendant_ramp.sp estimates them; fine has
+* none, as the bridge's port lands on the core's
+xrun_coarse coarse 0 cparasitic c=0.15f
+xrun_vctrl vctrl 0 cparasitic c=2f
 
 vinit_source vinit_drive 0 0.25
 rinit vinit_drive vinit 5k
@@ -44,7 +44,7 @@ rvreset vreset_drive vreset 2k
 
 * second bridge, reset from 3.6 V for one period
 xch_reset vctrl_reset 0 cap_cmim w=115.47u l=115.47u
-xcf_reset fine_reset 0 cap_cmim w=2.43u l=2.43u
+xcf_reset fine_reset 0 cap_cmim w=2.49u l=2.49u
 xcc_reset coarse_reset 0 cap_cmim w=15.22u l=15.22u
 rinit_reset vinit_drive vinit_reset 5k
 xbridge_reset vctrl_reset fine_reset coarse_reset vinit_reset low highb low low low vreset_reset vdda 0 bridge

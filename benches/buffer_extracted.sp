@@ -13,7 +13,7 @@ xreference reference reference 0 0 sg13_hv_nmos w=2u l=5u ng=1 as=0.96p ad=0.96p
 .subckt bias_copy ib reference vdda
 xcopy drain reference 0 0 sg13_hv_nmos w=2u l=5u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xswitch ib vdda drain 0 sg13_hv_nmos w=2u l=0.5u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xwire ib 0 cparasitic c=15f
+xwire ib 0 cparasitic c=40f
 .ends
 
 * preload, wire and the ADC's sampling capacitor behind its switch

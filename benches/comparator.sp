@@ -32,9 +32,9 @@ vloads vdda_loads 0 {vdd}
 xload_conv ib_conv ib_conv vdda_loads vdda_loads sg13_hv_pmos w=10u l=2u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
 xload_mirror ib_mirror ib_mirror vdda_loads vdda_loads sg13_hv_pmos w=10u l=2u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
 xload_buf ib_buf ib_buf vdda_loads vdda_loads sg13_hv_pmos w=2u l=4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xwire_ib_conv ib_conv vssa cparasitic c=10f
-xwire_ib_mirror ib_mirror vssa cparasitic c=10f
-xwire_ib_buf ib_buf vssa cparasitic c=15f
+xwire_ib_conv ib_conv vssa cparasitic c=35f
+xwire_ib_mirror ib_mirror vssa cparasitic c=40f
+xwire_ib_buf ib_buf vssa cparasitic c=40f
 
 * slow ramp through the reference
 vinn inn 0 {vref_level}

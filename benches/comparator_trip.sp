@@ -46,10 +46,10 @@ vramp ramp_drive 0 pwl(0 {vref_level + loaded_start} {sweep_time} {vref_level + 
 rramp ramp_drive ramp 1k
 xbuffer ramp inp_loaded ib_buffer vssa vdda vdda vssa buffer
 cout inp_loaded vssa 1p
-xwire_out inp_loaded vssa cparasitic c=40f
+xwire_out inp_loaded vssa cparasitic c=20f
 vvref vref 0 {vref_level}
 rvref vref inn_loaded 5k
-xwire_vref inn_loaded vssa cparasitic c=30f
+xwire_vref inn_loaded vssa cparasitic c=1f
 rstrobe_loaded strobe_drive strobe_logic_loaded 2k
 cstrobe_loaded strobe_logic_loaded vssa 50f
 xshift_loaded strobe_logic_loaded strobe_loaded strobeb_loaded dvdd vdda vssa level_shifter

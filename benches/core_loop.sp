@@ -12,8 +12,8 @@ vramp ramp 0 dc 0.75
 xcore vctrl fine coarse ramp vinit 0 vdda 0 0 ib_conv ib_mirror vdda 0 core
 
 * bias lines and idle bridge nodes as in the top
-xwire_conv ib_conv 0 cparasitic c=10f
-xwire_mirror ib_mirror 0 cparasitic c=10f
+xwire_conv ib_conv 0 cparasitic c=35f
+xwire_mirror ib_mirror 0 cparasitic c=40f
 rfine fine 0 1meg
 rcoarse coarse 0 1meg
 

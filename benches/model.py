@@ -4,6 +4,9 @@ import numpy as np
 
 from pendant_ramp import bench, histogram, model, parameters
 
+# the behavioural view reads this file
+PARAMETERS_FILE = "model_parameters.txt"
+
 
 def calibration(p):
     worst = {window: 0 for window in histogram.WINDOWS_MV}
@@ -40,6 +43,7 @@ def model_bench(corner):
     print(f"block simulations at {corner.name} with the {source}: {cpu:.1f} s of CPU")
     for line in p.to_text().splitlines():
         print(f"model parameter {line}")
+    (corner.folder / PARAMETERS_FILE).write_text(p.to_text())
     print(f"model settled vctrl {p.settled_vctrl():.5f} V")
     print(f"model noise, estimates from .noise: comparator {p.noise_sigma * 1e3:.4f} mV rms at its input, charging"
           f" current {p.ramp_noise_sigma() * 1e3:.4f} mV rms on the end point, {p.ramp_white_sigma * 1e3:.4f} mV"

@@ -241,8 +241,9 @@ spec/table.md. Each figure is placed in the column of the netlist that produced 
   the nets that run between blocks.
 * Extracted means the whole circuit on transistors with the core, comparator, bridge, level shifters
   and bias as their capacitance-only extractions and the buffer as its schematic, or a block's own run
-  on its extraction or its GDS. signoff marks the whole circuit's rows as met on the schematic, because
-  the buffer stays a schematic there, as the specification judges its phase margin.
+  on its extraction or its GDS, or the macro's rows on its flat extraction, where every wire between the
+  blocks and the buffer are drawn. signoff marks the rows of signoff/pendant_ramp.toml as met on the
+  schematic, because the buffer stays a schematic there, as the specification judges its phase margin.
 * Model means the Python model (pendant_ramp/model.py), with parameters that the same bench measured in
   block simulations at the corner. The agreement row compares the model with the whole circuit from the
   same preset.
@@ -889,9 +890,18 @@ Layout
 ------
 
 Every analog block is drawn in Magic from the kit's device generators, each by its own script under
-layout/, and signed off on its extraction in a configuration of its own. The whole-circuit rows
-simulate the capacitance-only extractions of the core, comparator, bridge, level shifters and bias,
-and the buffer's schematic.
+layout/, and signed off on its extraction in a configuration of its own. The whole-circuit rows of
+signoff/pendant_ramp.toml simulate the capacitance-only extractions of the core, comparator, bridge,
+level shifters and bias, and the buffer's schematic. The macro places every drawn block and wires them
+by coordinates (layout/pendant_ramp.tcl), and signoff/macro.toml simulates its flat extraction.
+
+The bridge abuts the core's left edge. The buffer, the comparator, the bias and the row of nine abutted
+level-shifter tiles stand below the core, the tiles along the lower edge, which faces the sequencer.
+vdda runs as a ring on Metal4 under a vssa ring on Metal5, dvdd along the level-shifter row, and the ramp
+and out runs have vssa lines beside them. Every pin lies on the lower or the left edge, labelled on
+Metal3, with vdda on Metal4 and vssa on Metal5 along the left edge. The LEF gives each pin its direction
+and its use: out, vref, vinit and ibias are analog, the sequencer's lines and decision are signals, and
+dvdd, vdda and vssa are power and ground.
 
 In the core, Cr and Ch are unit MIM arrays of 4 by 8 units each with their bottom plates on vssa,
 side by side, with the converter's Miller capacitor between them. The mirror's ten 2 um by 32 um units
@@ -910,8 +920,9 @@ beside the input pair.
 
 The bridge places its switches at the fine and coarse ports, which face the core's Cf and Cc at the
 same heights, so the two blocks abut with no run between them. The fine node carries 0.93 fF of wire
-in the bridge's capacitance-only extraction (``signoff extract signoff/bridge.toml bridge`` on the
-layout of commit 6d480ff, which has not changed since), and vctrl has only vssa and vdda beside it.
+in the bridge's capacitance-only extraction and 0.95 fF in the core's, and 1.86 fF in the macro's, so
+the join adds nothing (``make wires``, doc/wires.rst, which names its run). vctrl has only vssa and vdda
+beside it.
 
 The level shifter is one tile with its input buffer, placed once per sequencer output. Its vssa, dvdd
 and vdda rails run across the full width, so nine tiles abut in a row, with in on the edge facing the
@@ -974,9 +985,13 @@ its own copy, so that every drain join has the same length. Every pin of the bia
 Not covered
 -----------
 
-* The runs between the blocks are estimates in the top level's netlist until the top is drawn. The
-  buffer is simulated as its schematic in the whole-circuit rows, and its extraction only in its own
-  configuration (signoff/buffer.toml).
+* The whole-circuit rows of signoff/pendant_ramp.toml take the runs between the blocks from the top
+  level's estimates and the buffer as its schematic. The drawn macro (signoff/macro.toml) carries every
+  wire and the buffer's extraction, but runs only the INL at every corner and the end point at tt; the end
+  points over the corners and under mismatch, power-down, wake and leakage run on the schematic top.
+  ``make wires`` compares the estimates with the macro's extraction outside CI (doc/wires.rst).
+* The macro's DRC is signoff's, without the antenna and density rules, which its notes say it does not
+  run. The macro is a capacitance-only extraction, like every block's.
 * Power-down and hold are run on transistors in the power-down, wake and leakage benches at the three
   corners. A hold through a whole record is run on the model only.
 * The stretch rows (INL within 120 uV and histogram DNL within 0.15 LSB) gate nothing. The histogram DNL

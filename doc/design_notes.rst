@@ -677,3 +677,66 @@ Stubs at the buffer's input pair
    The first placement of the input pair put the metal2 stub from an inp gate 0.1 um from a driver gate
    stub rising from the row below, and the layout script stopped on the conflict. The pair moved 0.3 um
    right, which clears every stub of the row below by at least 0.21 um.
+
+Behavioural view
+----------------
+
+Carriage return in the parameters parser
+   Icarus 13 reads ``"\r"`` in a string literal as the letter r (114), though it knows ``"\v"``, so
+   the view's blank test stripped a leading r from every name and ramp_time was refused as amp_time.
+   The test now compares with the byte 13.
+
+Ramp start in the test's samples
+   The test first took the model's out from output_wave() at init_time into each period, and the
+   period's start plus init_time, less the period's start, rounded below init_time. output_wave() then
+   returned vinit instead of the ramp's start with its init residue, 0.22 mV lower in period 1. The test
+   now evaluates output_wave()'s ramp with ramp_shape() at the sampled fractions.
+
+Leakage at the start of hold
+   A case with leak_up_current at 15 pA and leak_down_current at -10 pA agreed with the model within
+   1 uV up to hold, then differed by 0.16 mV at the first held period and took another decision in the
+   next one. The model keeps the last share's leakage current until the first held ramp, while the
+   sequencer raises pre_up from the start of a held period. The view follows the sequencer, so that case
+   is compared only up to the first held period, and the enlarged case that runs through hold has equal
+   currents.
+
+Run time of the view's test
+   With out redrawn every 10 ns, the test's schedule of about 150 periods took 17 s of Icarus per case,
+   almost all of it in the ramp's steps. The test redraws out once a clock, which takes about 1 s and
+   leaves every end point unchanged, since the end point is drawn at the fall of step.
+
+Macro
+-----
+
+Fine run between the bridge and the core
+   The top level carried a 0.5 fF estimate on fine, and the bridge bench a 0.5 fF run, for the join of
+   the bridge and the core. In the drawn macro the bridge's fine port lands on the core's where the two
+   cells abut, and fine holds 1.86 fF in the macro's extraction against 0.93 fF in the bridge's and
+   0.95 fF in the core's, so the join adds nothing. With the run taken out, the bridge bench's fine ratio
+   fell to 579 ppm at tt, under the row's 582 ppm (``signoff sim signoff/bridge.toml bridge --corner tt``
+   on the working tree). Cf went from 2.43 to 2.49 um square, which gave 602 ppm at tt and 594 to 610 ppm
+   over the three corners in the same bench, and the top lost its estimate on fine.
+
+TopMetal1 at the fine join
+   Cf's centre moved 0.03 um down with its size, while the bridge's fine port line stayed at Cf's old
+   centre. Each block passed DRC alone, but in the macro the two TopMetal1 lines met with a step, and the
+   kit's DRC reported TM1.a (1.64 um minimum width) at the join. The bridge's port line now sits at Cf's
+   new centre, -3.845 um, and the macro passes DRC.
+
+Wire estimates against the drawn macro
+   ``make wires`` compared the 14 estimates of ip/pendant_ramp.sp with the macro's extraction, each as
+   the capacitance that touches the net in the macro less what the blocks' extractions hold on its
+   ports. Ten were off by more than a factor of 2: vref and vinit carried 30 fF against about 1 fF, as
+   their pins sit beside the comparator's and the core's ports; out 40 fF against 18 fF; sleepb,
+   ib_conv, ib_mirror and ib_buf 20, 10, 10 and 15 fF against 34 to 48 fF, as those lines cross the
+   macro from the bias; coarse and vctrl 0.5 fF against 0.14 and 1.98 fF; and fine 0.5 fF where nothing
+   is drawn. Each now carries its drawn wire rounded up, and fine none. The block benches that copy the
+   top's wires took the same values: the bias, comparator, core_loop and buffer_extracted benches on the
+   bias lines, comparator_trip and the comparator noise deck on out and vref, and the bridge bench on
+   its runs. The whole circuit's end point at tt moved from 4.143 to 4.140 mV
+   (``signoff sim signoff/pendant_ramp.toml endpoint --corner tt`` on the working tree).
+
+Pin use in the LEF
+   The first LEF gave no pin a direction or a use, so a router would take vdda, vssa and dvdd for
+   signals. The pin labels now carry them (analog, signal, power and ground). vssa's label first shared
+   its box with vdda's, and Magic gave vdda both settings and vssa none; the label moved 4 um up.

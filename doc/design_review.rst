@@ -13,6 +13,7 @@ from the review of the signed-off design and of the plan's steps beyond the spec
 drawn, power-down, the drawn top and mismatch statistics). Findings 34 to 41 came from the review of the
 drawn decision path and of the plan for the power-down and hold modes, the ramp's noise and the macro.
 Findings 42 to 52 came from the runs that built the quieter ramp and drew the buffer and the bias.
+Findings 53 to 60 came from the runs that drew the macro and built its behavioural view.
 Each row gives the fix that was built, or the
 reason why none was, and the test or run that covers it.
 
@@ -416,6 +417,54 @@ reason why none was, and the test or run that covers it.
      - The bench parks the ramp by 1 Gohm, within 5 mV of vinit at fast; the ramp has no dc path to
        vctrl, and the figure moved by 4 aA.
      - vctrl_leak_hold and vctrl_leak_pd at every sign-off corner.
+   * - 53
+     - The drawn macro has no run on fine, where the top and the bridge bench carried 0.5 fF; without it
+       the bridge's fine ratio was 579 ppm at tt.
+     - Misses bridge_fine_ratio (582 to 618 ppm) in the drawn circuit
+     - Cf 2.49 um square in place of 2.43 um; the top's estimate on fine and the bench's run are gone.
+     - bridge_fine_ratio in signoff/bridge.toml at every corner; ``make wires`` (doc/wires.rst).
+   * - 54
+     - The bridge's fine port line stayed at Cf's old centre when Cf grew, and the two TopMetal1 lines
+       met with a step.
+     - DRC error (TM1.a) in the macro, with both blocks clean alone
+     - The bridge's port line at Cf's new centre.
+     - The kit's DRC in signoff/macro.toml and signoff/bridge.toml.
+   * - 55
+     - Ten of the top's 14 wire estimates were off from the drawn macro by more than a factor of 2, vref
+       and vinit 30 times too large, the bias lines and sleepb 2 to 4 times too small.
+     - The schematic top's rows and the block benches loaded their blocks unlike the drawn circuit
+     - Every estimate is the drawn wire rounded up, and the block benches copy them.
+     - ``make wires`` outside CI (doc/wires.rst); the rows of signoff/pendant_ramp.toml and the blocks'.
+   * - 56
+     - The LEF gave no pin a direction or a use, and vssa's label shared its box with vdda's.
+     - A router would take the rails for signals
+     - Each pin label carries its direction and use; vssa's label stands apart.
+     - The LEF check in signoff/macro.toml (pins, cover, size); the datasheet's pin table, which fails
+       on a pin without a direction or a use.
+   * - 57
+     - Icarus 13 reads ``"\r"`` in a string literal as the letter r, so the view's parser stripped a
+       leading r from every parameter name.
+     - The view refuses its parameters file
+     - The parser compares with the byte 13.
+     - tests/test_behavioural.py, every case, and its garbled-file cases.
+   * - 58
+     - The view's test took the model's ramp start from output_wave() at a time rounded below init_time,
+       which returned vinit, 0.22 mV under the start with its init residue.
+     - False miss of the ramp samples in period 1
+     - The test evaluates ramp_shape() at the sampled fractions.
+     - tests/test_behavioural.py, the ramp samples of every period.
+   * - 59
+     - The model keeps the last share's leakage until the first held ramp, while the sequencer parks fine
+       and coarse at vdda from the start of the held period.
+     - View and model part by 0.16 mV in the first held period when the two leak currents differ
+     - The view follows the sequencer; the unequal-leakage case is compared up to the first held period
+       only, and the case that runs through hold has equal currents.
+     - tests/test_behavioural.py, cases unequal_leaks and enlarged.
+   * - 60
+     - With out redrawn every 10 ns, the view's test took 17 s of Icarus a case.
+     - Slow test
+     - out is redrawn once a clock; the end points, drawn at the fall of step, are unchanged.
+     - tests/test_behavioural.py, end points within 0.1 mV of the model's.
 
 Planted faults
 --------------

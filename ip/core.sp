@@ -80,8 +80,9 @@ xch31 vctrl vssa cap_cmim w=20.35u l=20.35u
 xch32 vctrl vssa cap_cmim w=20.35u l=20.35u
 
 * bridge capacitors
-* 9.2 fF and 350 fF drawn, the edge wiring and the switches add the rest
-xcf fine vssa cap_cmim w=2.43u l=2.43u
+* 9.7 fF and 350 fF drawn, the edge wiring and the switches add the rest; Cf is 2.49 um
+* square because its port meets the bridge's with no run between them in the macro
+xcf fine vssa cap_cmim w=2.49u l=2.49u
 xcc coarse vssa cap_cmim w=15.22u l=15.22u
 
 .ends core

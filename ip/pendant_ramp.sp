@@ -23,22 +23,23 @@ xbridge vctrl fine coarse vinit pre_up pre_upb pre_dn share gear vreset vdda vss
 xbuffer ramp out ib_buf sleep sleepb vdda vssa buffer
 xcomparator out vref strobe decision ib_comp dvdd vdda vssa comparator
 
-* routing between blocks
+* routing between blocks: each estimate is the drawn macro's wire, rounded up, as make wires
+* compared them (doc/wires.rst); an estimate within a factor of 2 of its drawn wire stands
 xwire_ramp ramp vssa cparasitic c=15f
-xwire_out out vssa cparasitic c=40f
-xwire_vref vref vssa cparasitic c=30f
-xwire_vinit vinit vssa cparasitic c=30f
+xwire_out out vssa cparasitic c=20f
+xwire_vref vref vssa cparasitic c=1f
+xwire_vinit vinit vssa cparasitic c=1.5f
 xwire_decision decision vssa cparasitic c=5f
 * sleep and sleepb run to the bias, the core and the buffer
 xwire_sleep sleep vssa cparasitic c=20f
-xwire_sleepb sleepb vssa cparasitic c=20f
+xwire_sleepb sleepb vssa cparasitic c=50f
 * bias lines from the bias to each block
-xwire_ib_conv ib_conv vssa cparasitic c=10f
-xwire_ib_mirror ib_mirror vssa cparasitic c=10f
+xwire_ib_conv ib_conv vssa cparasitic c=35f
+xwire_ib_mirror ib_mirror vssa cparasitic c=40f
 xwire_ib_comp ib_comp vssa cparasitic c=15f
-xwire_ib_buf ib_buf vssa cparasitic c=15f
-* runs between the bridge and the core, about 5 um of metal3 each
-xwire_fine fine vssa cparasitic c=0.5f
-xwire_coarse coarse vssa cparasitic c=0.5f
-xwire_vctrl vctrl vssa cparasitic c=0.5f
+xwire_ib_buf ib_buf vssa cparasitic c=40f
+* coarse and vctrl run a few um between the bridge and the core; fine has no wire, as the
+* bridge's port lands on the core's where the two abut
+xwire_coarse coarse vssa cparasitic c=0.15f
+xwire_vctrl vctrl vssa cparasitic c=2f
 .ends

@@ -3,16 +3,6 @@ source layout/place.tcl
 
 # wiring helpers
 
-proc hline {layer y x1 x2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
 proc via23 {x y} {
     square via2 $x $y 0.1
     square metal3 $x $y 0.2
@@ -91,7 +81,7 @@ proc gate_via {name} {
 
 proc gate_stub {name track_y} {
     lassign [gate_via $name] x y
-    vline metal2 $x [expr {$y - [side $name] * 0.15}] [expr {$track_y + [side $name] * 0.15}]
+    vline metal2 $x [expr {$y - [side $name] * 0.15}] [expr {$track_y + [side $name] * 0.15}] 0.2
     square via2 $x $track_y 0.1
     return $x
 }
@@ -138,7 +128,7 @@ set port_y(vssa) 0.6
 set port_y(vctrl) 1.4
 set port_y(vdda) 2.2
 set port_y(vinit) 3.8
-set port_y(fine) -3.815
+set port_y(fine) -3.845
 set port_y(coarse) -10.21
 
 set column -7.35
@@ -191,7 +181,7 @@ foreach {name label} {xshare_fine D xdown_fine D xdown_fine S xdown_coarse D
 # fine node
 # The shared strip rises straight into the pmos drain and the TopMetal1
 # stack, because every fF on fine moves the calibration step.
-vline metal2 $joint_x $fine_y $fine_up_y
+vline metal2 $joint_x $fine_y $fine_up_y 0.2
 top_stack $joint_x $port_y(fine)
 rect metal6 [expr {$joint_x - 0.82}] [expr {$port_y(fine) - 0.82}] $edge [expr {$port_y(fine) + 0.82}]
 
@@ -199,7 +189,7 @@ rect metal6 [expr {$joint_x - 0.82}] [expr {$port_y(fine) - 0.82}] $edge [expr {
 
 lassign [pin xshare_coarse S] x y
 hline metal2 $y [expr {$x - 0.1}] [expr {$joint_x + 0.1}] 0.29
-vline metal2 $joint_x $coarse_up_y $coarse_y
+vline metal2 $joint_x $coarse_up_y $coarse_y 0.2
 top_stack $joint_x $port_y(coarse)
 rect metal6 [expr {$joint_x - 0.82}] [expr {$port_y(coarse) - 0.82}] $edge [expr {$port_y(coarse) + 0.82}]
 
@@ -219,7 +209,7 @@ lassign [pin xshare_fine D] x
 hline metal2 $fine_y [expr {$vctrl_x - 0.1}] [expr {$x + 0.1}] 0.29
 via23 $vctrl_x $fine_y
 lassign [pin xreset D] - reset_y
-vline metal2 $vctrl_x $fine_y [expr {$reset_y + 0.1}]
+vline metal2 $vctrl_x $fine_y [expr {$reset_y + 0.1}] 0.2
 vline metal4 $vctrl_x [expr {$coarse_y - 0.2}] [expr {$port_y(vctrl) + 0.15}] 0.3
 square via3 $vctrl_x $port_y(vctrl) 0.1
 hline metal3 $port_y(vctrl) [expr {$vctrl_x - 0.2}] $edge
@@ -228,7 +218,7 @@ hline metal3 $port_y(vctrl) [expr {$vctrl_x - 0.2}] $edge
 
 lassign [pin xreset S] x y
 set x [expr {$x + 0.05}]
-vline metal2 $x $y [expr {$port_y(vinit) + 0.15}]
+vline metal2 $x $y [expr {$port_y(vinit) + 0.15}] 0.2
 square via2 $x $port_y(vinit) 0.1
 hline metal3 $port_y(vinit) [expr {$x - 0.2}] $edge
 
@@ -237,7 +227,7 @@ hline metal3 $port_y(vinit) [expr {$x - 0.2}] $edge
 # bodies of the narrow nmos.
 
 set x [expr {[lindex [pin xdown_fine S] 0] + 0.05}]
-vline metal2 $x $fine_y $coarse_y
+vline metal2 $x $fine_y $coarse_y 0.2
 box values [snap [expr {$column + 3.0}]] [snap [expr {$strap_y - 0.08}]] [snap [expr {$x + 0.1}]] [snap [expr {$strap_y + 0.08}]]
 sg13g2::hvsubconn_draw
 hline metal1 $strap_y [expr {$trunk_x(vssa) - 0.15}] [expr {$x + 0.15}]
@@ -253,7 +243,7 @@ lassign [outline xreset] x - - y
 ring_tap $x $y [expr {$trunk_x(vssa) - 0.15}]
 via23 $trunk_x(vssa) $y
 
-vline metal2 $trunk_x(vssa) [expr {$vssa_low - 0.1}] [expr {$y + 0.1}]
+vline metal2 $trunk_x(vssa) [expr {$vssa_low - 0.1}] [expr {$y + 0.1}] 0.2
 vline metal4 $trunk_x(vssa) [expr {$vssa_low - 0.2}] [expr {$port_y(vssa) + 0.15}] 0.3
 square via3 $trunk_x(vssa) $port_y(vssa) 0.1
 hline metal3 $port_y(vssa) [expr {$trunk_x(vssa) - 0.2}] $edge
@@ -265,13 +255,13 @@ hline metal3 $port_y(vssa) [expr {$trunk_x(vssa) - 0.2}] $edge
 well_tie xup_fine
 lassign [pin xup_fine S] x y
 set x [expr {$x + 0.05}]
-vline metal2 $x $y [expr {$port_y(vdda) + 0.15}]
+vline metal2 $x $y [expr {$port_y(vdda) + 0.15}] 0.2
 square via2 $x $port_y(vdda) 0.1
 
 well_tie xup_coarse
 lassign [pin xup_coarse S] x y
 set x [expr {$x + 0.05}]
-vline metal2 $x $y [expr {$track_y(vdda_low) - 0.15}]
+vline metal2 $x $y [expr {$track_y(vdda_low) - 0.15}] 0.2
 square via2 $x $track_y(vdda_low) 0.1
 hline metal3 $track_y(vdda_low) [expr {$trunk_x(vdda) - 0.2}] [expr {$x + 0.2}]
 square via3 $trunk_x(vdda) $track_y(vdda_low) 0.1
@@ -300,7 +290,7 @@ hline metal3 $track_y(share) $left_edge [expr {$x + 0.2}]
 # both pull-downs share one riser
 lassign [gate_via xdown_fine] x y1
 lassign [gate_via xdown_coarse] - y2
-vline metal2 $x [expr {$y1 + 0.15}] [expr {$y2 - 0.15}]
+vline metal2 $x [expr {$y1 + 0.15}] [expr {$y2 - 0.15}] 0.2
 square via2 $x $track_y(pre_dn) 0.1
 hline metal3 $track_y(pre_dn) $left_edge [expr {$x + 0.2}]
 

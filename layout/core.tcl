@@ -351,7 +351,7 @@ proc edge_capacitor {name size net x top} {
 }
 
 set trunk_low(vssa) 0
-set x [edge_capacitor xcf 2.43 fine 2.5 -2.0]
+set x [edge_capacitor xcf 2.49 fine 2.5 -2.0]
 edge_capacitor xcc 15.22 coarse [expr {$x + 2.5}] -2.0
 
 # init switch beside the ramp capacitor, with the one substrate tie that serves it

@@ -19,6 +19,17 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a horizontal and a vertical line of the given width centred on y or x
+proc hline {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }

@@ -28,7 +28,7 @@ def side_by_side(paths):
     return layout
 
 
-def render(paths, png):
+def render(paths, png, width=WIDTH):
     layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     if len(paths) == 1:
         gds = paths[0]
@@ -45,14 +45,21 @@ def render(paths, png):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = int(WIDTH * box.height() / box.width())
-    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, db.DBox(), False)
+    height = int(width * box.height() / box.width())
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
     if gds != paths[0]:
         os.remove(gds)
     print(f"generated {png} from {', '.join(paths)}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: render.py GDS [GDS ...] PNG")
-    render(sys.argv[1:-1], sys.argv[-1])
+    arguments = sys.argv[1:]
+    width = WIDTH
+    if arguments[:1] == ["--width"]:
+        if len(arguments) < 2 or not arguments[1].isdigit():
+            raise SystemExit("render.py: --width needs a number of pixels")
+        width = int(arguments[1])
+        arguments = arguments[2:]
+    if len(arguments) < 2:
+        raise SystemExit("usage: render.py [--width PIXELS] GDS [GDS ...] PNG")
+    render(arguments[:-1], arguments[-1], width)

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 import subprocess
 from dataclasses import dataclass
@@ -50,6 +51,34 @@ class Corner:
             )
         except (KeyError, ValueError) as error:
             raise MeasurementError(f"the sign-off environment is incomplete: {error}") from error
+
+    def top_lines(self):
+        """The include of the top level, unless the sign-off netlist is the drawn macro itself."""
+        if holds_macro(self.netlist):
+            return []
+        return [f".include {ROOT / 'ip' / 'pendant_ramp.sp'}"]
+
+    def node(self, path):
+        """A node inside the top, as the netlist names it: a.b in the blocks' hierarchy, a_b in the flat macro."""
+        if holds_macro(self.netlist):
+            return path.replace(".", "_")
+        return path
+
+
+MACRO = re.compile(r"^\.subckt\s+pendant_ramp\s", re.IGNORECASE | re.MULTILINE)
+_macro_seen = {}
+
+
+def holds_macro(path):
+    """Whether a sign-off netlist defines the top, as the macro's flat extraction does."""
+    key = str(path)
+    if key not in _macro_seen:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read {path}: {error}") from error
+        _macro_seen[key] = bool(MACRO.search(text))
+    return _macro_seen[key]
 
 
 STROBE_CLOCK = 522
@@ -127,7 +156,7 @@ class Run:
             f"pendant-ramp {self.name}",
             f".include {corner.header}",
             f".include {corner.netlist}",
-            f".include {ROOT / 'ip' / 'pendant_ramp.sp'}",
+            *corner.top_lines(),
             "",
             "* supplies and references",
             f"vsupply vdda 0 {corner.vdd}",
@@ -148,7 +177,7 @@ class Run:
             "* a 10 Tohm shunt on every node keeps the operating point from failing with Ch far from its",
             "* settled value; on vctrl and the inner nodes of Ch's MIMs it draws about 3 pA, 14 uV a period",
             ".option rshunt=1e13 itl1=400",
-            *self.initial(),
+            *self.initial(corner),
             "* one step limit for every whole-circuit run",
             f".tran 5n {self.stop_time():.9g} 0 {MAX_STEP_NS:g}n",
             ".save " + " ".join(WAVES + list(self.extra)),
@@ -175,11 +204,11 @@ class Run:
     def vref_wave(self):
         return f"{VREF}"
 
-    def initial(self):
+    def initial(self, corner):
         # the bridge's switched nodes are precharged before every share, so any start will do;
         # the ramp floats while init and step are both low at the operating point
         return [f".ic v(xdut.vctrl)={self.vctrl:.9f} v(xdut.ramp)={self.ramp_start():.7f} v(xdut.fine)=0"
-                " v(xdut.coarse)=0 v(xdut.xbridge.middle)=0"]
+                f" v(xdut.coarse)=0 v(xdut.{corner.node('xbridge.middle')})=0"]
 
     def ramp_start(self):
         return VINIT
@@ -284,8 +313,8 @@ class TripRun(Run):
             "esearch vinit_quiet 0 search 0 1",
         ]
 
-    def initial(self):
-        lines = super().initial()
+    def initial(self, corner):
+        lines = super().initial(corner)
         return [lines[0] + f" v(search)={self.start:.7f}"]
 
     def logic(self, corner):
@@ -420,6 +449,10 @@ def netlist_source(path):
         text = Path(path).read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
+    if MACRO.search(text):
+        if "* pendant_ramp, extracted by Magic" not in text:
+            raise MeasurementError(f"{path} defines the top, but not as Magic's extraction")
+        return "the extracted macro, its blocks and the wires between them"
     extracted, schematic = [], []
     for block in BLOCKS:
         if f"* {block}, extracted by Magic" in text:

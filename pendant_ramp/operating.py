@@ -15,7 +15,7 @@ PROBE_SLICE = ("probe_slice", ("ramp", "vctrl", "fine", "coarse", "out", "vinit"
 LEAK_SLICE = ("leak_slice", ("vctrl", "ramp", "vinit", "ibias", "seq_init", "seq_step", "seq_pre_up", "seq_pre_dn", "seq_share",
                              "seq_gear", "seq_vreset", "seq_sleep", "dvdd", "vdda", "vssa"),
               drivers(("init", "step", "pre_up", "pre_dn", "share", "gear", "vreset", "sleep"))
-              + ["xbias", "xcore", "xbridge", "xwire_ramp", "xwire_vinit", "xwire_fine", "xwire_coarse", "xwire_vctrl"])
+              + ["xbias", "xcore", "xbridge", "xwire_ramp", "xwire_vinit", "xwire_coarse", "xwire_vctrl"])
 
 # the ramp node is held half way, where the mirror's current equals its average over a linear ramp
 PROBE_RAMP_V = 0.75

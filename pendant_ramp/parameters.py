@@ -131,7 +131,7 @@ RAMP_SLICE = ("ramp_slice", ("out", "vinit", "ibias", "seq_init", "seq_step", "s
 BRIDGE_SLICE = ("bridge_slice", ("vinit", "ibias", "seq_init", "seq_step", "seq_pre_up", "seq_pre_dn", "seq_share",
                                  "seq_gear", "seq_vreset", "seq_sleep", "dvdd", "vdda", "vssa"),
                 drivers(("init", "step", "pre_up", "pre_dn", "share", "gear", "vreset", "sleep"))
-                + ["xbias", "xcore", "xbridge", "xwire_ramp", "xwire_vinit", "xwire_fine", "xwire_coarse", "xwire_vctrl"])
+                + ["xbias", "xcore", "xbridge", "xwire_ramp", "xwire_vinit", "xwire_coarse", "xwire_vctrl"])
 COMPARE_SLICE = ("compare_slice", ("ramp", "out", "vref", "ibias", "seq_strobe", "seq_sleep", "decision", "dvdd",
                                    "vdda", "vssa"),
                  drivers(("strobe", "sleep")) + ["xbias", "xbuffer", "xcomparator", "xwire_ramp", "xwire_out", "xwire_vref",
@@ -527,7 +527,8 @@ def noise_deck(corner, gate_level):
               f"vref_source vref_quiet 0 {bench.VREF}",
               f"rref vref_quiet inn {bench.SOURCE_OHMS:g}",
               "xcmp inp inn 0 decision ib_comp dvdd vdda 0 comparator",
-              "xwire_inn inn 0 cparasitic c=30f",
+              "* vref's wire, as the top level's estimate",
+              "xwire_inn inn 0 cparasitic c=1f",
               "",
               "* replica of the StrongARM pair in its integration phase, gates at the preamplifier's output level",
               *replica_lines("rn", drain_level, gate_level, False),

@@ -495,6 +495,9 @@ def generate(build, doc, source_text=None):
     _, dnl = dnl_figure(found["model"], doc / "dnl.png", stretch_limit("histogram_dnl"))
     p = model_parameters(found["model"].folder)
     buffer_worst = min(buffer_margins.items(), key=lambda item: item[1])
+    macro_name, macro_cell = datasheet.MACRO
+    macro = datasheet.macro_lef(build, macro_name, macro_cell)
+    macro_area = datasheet.cell_area(build, macro_name, macro_cell)
     converter_worst = min(converter_margins.items(), key=lambda item: item[1])
 
     sections = {
@@ -542,7 +545,21 @@ def generate(build, doc, source_text=None):
                    *datasheet.list_table(
                        ["Block", "Area (um2)", "Layout script", "Run"],
                        [[name, f"{datasheet.cell_area(build, name):,.0f}", f"layout/{name}.tcl",
-                         f"{name}.area_um2 of {runs[name]}"] for name in datasheet.DRAWN], [14, 12, 22, 52]),
+                         f"{name}.area_um2 of {runs[name]}"] for name in datasheet.DRAWN]
+                       + [[f"{macro_cell} (macro)", f"{macro_area:,.0f}", f"layout/{macro_cell}.tcl",
+                           f"{macro_cell}.area_um2 of {runs[macro_name]}"]], [14, 12, 22, 52]),
+                   "",
+                   datasheet.area_sentence(macro.width, macro.height, macro_area, datasheet.MACRO_AREA_GOAL_UM2,
+                                           datasheet.cell_area(build, "core")),
+                   "",
+                   *figure_block("macro_layout.png", "The macro, drawn by layout/pendant_ramp.tcl over the blocks'"
+                                                     " layouts and rendered by layout/render.py, with its pins on"
+                                                     " the lower and left edges."),
+                   "",
+                   f"The macro's pins, from build/layout/{macro_cell}.lef as {runs[macro_name]} judged it."
+                   " Positions are from the lower left corner of the outline.",
+                   "",
+                   *datasheet.pin_table(macro),
                    "",
                    *figure_block("core_layout.png", "The core's layout, drawn by layout/core.tcl and rendered by"
                                                     " layout/render.py from the GDS that make layout builds."),

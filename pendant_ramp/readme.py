@@ -4,6 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+from pendant_ramp import datasheet
+from pendant_ramp.measure import MeasurementError
+
 ROOT = Path(__file__).resolve().parent.parent
 START = "<!-- results: written by python3 -m pendant_ramp.readme, do not edit by hand -->"
 END = "<!-- end of results -->"
@@ -25,6 +28,9 @@ CONFIGURATIONS = [
                "with the sampling switch open and closed."),
     ("bias", "The drawn bias alone, after DRC and LVS, with every copy's current simulated on the extraction "
              "into its block's diode load."),
+    ("macro", "The drawn macro, after DRC, LVS against the top without its wire estimates, and signoff's check "
+              "of its LEF, with the whole circuit simulated on its flat extraction, every wire between the "
+              "blocks drawn, and the project's own layout-rule measurement on its GDS."),
 ]
 
 
@@ -48,6 +54,12 @@ def section(source=None):
             "",
             table,
         ]
+        if name == datasheet.MACRO[0]:
+            cell = datasheet.MACRO[1]
+            area = datasheet.cell_area(ROOT / "build" / "signoff", name, cell)
+            goal = datasheet.MACRO_AREA_GOAL_UM2
+            lines += ["", f"Area, {cell}.area_um2 of the same run: {area:,.0f} um2, against the plan's goal of"
+                          f" {goal:,.0f} um2 (0.08 mm2) for the macro, a goal and no row."]
     lines += ["", "Rows marked open stand in signoff/pending with their reasons.", END]
     return "\n".join(lines)
 
@@ -61,6 +73,10 @@ def main(argv=None):
     if START not in text:
         sys.exit("README.md has no results section")
     source = argv[0] if argv else None
+    try:
+        section(source)
+    except MeasurementError as error:
+        sys.exit(f"readme: {error}")
     text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: section(source), text, flags=re.S)
     readme.write_text(text)
 

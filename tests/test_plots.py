@@ -1,3 +1,4 @@
+import json
 import math
 import os
 
@@ -571,3 +572,66 @@ def test_cell_area_without_its_figure_fails(tmp_path, text):
 def test_cell_area_of_a_run_not_made_fails(tmp_path):
     with pytest.raises(MeasurementError):
         datasheet.cell_area(tmp_path, "comparator")
+
+
+def test_cell_area_of_a_cell_named_apart_from_its_run(tmp_path):
+    (tmp_path / "macro").mkdir()
+    (tmp_path / "macro" / "report.json").write_text('{"figures": {"pendant_ramp.area_um2": 104173.4}}')
+    assert datasheet.cell_area(tmp_path, "macro", "pendant_ramp") == pytest.approx(104173.4)
+    with pytest.raises(MeasurementError):
+        datasheet.cell_area(tmp_path, "macro")
+
+
+def test_area_sentence_over_and_within_the_goal():
+    over = datasheet.area_sentence(259.48, 401.47, 104173.4, 80000.0, 88834.0)
+    assert "30% over the plan's area goal of 80,000 um2" in over
+    assert "259.48 um by 401.47 um (104,173 um2)" in over and "88,834 um2" in over
+    within = datasheet.area_sentence(200.0, 300.0, 60000.0, 80000.0, 50000.0)
+    assert "within the plan's area goal" in within and "over" not in within
+
+
+MACRO_LEF = """\
+MACRO top
+  ORIGIN 1.000 2.000 ;
+  SIZE 10.000 BY 20.000 ;
+  PIN out
+    DIRECTION OUTPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal3 ;
+        RECT 3.000 -2.000 3.300 0.000 ;
+    END
+  END out
+END top
+"""
+
+
+def macro_build(tmp_path, judged):
+    build = tmp_path / "build" / "signoff"
+    (build / "macro").mkdir(parents=True)
+    (tmp_path / "build" / "layout").mkdir()
+    (tmp_path / "build" / "layout" / "top.lef").write_text(MACRO_LEF)
+    (build / "macro" / "report.json").write_text(json.dumps({"inputs": {"build/layout/top.lef": judged}}))
+    return build
+
+
+def test_macro_pins_from_the_judged_lef(tmp_path):
+    import hashlib
+    build = macro_build(tmp_path, hashlib.sha256(MACRO_LEF.encode()).hexdigest())
+    macro = datasheet.macro_lef(build, "macro", "top")
+    lines = datasheet.pin_table(macro)
+    assert "   * - out" in lines
+    assert "     - 4.00 to 4.30" in lines and "     - 0.00 to 2.00" in lines and "     - bottom" in lines
+
+
+def test_macro_lef_other_than_the_judged_one_fails(tmp_path):
+    build = macro_build(tmp_path, "0" * 64)
+    with pytest.raises(MeasurementError, match="differs"):
+        datasheet.macro_lef(build, "macro", "top")
+
+
+def test_macro_lef_without_a_judged_input_fails(tmp_path):
+    build = macro_build(tmp_path, "0" * 64)
+    (build / "macro" / "report.json").write_text('{"inputs": {}}')
+    with pytest.raises(MeasurementError, match="records no input"):
+        datasheet.macro_lef(build, "macro", "top")

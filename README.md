@@ -10,7 +10,9 @@ point to stay within 15 mV of Vref over process, supply (3.0 to 3.6 V), temperat
 mismatch, and within 8 mV at typical, for at most 40 uA from the 3.3 V rail. A power-down mode (pd)
 stops every branch current and leaves out floating while Ch keeps vctrl, and a hold mode stops the
 shares once ready is high, so that a histogram record sees a fixed slope. Every analog block is drawn
-and signed off on its extraction in a configuration of its own. The whole-circuit results below
+and signed off on its extraction in a configuration of its own, and so is the macro: the blocks placed
+and wired by coordinates with every pin on the outline, its LEF, and the whole circuit simulated on its
+flat extraction (signoff/macro.toml). The whole-circuit results of signoff/pendant_ramp.toml
 simulate the core, comparator, bridge, level shifters and bias as their extractions and the buffer as
 its schematic, because the specification judges the buffer's phase margin on the schematic (the
 buffer's margin on its extraction is a row of signoff/buffer.toml).
@@ -18,6 +20,17 @@ buffer's margin on its extraction is a row of signoff/buffer.toml).
 The technique follows the charge-sharing calibration described in "On-chip adaptive saw-tooth
 generator for linear-histogram ADC BIST" (section 4), and the cascode-mirror ramp of "Ramp Generator
 for ADC Built-In-Self Test" (section 3).
+
+## Views
+
+| view | files | what it is | rows it carries |
+|---|---|---|---|
+| schematic | ip/*.sp, the top ip/pendant_ramp.sp with its wire estimates | each block's hand-written netlist on the kit's devices, and the top with the wires between the blocks as capacitors | in signoff/pendant_ramp.toml, the buffer's and the converter's loop phase margin, the converter's headroom and the comparator's strobed trip point; the whole-circuit rows use the schematic buffer and the top's wire estimates |
+| block extractions | build/layout/CELL.gds from layout/CELL.tcl, extracted by signoff | the core, comparator, bridge, level shifter, buffer and bias, each drawn, checked by DRC and LVS and extracted with its capacitance | each block's own rows in signoff/CELL.toml; the whole-circuit rows of signoff/pendant_ramp.toml (end points over corners and mismatch, INL, supply current, cold start, power-down, wake and leakage) run on the extracted core, comparator, bridge, level shifters and bias |
+| macro extraction | build/layout/pendant_ramp.gds from layout/pendant_ramp.tcl | the top drawn over the blocks' layouts, every wire between them drawn, checked by DRC and LVS against the top without its estimates and extracted flat | signoff/macro.toml: INL at every corner, the end point at tt, the layout rules, and the area beside the plan's goal |
+| LEF | build/layout/pendant_ramp.lef, written by Magic | the macro's outline, its 17 pins with direction and use, and its obstructions, for the chip's placement and routing | signoff/macro.toml's LEF check (pins, cover and size); the datasheet's pin table |
+| Python model | pendant_ramp/model.py, parameters from block simulations at each corner | the loop's equations: end point, shares, comparator noise, ramp noise and leakage | in signoff/pendant_ramp.toml, calibration from reset with the current 35% off, the ramp noise, the histogram DNL, and its agreement with the transistors |
+| behavioural view | behavioural/pendant_ramp.sv | the macro in SystemVerilog for the chip's digital simulation, out as a real number from the model's equations | no sign-off row; tests/test_behavioural.py runs it with rtl/sequencer.sv from reset to ready, through hold and power-down, and compares its end points with the model's |
 
 ## Block diagram
 
@@ -53,6 +66,7 @@ for ADC Built-In-Self Test" (section 3).
 | ip/bias.sp | bias distribution from the 1 uA ibias pin, opened in power-down (drawn) |
 | ip/pendant_ramp.sp | the blocks wired, one level shifter at each of the nine sequencer outputs, with the top level's wire estimates |
 | rtl/sequencer.sv | period timing, gear rule, vreset, warm start, ready, power-down and hold |
+| behavioural/pendant_ramp.sv | behavioural view of the macro for the chip's digital simulation, parameters from the model bench (behavioural/README.rst) |
 | layout/place.tcl | placement and geometry procedures that every layout script sources |
 | layout/rows.tcl | device rows, taps and channel routing shared by the comparator, buffer and bias scripts |
 | layout/core.tcl | the core's layout, drawn in Magic from the kit's device generators |
@@ -61,6 +75,8 @@ for ADC Built-In-Self Test" (section 3).
 | layout/level_shifter.tcl | one level shifter tile, with rails that abut when tiles are placed side by side |
 | layout/buffer.tcl | the buffer's layout |
 | layout/bias.tcl | the bias's layout |
+| layout/pendant_ramp.tcl | the macro: every block placed and wired by coordinates, rails around the blocks, pins on the outline, and its LEF |
+| layout/bare_top.py | writes the top without its wire estimates, the schematic that the macro's LVS compares with |
 
 ## Pins
 
@@ -106,8 +122,20 @@ with dummies in an N-well of its own, its Miller capacitor and nulling resistor 
 stage, and out runs clear of inp. The bias's reference diode and its four copies form one row with a
 dummy at each end, and their power-down switches a matched row above it. The area of each block is in
 the datasheet.
-`make layout` builds build/layout/CELL.gds for every drawn block, and `make layout_png` draws both
-pictures with layout/render.py.
+![the macro](doc/macro_layout.png)
+
+The macro (above) places the drawn blocks as they stand and wires them by coordinates, with no router.
+The bridge abuts the core's left edge, so that fine, coarse and vctrl pass from one to the other with no
+run between them. The buffer, the comparator, the bias and the row of nine abutted level-shifter tiles
+stand below the core, the tiles along the lower edge, which faces the sequencer. vdda and vssa run as
+rings around the blocks on Metal4 and Metal5, dvdd along the level-shifter row, and the ramp and out
+runs are short and have vssa beside them. Every pin of ip/pendant_ramp.sp lies on the outline, labelled on
+Metal3, with vdda on Metal4 and vssa on Metal5 along the left edge, and the LEF gives each pin its
+direction and its use (analog, signal, power or ground). The datasheet gives the pin table and the area,
+which is over the plan's goal of 0.08 mm2 because the core alone takes 88,834 um2.
+
+`make layout` builds build/layout/CELL.gds for every drawn block, the macro's GDS and its LEF
+(build/layout/pendant_ramp.lef), and `make layout_png` draws the three pictures with layout/render.py.
 
 ## Results
 
@@ -200,11 +228,14 @@ Rows marked open stand in signoff/pending with their reasons.
 
 `make sim` runs the main bench, the end point at the typical corner on transistors with the sequencer
 in Icarus Verilog. `make test` is what CI runs: it builds the sequencer and the GDS of every drawn block,
-runs the unit tests of the project's measurements and runs `signoff run` on every configuration in
-signoff/, the drawn blocks' side by side and then the whole circuit's, printing each one's wall and CPU
-time. Both commands work on a fresh clone with nothing built.
+runs the unit tests of the project's measurements and the behavioural view's test, and runs `signoff run`
+on every configuration in signoff/: the drawn blocks' side by side, then the whole circuit's on the
+schematic top beside the macro's on its extraction, printing each one's wall and CPU time. Both commands
+work on a fresh clone with nothing built.
 
-Five targets are run outside CI, and their results are committed. `make calibrate` simulates the whole
+Six targets are run outside CI, and their results are committed. `make wires` extracts the macro and
+each block (capacitance only, about a minute), compares every wire estimate of ip/pendant_ramp.sp with
+the drawn wire, and writes doc/wires.rst. `make calibrate` simulates the whole
 circuit from reset for 130 periods at the typical corner (about 40 minutes on one thread) and writes
 doc/calibrate.csv and doc/calibrate.md. `make crossings` runs each block's shortest bench and the
 endpoint bench at five corners that cross the specification's ranges and writes doc/crossings.rst.
@@ -236,5 +267,6 @@ file, where an input or a figure is missing or a figure disagrees with what its 
 
 doc/design_review.rst holds the findings of the plan's review and the test that covers each.
 doc/design_notes.rst records the failures met during design, with cause and fix.
-doc/crossings.rst, doc/calibrate.md, doc/model_sweep.rst, doc/switched_load.rst and doc/montecarlo.rst
-hold the runs made outside CI.
+behavioural/README.rst describes the behavioural view, its pins and its agreement with the model.
+doc/crossings.rst, doc/calibrate.md, doc/model_sweep.rst, doc/switched_load.rst, doc/montecarlo.rst and
+doc/wires.rst hold the runs made outside CI.
