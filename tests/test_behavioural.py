@@ -249,7 +249,7 @@ GARBLED = {
     "no_unit": lambda: replaced(" V/V\n", "\n"),
     "word_for_value": lambda: replaced("slope: ", "slope: one"),
     "value_with_tail": lambda: replaced("slope: 1.34", "slope: 1.34x"),
-    "not_finite": lambda: replaced("slope: 1.34102338", "slope: nan"),
+    "not_finite": lambda: re.sub(r"^slope: \S+", "slope: nan", CASE.read_text(), count=1, flags=re.M),
     "wrong_unit": lambda: replaced(" V/V\n", " V\n"),
     "twice": lambda: CASE.read_text() + "slope: 1.3 V/V\n",
     "unknown_name": lambda: CASE.read_text() + "gain: 1.3 V/V\n",
