@@ -141,24 +141,24 @@ which is over the plan's goal of 0.08 mm2 because the core alone takes 88,834 um
 
 <!-- results: written by python3 -m pendant_ramp.readme, do not edit by hand -->
 
-Every table comes from the CI run of .ci/run on a fresh clone of commit 3da15f6.
+Every table comes from the CI run of .ci/run on a fresh clone of commit a4ef2e0.
 
-`signoff run signoff/pendant_ramp.toml` of 2026-12-25 00:47 UTC, its specification table copied unchanged. The whole circuit, with the core, comparator, bridge, level shifters and bias simulated as their capacitance-only extractions and the buffer as its schematic, because the specification judges the buffer's phase margin on the schematic. signoff marks these figures as met on the schematic because the buffer has no layout here.
+`signoff run signoff/pendant_ramp.toml` of 2026-12-25 01:53 UTC, its specification table copied unchanged. The whole circuit, with the core, comparator, bridge, level shifters and bias simulated as their capacitance-only extractions and the buffer as its schematic, because the specification judges the buffer's phase margin on the schematic. signoff marks these figures as met on the schematic because the buffer has no layout here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| calibrated INL at the buffer output, end-point fit over the middle 90% of the span, extracted core | at most 250 | 9.796 | uV | fast | 7.572 | 9.796 | met on the schematic |
-| calibrated INL, stretch limit | at most 120 | 9.796 | uV | fast | 7.572 | 9.796 | met on the schematic (stretch) |
-| end-point error under mismatch, comparator and buffer offsets untrimmed | at most 15 | 7.6177 | mV | fast sample 5 | 1.807 | 7.6177 | met on the schematic |
-| end-point error at every corner, the main function on transistors | at most 15 | 5.844 | mV | fast | 3.5007 | 5.844 | met on the schematic |
-| end-point error at typical, the main function on transistors | at most 8 | 4.1428 | mV | tt | 4.1428 | 4.1428 | met on the schematic |
+| calibrated INL at the buffer output, end-point fit over the middle 90% of the span, extracted core | at most 250 | 9.533 | uV | fast | 7.573 | 9.533 | met on the schematic |
+| calibrated INL, stretch limit | at most 120 | 9.533 | uV | fast | 7.573 | 9.533 | met on the schematic (stretch) |
+| end-point error under mismatch, comparator and buffer offsets untrimmed | at most 15 | 7.6001 | mV | fast sample 5 | 1.8004 | 7.6001 | met on the schematic |
+| end-point error at every corner, the main function on transistors | at most 15 | 5.8438 | mV | fast | 3.4922 | 5.8438 | met on the schematic |
+| end-point error at typical, the main function on transistors | at most 8 | 4.1399 | mV | tt | 4.1399 | 4.1399 | met on the schematic |
 | average current from the 3.3 V rail over one calibrated period | at most 40 | 18.771 | uA | tt | 18.771 | 18.771 | met on the schematic |
 | buffer loop phase margin, sampling switch open (0) and closed (1), schematic | at least 55 | 65.111 | deg | fast sampling=1 | 65.111 | 81.677 | met on the schematic |
 | voltage-to-current converter loop phase margin | at least 55 | 60.471 | deg | slow | 60.471 | 60.746 | met on the schematic |
 | model, charging current 35% high and 35% low: last period outside the 15 mV window, the worse of the two | at most 128 | 68 | periods | fast | 66 | 68 | met on the schematic |
 | model, charging current 35% high and 35% low: last period outside the 8 mV window, the worse of the two | at most 128 | 71 | periods | tt | 71 | 71 | met on the schematic |
-| model against transistors, end point averaged over the last four of six periods | at most 3 | 0.1931 | mV | slow | 0.0208 | 0.1931 | met on the schematic |
-| model into an ideal 10-bit ADC over 0.30 to 1.20 V, 64261 samples at 1 MHz over 643 coherent periods | at most 0.15 | 0.1103 | LSB | fast | 0.1089 | 0.1103 | met on the schematic (stretch) |
+| model against transistors, end point averaged over the last four of six periods | at most 3 | 0.197 | mV | slow | 0.0335 | 0.197 | met on the schematic |
+| model into an ideal 10-bit ADC over 0.30 to 1.20 V, 64261 samples at 1 MHz over 643 coherent periods | at most 0.15 | 0.1078 | LSB | tt | 0.0915 | 0.1078 | met on the schematic (stretch) |
 | self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the sequencer after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -166,60 +166,71 @@ Every table comes from the CI run of .ci/run on a fresh clone of commit 3da15f6.
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
 | comparator's strobed trip point with the buffer and vref's source impedance as neighbours, against its static offset | at most 0.5 | 0.013149 | mV | slow | 0.0079538 | 0.013149 | met on the schematic |
 | op-amp output's distance to vdda at vctrl 0.25, 0.74 and 1.45 V, the smallest | at least 0.15 | 0.53125 | V | slow | 0.53125 | 1.3151 | met on the schematic |
-| from reset with Ch at vdda, vctrl against vinit at the end of the vreset period | at most 5 | 0.0963 | mV | fast | 0.0522 | 0.0963 | met on the schematic |
-| first coarse up share against Cc/(Cc+Ch) (vdda - vctrl), with Cc 360 fF and Ch 20 pF | at most 10 | 2.072 | % | fast | 1.64 | 2.072 | met on the schematic |
-| coarse down share forced by vref lowered to 0.4 V, against Cc/(Cc+Ch) vctrl | at most 10 | 1.831 | % | fast | 0.638 | 1.831 | met on the schematic |
-| current into vdda and dvdd in power-down, pd high at the release of rst_n, average over 30 to 40 us, out held at 0.25 V and at 1.25 V | at most 100 | 5.0192 | nA | fast | 1.8259 | 5.0192 | met on the schematic |
-| current into out in power-down, out held at 0.25 V and at 1.25 V, the larger | at most 1 | 0.35456 | nA | fast | 0.17737 | 0.35456 | met on the schematic |
-| after 1 ms of power-down, warm: largest end-point error from the fourth period after the release to the sixteenth | at most 15 | 2.756 | mV | fast | 1.336 | 2.756 | met on the schematic |
+| from reset with Ch at vdda, vctrl against vinit at the end of the vreset period | at most 5 | 0.1015 | mV | fast | 0.0556 | 0.1015 | met on the schematic |
+| first coarse up share against Cc/(Cc+Ch) (vdda - vctrl), with Cc 360 fF and Ch 20 pF | at most 10 | 1.96 | % | fast | 1.528 | 1.96 | met on the schematic |
+| coarse down share forced by vref lowered to 0.4 V, against Cc/(Cc+Ch) vctrl | at most 10 | 1.942 | % | fast | 0.752 | 1.942 | met on the schematic |
+| current into vdda and dvdd in power-down, pd high at the release of rst_n, average over 30 to 40 us, out held at 0.25 V and at 1.25 V | at most 100 | 5.2095 | nA | fast | 1.9853 | 5.2095 | met on the schematic |
+| current into out in power-down, out held at 0.25 V and at 1.25 V, the larger | at most 1 | 0.35457 | nA | fast | 0.17736 | 0.35457 | met on the schematic |
+| after 1 ms of power-down, warm: largest end-point error from the fourth period after the release to the sixteenth | at most 15 | 2.6658 | mV | fast | 1.2652 | 2.6658 | met on the schematic |
 | after 1 ms of power-down, warm: period after the release in which ready rises | at most 16 | 10 | periods | tt | 10 | 10 | met on the schematic |
 | current out of vctrl in hold, operating point of the extracted core and bridge with Ch's MIMs left out, converter on | at most 20 | 2.7468 | fA | fast | 2.1613 | 2.7468 | met on the schematic |
 | current out of vctrl in power-down, operating point of the extracted core and bridge with Ch's MIMs left out, converter off | at most 20 | 2.743 | fA | fast | 2.1613 | 2.743 | met on the schematic |
 | charging current's noise on the end point, rms, white and flicker from 1 Hz, an estimate from .noise of the extracted core | at most 0.1 | 0.083 | mV | fast | 0.0657 | 0.083 | met on the schematic |
 
-`signoff run signoff/core.toml` of 2026-12-25 00:31 UTC, its specification table copied unchanged. The drawn core alone, after DRC and LVS, with its ramp's INL simulated on the extraction and the project's own layout-rule measurement on its GDS.
+`signoff run signoff/core.toml` of 2026-12-25 01:35 UTC, its specification table copied unchanged. The drawn core alone, after DRC and LVS, with its ramp's INL simulated on the extraction and the project's own layout-rule measurement on its GDS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| INL of the core's ramp node, control voltage trimmed for a 1 V span, end-point fit over the middle 90% of the span | at most 250 | 11.427 | uV | fast | 8.636 | 11.427 | met |
+| INL of the core's ramp node, control voltage trimmed for a 1 V span, end-point fit over the middle 90% of the span | at most 250 | 11.453 | uV | fast | 8.661 | 11.453 | met |
 | farthest point of N+ active outside NWell from a substrate tie (LU.b) | at most 20 | 9.45 | um | tt | 9.45 | 9.45 | met |
 | places where the space beside a wide Metal1 to Metal5 or TopMetal2 line is short of the kit's rule | at most 0 | 0 |  | tt | 0 | 0 | met |
 | closed-loop peaking from vctrl to the mirror's output current at vctrl 0.25, 0.74 and 1.45 V, extracted core | at most 1 | 0 | dB | tt | 0 | 0 | met |
 
-`signoff run signoff/comparator.toml` of 2026-12-25 00:31 UTC, its specification table copied unchanged. The drawn comparator alone, after DRC and LVS, with its static trip point simulated on the extraction and its strobe from the extracted level shifter.
+`signoff run signoff/comparator.toml` of 2026-12-25 01:34 UTC, its specification table copied unchanged. The drawn comparator alone, after DRC and LVS, with its static trip point simulated on the extraction and its strobe from the extracted level shifter.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | absolute static trip point with ideal inputs at vref 1.25 V, extracted comparator | at most 0.5 | 0.019105 | mV | fast | 0.0056884 | 0.019105 | met |
 
-`signoff run signoff/bridge.toml` of 2026-12-25 00:30 UTC, its specification table copied unchanged. The drawn bridge alone, after DRC and LVS, with its fine ratio simulated on the extraction, the core's extracted loads and the top level's estimate of the runs between the blocks.
+`signoff run signoff/bridge.toml` of 2026-12-25 01:33 UTC, its specification table copied unchanged. The drawn bridge alone, after DRC and LVS, with its fine ratio simulated on the extraction, the core's extracted loads and the top level's estimate of the runs between the blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| fine up step against (vdda - vctrl), with the core's extracted loads and the top's runs, extracted bridge | at least 582, at most 618 | 613.07 | ppm | fast | 597.16 | 613.07 | met |
+| fine up step against (vdda - vctrl), with the core's extracted loads and the top's runs, extracted bridge | at least 582, at most 618 | 610.33 | ppm | fast | 594.26 | 610.33 | met |
 
-`signoff run signoff/level_shifter.toml` of 2026-12-25 00:30 UTC, its specification table copied unchanged. The drawn level shifter alone, after DRC and LVS, with its delay simulated on the extraction into the extracted bridge and the core's init switch.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| from the sequencer's output to the gates of the precharge and init switches, both edges, extracted level shifter | at most 20 | 10.82 | ns | slow | 4.05 | 10.82 | met |
-
-`signoff run signoff/buffer.toml` of 2026-12-25 00:30 UTC, its specification table copied unchanged. The drawn buffer alone, after DRC and LVS, with its loop phase margin simulated on the extraction with the sampling switch open and closed.
+`signoff run signoff/level_shifter.toml` of 2026-12-25 01:33 UTC, its specification table copied unchanged. The drawn level shifter alone, after DRC and LVS, with its delay simulated on the extraction into the extracted bridge and the core's init switch.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| loop phase margin with the sampling switch open, 0.25, 0.75 and 1.25 V, the smallest, extracted buffer | at least 55 | 76.265 | deg | fast | 76.265 | 80.986 | met |
-| loop phase margin with the sampling switch closed on 1 pF, 0.25, 0.75 and 1.25 V, the smallest, extracted buffer | at least 55 | 64.361 | deg | fast | 64.361 | 70.458 | met |
+| from the sequencer's output to the gates of the precharge and init switches, both edges, extracted level shifter | at most 20 | 10.79 | ns | slow | 4.01 | 10.79 | met |
+
+`signoff run signoff/buffer.toml` of 2026-12-25 01:33 UTC, its specification table copied unchanged. The drawn buffer alone, after DRC and LVS, with its loop phase margin simulated on the extraction with the sampling switch open and closed.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| loop phase margin with the sampling switch open, 0.25, 0.75 and 1.25 V, the smallest, extracted buffer | at least 55 | 76.279 | deg | fast | 76.279 | 81 | met |
+| loop phase margin with the sampling switch closed on 1 pF, 0.25, 0.75 and 1.25 V, the smallest, extracted buffer | at least 55 | 64.374 | deg | fast | 64.374 | 70.471 | met |
 | farthest point of N+ active outside NWell from a substrate tie (LU.b) | at most 20 | 1.55 | um | tt | 1.55 | 1.55 | met |
 | places where the space beside a wide Metal1 to Metal5 or TopMetal2 line is short of the kit's rule | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-`signoff run signoff/bias.toml` of 2026-12-25 00:30 UTC, its specification table copied unchanged. The drawn bias alone, after DRC and LVS, with every copy's current simulated on the extraction into its block's diode load.
+`signoff run signoff/bias.toml` of 2026-12-25 01:33 UTC, its specification table copied unchanged. The drawn bias alone, after DRC and LVS, with every copy's current simulated on the extraction into its block's diode load.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | largest difference of a copy's current from ibias, each copy into its block's PMOS diode and the top's wire, ibias from a PMOS source, extracted bias | at most 2 | 1.0932 | % | fast | 0.6566 | 1.0932 | met |
 | farthest point of N+ active outside NWell from a substrate tie (LU.b) | at most 20 | 1.44 | um | tt | 1.44 | 1.44 | met |
 | places where the space beside a wide Metal1 to Metal5 or TopMetal2 line is short of the kit's rule | at most 0 | 0 |  | tt | 0 | 0 | met |
+
+`signoff run signoff/macro.toml` of 2026-12-25 01:40 UTC, its specification table copied unchanged. The drawn macro, after DRC, LVS against the top without its wire estimates, and signoff's check of its LEF, with the whole circuit simulated on its flat extraction, every wire between the blocks drawn, and the project's own layout-rule measurement on its GDS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| farthest point of N+ active outside NWell from a substrate tie (LU.b) | at most 20 | 9.45 | um | tt | 9.45 | 9.45 | met |
+| places where the space beside a wide Metal1 to Metal5 or TopMetal2 line is short of the kit's rule | at most 0 | 0 |  | tt | 0 | 0 | met |
+| calibrated INL at the buffer output, end-point fit over the middle 90% of the span, extracted macro | at most 250 | 10.957 | uV | fast | 7.457 | 10.957 | met |
+| end-point error at typical, six periods from a preset control voltage, static 1 pF load, extracted macro | at most 8 | 4.1418 | mV | tt | 4.1418 | 4.1418 | met |
+
+Area, pendant_ramp.area_um2 of the same run: 104,173 um2, against the plan's goal of 80,000 um2 (0.08 mm2) for the macro, a goal and no row.
 
 Rows marked open stand in signoff/pending with their reasons.
 <!-- end of results -->
