@@ -700,6 +700,11 @@ Leakage at the start of hold
    is compared only up to the first held period, and the enlarged case that runs through hold has equal
    currents.
 
+Garbled value tied to the parameters file's digits
+   The test case that writes nan for slope replaced the text "slope: 1.34102338", so when the parameters
+   file was written again from the model bench on commit 54cedbe, with other digits, the case failed on
+   its own setup. It now replaces whatever value follows "slope:".
+
 Run time of the view's test
    With out redrawn every 10 ns, the test's schedule of about 150 periods took 17 s of Icarus per case,
    almost all of it in the ramp's steps. The test redraws out once a clock, which takes about 1 s and
@@ -711,11 +716,13 @@ Macro
 Fine run between the bridge and the core
    The top level carried a 0.5 fF estimate on fine, and the bridge bench a 0.5 fF run, for the join of
    the bridge and the core. In the drawn macro the bridge's fine port lands on the core's where the two
-   cells abut, and fine holds 1.86 fF in the macro's extraction against 0.93 fF in the bridge's and
-   0.95 fF in the core's, so the join adds nothing. With the run taken out, the bridge bench's fine ratio
-   fell to 579 ppm at tt, under the row's 582 ppm (``signoff sim signoff/bridge.toml bridge --corner tt``
-   on the working tree). Cf went from 2.43 to 2.49 um square, which gave 602 ppm at tt and 594 to 610 ppm
-   over the three corners in the same bench, and the top lost its estimate on fine.
+   cells abut, and fine holds 1.86 fF in the macro's capacitance-only extraction against 0.93 fF in the
+   bridge's and 0.95 fF in the core's, so the join adds nothing (the extractions of ``make wires`` before
+   the change below). With the run taken out, the bridge bench's fine ratio on the extracted bridge fell
+   to 579 ppm at tt, under the row's 582 ppm (``signoff sim signoff/bridge.toml bridge --corner tt`` on
+   the uncommitted tree before commit 54cedbe). Cf went from 2.43 to 2.49 um square, which gave 602 ppm
+   at tt in the same way, and 594 to 610 ppm over the three corners in the CI run of commit a4ef2e0. The
+   top lost its estimate on fine.
 
 TopMetal1 at the fine join
    Cf's centre moved 0.03 um down with its size, while the bridge's fine port line stayed at Cf's old
@@ -724,7 +731,9 @@ TopMetal1 at the fine join
    new centre, -3.845 um, and the macro passes DRC.
 
 Wire estimates against the drawn macro
-   ``make wires`` compared the 14 estimates of ip/pendant_ramp.sp with the macro's extraction, each as
+   ``make wires`` compared the 14 estimates of ip/pendant_ramp.sp with the macro's capacitance-only
+   extraction (a run on the uncommitted tree before commit 54cedbe; doc/wires.rst records the run on
+   54cedbe, with the corrected estimates), each as
    the capacitance that touches the net in the macro less what the blocks' extractions hold on its
    ports. Ten were off by more than a factor of 2: vref and vinit carried 30 fF against about 1 fF, as
    their pins sit beside the comparator's and the core's ports; out 40 fF against 18 fF; sleepb,
@@ -733,8 +742,8 @@ Wire estimates against the drawn macro
    is drawn. Each now carries its drawn wire rounded up, and fine none. The block benches that copy the
    top's wires took the same values: the bias, comparator, core_loop and buffer_extracted benches on the
    bias lines, comparator_trip and the comparator noise deck on out and vref, and the bridge bench on
-   its runs. The whole circuit's end point at tt moved from 4.143 to 4.140 mV
-   (``signoff sim signoff/pendant_ramp.toml endpoint --corner tt`` on the working tree).
+   its runs. The whole circuit's end point at tt, on the extracted blocks with the schematic buffer, moved
+   from 4.143 mV in the CI run of commit 3da15f6 to 4.140 mV in the CI run of commit a4ef2e0.
 
 Pin use in the LEF
    The first LEF gave no pin a direction or a use, so a router would take vdda, vssa and dvdd for

@@ -13,7 +13,7 @@ from the review of the signed-off design and of the plan's steps beyond the spec
 drawn, power-down, the drawn top and mismatch statistics). Findings 34 to 41 came from the review of the
 drawn decision path and of the plan for the power-down and hold modes, the ramp's noise and the macro.
 Findings 42 to 52 came from the runs that built the quieter ramp and drew the buffer and the bias.
-Findings 53 to 60 came from the runs that drew the macro and built its behavioural view.
+Findings 53 to 61 came from the runs that drew the macro and built its behavioural view.
 Each row gives the fix that was built, or the
 reason why none was, and the test or run that covers it.
 
@@ -465,6 +465,12 @@ reason why none was, and the test or run that covers it.
      - Slow test
      - out is redrawn once a clock; the end points, drawn at the fall of step, are unchanged.
      - tests/test_behavioural.py, end points within 0.1 mV of the model's.
+   * - 61
+     - The view's not-finite case replaced the slope's exact digits, which changed when the parameters
+       file was written again.
+     - The case failed on its own setup, not on the view
+     - The case replaces whatever value follows "slope:".
+     - tests/test_behavioural.py, case not_finite.
 
 Planted faults
 --------------

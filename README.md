@@ -132,7 +132,8 @@ rings around the blocks on Metal4 and Metal5, dvdd along the level-shifter row, 
 runs are short and have vssa beside them. Every pin of ip/pendant_ramp.sp lies on the outline, labelled on
 Metal3, with vdda on Metal4 and vssa on Metal5 along the left edge, and the LEF gives each pin its
 direction and its use (analog, signal, power or ground). The datasheet gives the pin table and the area,
-which is over the plan's goal of 0.08 mm2 because the core alone takes 88,834 um2.
+which is over the plan's goal of 0.08 mm2 (pendant_ramp.area_um2 of the macro run below) because the core
+alone takes 88,834 um2 (core.area_um2 of the core run below).
 
 `make layout` builds build/layout/CELL.gds for every drawn block, the macro's GDS and its LEF
 (build/layout/pendant_ramp.lef), and `make layout_png` draws the three pictures with layout/render.py.
