@@ -217,10 +217,11 @@ Operating conditions
      - Into the ibias pin, from the test bench
    * - vinit
      - 0.25 V
-     - From the test bench, through its source impedance
+     - From the test bench, through a source impedance of at most 5 kohm. A higher one leaves the
+       ramp starting above vinit, because init lasts only four clocks.
    * - vref
      - 1.25 V
-     - From the test bench, through its source impedance
+     - From the test bench, through a source impedance of at most 5 kohm.
    * - clk
      - 5.263 MHz (190 ns)
      - From the test bench

@@ -85,8 +85,8 @@ for ADC Built-In-Self Test" (section 3).
 | vdda, vssa | 3.3 V | supply | analog rail (3.0 to 3.6 V) and its ground |
 | dvdd | 1.2 V | supply | logic rail (1.08 to 1.32 V) for the sequencer and the level shifters' input side |
 | ibias | vdda | input | 1 uA reference current, mirrored to every tail and cascode bias |
-| vinit | vdda | input | 0.25 V ramp start, also the reset value of vctrl |
-| vref | vdda | input | 1.25 V end-point reference, decoupled by 1 pF inside the comparator |
+| vinit | vdda | input | 0.25 V from at most 5 kohm; ramp start, also the reset value of vctrl |
+| vref | vdda | input | 1.25 V from at most 5 kohm; end-point reference, decoupled by 1 pF inside the comparator |
 | clk | dvdd | input | 5.263 MHz (190 ns) clock |
 | rst_n | dvdd | input | asynchronous reset, active low |
 | warm | dvdd | input | strap read at the first clock after reset: restart from the held vctrl in fine gear |
